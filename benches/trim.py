@@ -1,0 +1,154 @@
+import argparse
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from serstep import trim
+
+TARGET_UA = 255.0
+SEARCH_TEMP = 27
+LINE_LIMIT = 200000
+
+DECK = """Serstep full-scale trim session
+.include {header}
+.include {netlist}
+
+* supply and reference
+vdd vdd 0 {{vdd}}
+iref vdd iref {iref_ua}u
+rref vdd iref 100meg
+
+* dac at full scale into the load, normal mode
+xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 en vbp vbc serstep_ref
+xarray vdd 0 vbp vbc high high high high high high high high high high high high high high high high high high high iopa iona serstep_array
+vmeasp iopa iop 0
+vmeasn iona ion 0
+xout vdd 0 iop ion tm outp outn iin serstep_out
+viin iin 0 0.6
+
+* static controls
+vhigh high 0 {{vdd}}
+ven ensrc 0 {{vdd}}
+ren ensrc en 100
+vtm tmsrc 0 0
+rtm tmsrc tm 100
+vtrim0 trim0src 0 0
+rtrim0 trim0src trim0 100
+vtrim1 trim1src 0 0
+rtrim1 trim1src trim1 100
+vtrim2 trim2src 0 0
+rtrim2 trim2src trim2 100
+vtrim3 trim3src 0 0
+rtrim3 trim3src trim3 100
+vtrim4 trim4src 0 0
+rtrim4 trim4src trim4 100
+.end
+"""
+
+
+class Session:
+    """One ngspice process in pipe mode, so the models load once for the whole search."""
+
+    def __init__(self, deck, folder):
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marker = 0
+        self.transcript = []
+        self.run("set num_threads=1")
+
+    def run(self, *commands):
+        self.marker += 1
+        tag = f"@@done{self.marker}"
+        for command in commands + (f"echo {tag}",):
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for _ in range(LINE_LIMIT):
+            line = self.process.stdout.readline()
+            if not line:
+                raise trim.TrimError("ngspice stopped: " + " | ".join(lines[-5:]))
+            line = line.strip()
+            self.transcript.append(line)
+            if line.endswith(tag):
+                break
+            lines.append(line)
+            if line.startswith("Error") or "simulation(s) aborted" in line:
+                raise trim.TrimError(f"ngspice: {line}")
+        else:
+            raise trim.TrimError("ngspice gave no end marker")
+        return lines
+
+    def value(self, expression, *commands):
+        lines = self.run(*commands, f"print {expression}")
+        for line in lines:
+            name, _, number = line.partition(" = ")
+            if name.strip() == expression and number:
+                return float(number.split()[0])
+        raise trim.TrimError(f"no value for {expression}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        self.process.communicate()
+
+
+def full_scale_ua(session, code, vdd, temp):
+    levels = [vdd if code >> bit & 1 else 0.0 for bit in range(trim.BITS)]
+    commands = [f"option temp={temp}"]
+    commands += [f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(levels)]
+    commands.append("op")
+    return 1e6 * session.value("i(vmeasp)", *commands)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--iref-ua", type=float, default=float(os.environ.get("SERSTEP_IREF_UA", "10")))
+    arguments = parser.parse_args()
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ.get("SIGNOFF_TEMP", SEARCH_TEMP))
+    except (KeyError, ValueError) as error:
+        print(f"trim: environment incomplete: {error}", file=sys.stderr)
+        return 2
+
+    deck = os.path.join(folder, "trim_session.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(header=header, netlist=netlist, iref_ua=arguments.iref_ua))
+
+    session = Session(deck, folder)
+    try:
+        pretrim = full_scale_ua(session, trim.RESET_CODE, vdd, SEARCH_TEMP)
+        code, log = trim.search(lambda c: full_scale_ua(session, c, vdd, SEARCH_TEMP), TARGET_UA)
+        trimmed = full_scale_ua(session, code, vdd, temp)
+    except trim.TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
+        with open(os.path.join(folder, "ngspice_session.log"), "w") as handle:
+            handle.write("\n".join(session.transcript) + "\n")
+
+    with open(os.path.join(folder, "trim.log"), "w") as handle:
+        handle.write(f"# reference {arguments.iref_ua:g} uA, search at {SEARCH_TEMP} C, target {TARGET_UA:g} uA\n")
+        for step, value in log:
+            handle.write(f"{step} {value:.4f}\n")
+        handle.write(f"code {code}\n")
+    for step, value in log:
+        print(f"search code {step:2d}: full scale {value:.3f} uA")
+    print(f"trim_code = {code}")
+    print(f"pretrim_error_pct = {100 * (pretrim / TARGET_UA - 1):.3f}")
+    print(f"fs_ua = {trimmed:.3f}")
+    print(f"fs_error_pct = {100 * (trimmed / TARGET_UA - 1):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each entry is a design failure met while the first transistor cut was brought up, with its symptom, cause and fix.
+
+Merged segments carried 4 % less per unit
+-----------------------------------------
+
+Symptom: a thermometer segment drawn as one device of 16 fingers gave about 4 % less current per unit than a single unit.
+
+Cause: without the kit's compatibility setting ngspice picks the model bin from the total width of a multi-finger device, so the merged segment falls in another bin. With ``ngbehavior=hsa``, which the kit's own init file and the sign-off runs set, the bin follows the finger width.
+
+Fix: every bench runs with ``ngbehavior=hsa``, and segments stay one device of n fingers. The per-unit spread is held to 0.1 % at tt by the ``unit_spread`` row.
+
+Fatal "Vsat not positive" on low-threshold NMOS
+-----------------------------------------------
+
+Symptom: ngspice stopped with "Vsat not positive" on nfet_01v8_lvt devices of 3 to 5 um total width at long L.
+
+Cause: a parameter combination of the kit's model in that width range.
+
+Fix: the reference legs keep out of that range by being repeated instances of one narrow size.
+
+Trim legs short of their ratio
+------------------------------
+
+Symptom: the narrow trim legs of serstep_ref carried about 20 % less than their width ratio.
+
+Cause: narrow-width effect of the 0.8 um legs against the wide diode fingers.
+
+Fix: leg lengths were set against simulated currents, and each leg carries a comment with its ratio.
+
+Unit source close to triode at ss
+---------------------------------
+
+Symptom: with a standard-threshold cascode the unit source sat only about 80 mV above its saturation voltage at ss, -40 C, 1.62 V.
+
+Cause: the cascode's own source-gate voltage at cold, on top of the switch's.
+
+Fix: low-threshold cascode (pfet_01v8_lvt, L = 1 um) with VBC from a replica stack in serstep_ref. The source now sits 0.23 to 0.35 V above saturation.
+
+DC sweep stalled at every code
+------------------------------
+
+Symptom: the 256-code sweep needed gmin stepping at nearly every point.
+
+Cause: a metal-1 wire resistor of a few milliohms, a weak inverter on a model bin boundary, and NAND and NOR gates whose stack node floated.
+
+Fix: metal-2 wire resistor, inverter moved off the boundary, make-before-break built from skewed inverters. Some stalls at code changes remain and cost run time.
+
+Self-test bias sources short of current
+---------------------------------------
+
+Symptom: IB2 gave 8.5 to 10.7 uA in place of 15 uA when driven from the first VBC generator.
+
+Cause: the first VBC left the unit sources at 0.08 to 0.12 V of Vsd, in triode.
+
+Fix: the replica VBC generator above, and the self-test bias cells use the array's unit source and cascode.
+
+ICO too fast, then too spread
+-----------------------------
+
+Symptom: the ring ran at 90 MHz at 4 uA with its own device capacitance alone. With MIM timing capacitors the counts per LSB were 14.6, 11.0 and 18.9 at tt, ss and ff.
+
+Cause: the MIM high corner adds to the slow devices at ss.
+
+Fix: low-threshold PMOS gate capacitors, whose thicker oxide at ss works against the slow devices.
+
+ICO start-up drifted for over a microsecond
+-------------------------------------------
+
+Symptom: on the whole core the ICO period crept by 3 % over 2 us after STEN rose, and ico_startup read 1063 to 1268 ns against its 1000 ns limit. The memory settling read 1050 ns.
+
+Cause: turning on the self-test bias sources kicked VBP by 11 mV and VBC by 150 mV. VBP, on about 90 pF of source gates, recovered through the 10 uA master diode with a time constant near 1 us, and VBC through its 1 uA replica.
+
+Fix: the master diode carries 40 units (40 uA) and the VBC replica 4 uA. Start-up is now 342 ns at tt and memory settling 56 ns.
+
+DAC output left without a sink in test mode
+-------------------------------------------
+
+Symptom: at test-mode entry, and between measurements, the memory input floated towards VDD and dragged the array's cascodes with it.
+
+Cause: the sequencer closed S1 only 2 us after test mode began, and opened S2 at the end of every up gate, so for up to 2 us neither memory device was diode-connected.
+
+Fix: S1 closes together with TM and STEN, and S2 stays closed until S1 closes again. The logic bench checks that the output is never without a sink for more than one clock. The memory input is also held at VSS while STEN is low.
+
+Unneeded damping resistor in the memory loop
+--------------------------------------------
+
+Symptom: a 10 kOhm resistor in series with C1, added after a hand analysis that predicted ringing, slowed settling to 142 ns.
+
+Cause: the analysis left S1's current out of the node equation at the memory input.
+
+Fix: the resistor was removed. The loop settles in 56 ns with no overshoot at tt.
+
+d_cosim port wider than 32 bits hangs ngspice
+---------------------------------------------
+
+Symptom: a cosimulated module with a 38-bit output vector stopped with no message.
+
+Cause: the Icarus shim keeps each port in one 32-bit word.
+
+Fix: the wrapper has a 28-bit input and two output vectors of 25 and 13 bits, listed together as the outputs of one d_cosim instance.
+
+Reset held from time zero resets nothing
+----------------------------------------
+
+Symptom: every logic output stayed unknown in the first cosimulation.
+
+Cause: a reset that is low from time zero gives the flip-flops no falling edge, and the shim starts every input at 0 with no event.
+
+Fix: the benches drive rst_n high, then low, then high.
+
+Operators in ngspice control scripts
+------------------------------------
+
+Symptom: measures failed and a stray file appeared in the run folder.
+
+Cause: ``{vdd/2}`` is not evaluated in a ``.control`` block, and ``>`` inside ``let`` or ``if`` is a file redirect.
+
+Fix: levels come in through ``.csparam``, and comparisons use ``gt`` and ``lt``.

@@ -1,0 +1,16 @@
+export DESIGN_NAME = serstep_logic
+export DESIGN_NICKNAME = serstep_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(SERSTEP_ROOT)/rtl/serstep_counter.sv $(SERSTEP_ROOT)/rtl/serstep_logic.sv
+export SDC_FILE = $(SERSTEP_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export NUM_CORES = 2

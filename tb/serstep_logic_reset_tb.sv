@@ -1,0 +1,103 @@
+`timescale 1ns / 1ps
+
+module serstep_logic_reset_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic [4:0]  bist_first = 5'd0;
+  logic [4:0]  bist_last = 5'd19;
+  logic        bist_cycles = 1'b0;
+  logic [7:0]  code = 8'd0;
+  logic        bist_start = 1'b0;
+  logic [4:0]  result_sel = 5'd0;
+  logic        cko = 1'b0;
+  logic        bist_busy;
+  logic        bist_done;
+  logic        bist_error;
+  logic [9:0]  result;
+  logic [14:0] t_sel;
+  logic [3:0]  b_sel;
+  logic        tm;
+  logic        s1;
+  logic        s2;
+  logic        be0;
+  logic        be1;
+  logic        sten;
+
+  serstep_logic dut (.*);
+
+  bit clock_running = 1'b0;
+  bit ico_running = 1'b0;
+
+  always #50 if (clock_running) clk = ~clk;
+  always #27.7 if (ico_running) cko = ~cko;
+
+  int unknown_outputs = 0;
+  int seed = 7;
+  int checkpoints = 0;
+
+  // every output, at every result_sel
+  task automatic check_outputs(input string where);
+    for (int sel = 0; sel < 32; sel++) begin
+      result_sel = 5'(sel);
+      #1;
+      checkpoints++;
+      if ((^{bist_busy, bist_done, bist_error, result, t_sel, b_sel, tm, s1, s2, be0, be1, sten}) === 1'bx) begin
+        unknown_outputs++;
+        $display("unknown output %s, result_sel %0d: busy %b done %b error %b result %b t_sel %b b_sel %b tm %b s1 %b s2 %b be %b%b sten %b",
+                 where, sel, bist_busy, bist_done, bist_error, result, t_sel, b_sel, tm, s1, s2, be1, be0, sten);
+      end
+    end
+  endtask
+
+  initial begin
+
+    // reset before any clock edge, from an unknown rst_n to make its fall an event
+    #1 rst_n = 1'b0;
+    #4;
+    check_outputs("in reset, no clock");
+
+    clock_running = 1'b1;
+    repeat (5) @(negedge clk);
+    check_outputs("in reset, clock running");
+
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    check_outputs("after reset, ico stopped");
+
+    ico_running = 1'b1;
+    repeat (5) @(negedge clk);
+    check_outputs("after reset, ico running");
+
+    // random static inputs
+    for (int i = 0; i < 8; i++) begin
+      code = 8'($random(seed));
+      bist_first = 5'($random(seed));
+      bist_last = 5'($random(seed));
+      bist_cycles = 1'($random(seed));
+      repeat (3) @(negedge clk);
+      check_outputs("idle, random inputs");
+    end
+
+    // reset in the middle of a run
+    bist_first = 5'd0;
+    bist_last = 5'd19;
+    bist_cycles = 1'b0;
+    bist_start = 1'b1;
+    repeat (400) @(negedge clk);
+    check_outputs("during a run");
+    rst_n = 1'b0;
+    #5;
+    check_outputs("reset during a run");
+    bist_start = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    check_outputs("after reset during a run");
+
+    $display("checked %0d output sets", checkpoints);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,440 @@
+`timescale 1ns / 1ps
+
+module serstep_logic_tb;
+
+  localparam real CLOCK_PERIOD_NS = 100.0;
+  localparam real GATE_US = 4.0;
+  localparam int MEASUREMENTS = 20;
+  localparam int RUN_CLOCK_LIMIT = 6000;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic [4:0]  bist_first = 5'd0;
+  logic [4:0]  bist_last = 5'd19;
+  logic        bist_cycles = 1'b0;
+  logic [7:0]  code = 8'd0;
+  logic        bist_start = 1'b0;
+  logic [4:0]  result_sel = 5'd0;
+  logic        cko = 1'b0;
+  logic        bist_busy;
+  logic        bist_done;
+  logic        bist_error;
+  logic [9:0]  result;
+  logic [14:0] t_sel;
+  logic [3:0]  b_sel;
+  logic        tm;
+  logic        s1;
+  logic        s2;
+  logic        be0;
+  logic        be1;
+  logic        sten;
+
+  serstep_logic dut (.*);
+
+  always #(CLOCK_PERIOD_NS / 2) clk = ~clk;
+
+  int failures = 0;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %t: %s", $realtime, message);
+    end
+  endtask
+
+  // behavioural array and ico
+
+  real segment_t[15];
+  real segment_b[4];
+  real f0_mhz = 18.0;
+  real gain_mhz_per_ua = 3.75;
+  bit  ico_stopped = 1'b0;
+  bit  ico_stuck_high = 1'b0;
+  real held_ua = 0.0;
+
+  function automatic real dac_current(input logic [14:0] t, input logic [3:0] b);
+    real sum = 0.0;
+    for (int i = 0; i < 15; i++) if (t[i]) sum += segment_t[i];
+    for (int i = 0; i < 4; i++) if (b[i]) sum += segment_b[i];
+    return sum;
+  endfunction
+
+  function automatic real ico_frequency();
+    real f;
+    if (!sten || ico_stopped) return 0.0;
+    f = f0_mhz + gain_mhz_per_ua * (s2 ? dac_current(t_sel, b_sel) - held_ua : 0.0);
+    return (f > 0.0) ? f : 0.0;
+  endfunction
+
+  always @(negedge s1) held_ua = dac_current(t_sel, b_sel);
+
+  initial begin
+    forever begin
+      real f;
+      f = ico_frequency();
+      if (ico_stuck_high && cko) #10;
+      else if (f <= 0.0) #10;
+      else begin
+        #(500.0 / f);
+        cko = ~cko;
+      end
+    end
+  end
+
+  task automatic set_nominal_segments();
+    segment_b = '{1.02, 1.97, 4.05, 7.90};
+    segment_t = '{16.1, 15.8, 16.3, 13.2, 16.0, 15.9, 16.2, 15.7,
+                  16.4, 16.0, 15.6, 16.1, 15.9, 16.3, 15.8};
+  endtask
+
+  // measurement table
+
+  function automatic logic [18:0] pattern_a(input int index);
+    case (index)
+      1: return {15'd0, 4'd0};
+      2: return {15'd0, 4'd1};
+      3: return {15'd0, 4'd3};
+      4: return {15'd0, 4'd7};
+      default: return {15'd0, 4'd15};
+    endcase
+  endfunction
+
+  function automatic logic [18:0] pattern_b(input int index);
+    case (index)
+      0: return {15'd0, 4'd15};
+      1: return {15'd0, 4'd1};
+      2: return {15'd0, 4'd2};
+      3: return {15'd0, 4'd4};
+      4: return {15'd0, 4'd8};
+      default: return {15'd1 << (index - 5), 4'd0};
+    endcase
+  endfunction
+
+  function automatic logic [1:0] bias_enable(input int index);
+    case (index)
+      1, 2, 3: return 2'b11;
+      4: return 2'b01;
+      default: return 2'b00;
+    endcase
+  endfunction
+
+  function automatic real step_ua(input int index);
+    logic [18:0] a = pattern_a(index);
+    logic [18:0] b = pattern_b(index);
+    return dac_current(b[18:4], b[3:0]) - dac_current(a[18:4], a[3:0]);
+  endfunction
+
+  // sequence monitor, sampled just after every clock edge
+
+  int  run_first = 0;
+  int  run_cycles = 2;
+  int  cycle_starts = 0;
+  int  s1_clocks = 0;
+  int  s2_clocks = 0;
+  int  gate_clocks = 0;
+  int  clocks_since_step = 0;
+  int  clocks_since_sten = 0;
+  int  sten_to_first_gate = -1;
+  int  clocks_without_sink = 0;
+  bit  first_cycle = 0;
+  bit  previous_s1 = 0, previous_s2 = 0, previous_gate = 0, previous_tm = 0, previous_sten = 0;
+  bit  s1_fell_last_clock = 0;
+  bit  s2_rose_last_clock = 0;
+  bit  previous_busy = 0;
+  logic [18:0] previous_pattern = '0;
+
+  always @(posedge clk) begin
+    int measurement;
+    logic [18:0] pattern;
+    #1;
+    pattern = {t_sel, b_sel};
+    measurement = run_first + (cycle_starts > 0 ? (cycle_starts - 1) / run_cycles : 0);
+
+    check(!(s1 && s2), "s1 and s2 closed together");
+    if ((s1 || s2) && !tm) check(0, "switch closed outside test mode");
+    clocks_without_sink = (tm && !s1 && !s2) ? clocks_without_sink + 1 : 0;
+    check(clocks_without_sink <= 1, "dac output left without a sink for more than one clock");
+    if (sten && !previous_sten) clocks_since_sten = 0;
+    else clocks_since_sten++;
+
+    if (s1 && !previous_s1) begin
+      cycle_starts++;
+      measurement = run_first + (cycle_starts - 1) / run_cycles;
+      first_cycle = sten && !previous_sten;
+    end
+    if (dut.gate && !previous_gate && sten_to_first_gate < 0) sten_to_first_gate = clocks_since_sten;
+
+    if (s2 && !previous_s2) check(s1_fell_last_clock, "s2 did not close one clock after s1 opened");
+    if (previous_s1 && !s1) begin
+      check(s1_clocks == (first_cycle ? 70 : 50),
+            $sformatf("s1 closed for %0d clocks, not %0d", s1_clocks, first_cycle ? 70 : 50));
+      check(previous_gate && !dut.gate, "s1 did not open with the down gate");
+    end
+    if (previous_s2 && !s2) check(s1 || !tm, "s2 opened without s1 closing or test mode ending");
+    if (previous_gate && !dut.gate) check(gate_clocks == 40, $sformatf("gate open for %0d clocks, not 40", gate_clocks));
+    if (dut.gate && !previous_gate && s1) check(s1_clocks == (first_cycle ? 30 : 10), "down gate did not follow its settle");
+    if (dut.gate && !previous_gate && s2) check(clocks_since_step >= 9, "up gate opened before the 10 clock settle");
+    if (dut.gate && !(s1 || s2)) check(0, "gate open with both switches open");
+
+    // the previous gate must have been read and the count turned round before a gate opens
+    if (dut.gate && !previous_gate && !ico_stuck_high) begin
+      check(dut.count_now == dut.count_last && !dut.gate_seen, "gate opened before the last count was read");
+      check(dut.count_down == s1, "count direction not turned round before the gate");
+    end
+
+    if (tm && previous_tm && pattern != previous_pattern) begin
+      if (s2 && s2_rose_last_clock) check(pattern == pattern_b(measurement), $sformatf("wrong code B in measurement %0d", measurement));
+      else check((!previous_s1 && !previous_s2) || (s1 && !previous_s1), "code changed while a switch was closed");
+      clocks_since_step = 0;
+    end else clocks_since_step++;
+
+    if (s1) check(pattern == pattern_a(measurement), $sformatf("wrong code A in measurement %0d", measurement));
+    if (s1 || s2) check({be1, be0} == bias_enable(measurement), $sformatf("wrong bias in measurement %0d", measurement));
+
+    if (previous_sten && !sten) check(tm, "tm fell before sten");
+    if (previous_tm && !tm) check(!sten && !previous_sten, "tm fell with sten high");
+    if (previous_busy && !bist_busy) check(bist_done && !tm, "busy fell before tm or without done");
+
+    s1_fell_last_clock = previous_s1 && !s1;
+    s2_rose_last_clock = s2 && !previous_s2;
+    s1_clocks = s1 ? s1_clocks + 1 : 0;
+    s2_clocks = s2 ? s2_clocks + 1 : 0;
+    gate_clocks = dut.gate ? gate_clocks + 1 : 0;
+    previous_s1 = s1;
+    previous_s2 = s2;
+    previous_gate = dut.gate;
+    previous_tm = tm;
+    previous_sten = sten;
+    previous_busy = bist_busy;
+    previous_pattern = pattern;
+  end
+
+  // helpers
+
+  function automatic int signed_result(input logic [9:0] value);
+    return value[9] ? int'(value) - 1024 : int'(value);
+  endfunction
+
+  int read_values[MEASUREMENTS];
+  int saved_values[MEASUREMENTS];
+
+  task automatic read_results();
+    for (int i = 0; i < MEASUREMENTS; i++) begin
+      result_sel = 5'(i);
+      #1;
+      read_values[i] = signed_result(result);
+    end
+  endtask
+
+  task automatic save_results();
+    read_results();
+    for (int i = 0; i < MEASUREMENTS; i++) saved_values[i] = read_values[i];
+  endtask
+
+  function automatic bit results_unchanged();
+    for (int i = 0; i < MEASUREMENTS; i++) if (read_values[i] != saved_values[i]) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  task automatic read_status(output bit error_bit, output int min_count);
+    result_sel = 5'd20;
+    #1;
+    error_bit = result[9];
+    min_count = int'(result[8:0]);
+  endtask
+
+  task automatic start_run(input int first, input int last, input bit one_cycle);
+    @(negedge clk);
+    bist_first = 5'(first);
+    bist_last = 5'(last);
+    bist_cycles = one_cycle;
+    run_first = first;
+    run_cycles = one_cycle ? 1 : 2;
+    cycle_starts = 0;
+    sten_to_first_gate = -1;
+    bist_start = 1'b1;
+  endtask
+
+  task automatic wait_done(output int clocks);
+    clocks = 0;
+    while (!(bist_done && !bist_busy) && clocks < RUN_CLOCK_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+    end
+    check(clocks < RUN_CLOCK_LIMIT, "run did not finish");
+  endtask
+
+  // one run with every result, status and edge-count check
+
+  task automatic run_and_check(input string name, input int first, input int last, input bit one_cycle,
+                               input logic expect_error, input bit hold_start);
+    int clocks;
+    int cycles = one_cycle ? 1 : 2;
+    int tolerance = 2 * cycles;
+    real expected;
+    real smallest_gate = 1.0e9;
+    bit  error_bit;
+    int  min_count;
+
+    save_results();
+    start_run(first, last, one_cycle);
+    repeat (5) @(negedge clk);
+    check(bist_busy && !bist_done, {name, ": busy did not rise"});
+    if (!hold_start) bist_start = 1'b0;
+
+    // a second start while busy must be ignored
+    repeat (30) @(negedge clk);
+    if (!hold_start) begin
+      check(bist_busy, {name, ": run ended before the second start"});
+      bist_start = 1'b1;
+      repeat (5) @(negedge clk);
+      bist_start = 1'b0;
+    end
+
+    wait_done(clocks);
+    @(negedge clk);
+    check(!tm && !sten && !s1 && !s2 && !be0 && !be1, {name, ": analog controls left on"});
+    if (expect_error !== 1'bx)
+      check(bist_error == expect_error, $sformatf("%s: bist_error %0b, expected %0b", name, bist_error, expect_error));
+    check(cycle_starts == (last - first + 1) * cycles,
+          $sformatf("%s: %0d cycles run, expected %0d", name, cycle_starts, (last - first + 1) * cycles));
+    check(sten_to_first_gate == 30, $sformatf("%s: first gate %0d clocks after sten, expected 30", name, sten_to_first_gate));
+
+    read_results();
+    for (int i = 0; i < MEASUREMENTS; i++) begin
+      if (i < first || i > last) begin
+        check(read_values[i] == saved_values[i], $sformatf("%s: result %0d outside the range changed", name, i));
+      end else if (ico_stopped) begin
+        check(read_values[i] == 0, $sformatf("%s: result %0d is %0d with the ICO stopped", name, i, read_values[i]));
+      end else if (!ico_stuck_high && expect_error !== 1'b1) begin
+        expected = cycles * gain_mhz_per_ua * step_ua(i) * GATE_US;
+        check(read_values[i] >= expected - tolerance && read_values[i] <= expected + tolerance,
+              $sformatf("%s: result %0d is %0d, expected %.1f", name, i, read_values[i], expected));
+        smallest_gate = (f0_mhz * GATE_US < smallest_gate) ? f0_mhz * GATE_US : smallest_gate;
+        if ((f0_mhz + gain_mhz_per_ua * step_ua(i)) * GATE_US < smallest_gate)
+          smallest_gate = (f0_mhz + gain_mhz_per_ua * step_ua(i)) * GATE_US;
+      end
+    end
+
+    read_status(error_bit, min_count);
+    check(error_bit == bist_error, {name, ": status error bit differs from bist_error"});
+    if (ico_stopped) check(min_count == 0, $sformatf("%s: smallest gate count %0d with the ICO stopped", name, min_count));
+    else if (expect_error === 1'b0)
+      check(min_count >= smallest_gate - 2 && min_count <= smallest_gate + 2,
+            $sformatf("%s: smallest gate count %0d, expected %.1f", name, min_count, smallest_gate));
+    $display("%s: %0d clocks, bist_error %0b, smallest gate %0d", name, clocks, bist_error, min_count);
+  endtask
+
+  // scenarios
+
+  initial begin
+    bit error_bit;
+    int min_count;
+
+    $timeformat(-9, 0, " ns", 10);
+    set_nominal_segments();
+    #1 rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+
+    // normal-mode decoder
+    for (int c = 0; c < 256; c++) begin
+      code = 8'(c);
+      repeat (2) @(negedge clk);
+      check(t_sel == 15'((1 << (c >> 4)) - 1) && b_sel == 4'(c & 15), $sformatf("decoder wrong at code %0d", c));
+      check(!tm && !s1 && !s2 && !sten && !be0 && !be1, "analog controls on in normal mode");
+    end
+    code = 8'd200;
+
+    run_and_check("production", 0, 19, 1'b0, 1'b0, 1'b0);
+    run_and_check("one cycle, thermometer part", 5, 9, 1'b1, 1'b0, 1'b0);
+    run_and_check("single measurement", 12, 12, 1'b1, 1'b0, 1'b0);
+    run_and_check("binary part", 0, 4, 1'b0, 1'b0, 1'b0);
+    check(t_sel == 15'h0fff && b_sel == 4'd8, "decoder not restored after the run");
+
+    // slow ico, 12 counts in every down gate
+    f0_mhz = 3.0;
+    run_and_check("slow ico", 0, 4, 1'b0, 1'b0, 1'b0);
+
+    // a -3 LSB step brings the up gate down to 3 MHz
+    f0_mhz = 14.25;
+    segment_t[9] = 12.0;
+    run_and_check("slow up gate", 13, 15, 1'b0, 1'b0, 1'b0);
+    set_nominal_segments();
+    f0_mhz = 18.0;
+
+    // at 2 MHz the read ends after the settle and the up gate has to wait
+    f0_mhz = 2.0;
+    run_and_check("very slow ico", 0, 1, 1'b0, 1'bx, 1'b0);
+    f0_mhz = 18.0;
+
+    // stopped ico
+    ico_stopped = 1'b1;
+    run_and_check("stopped ico", 0, 1, 1'b1, 1'b1, 1'b0);
+    ico_stopped = 1'b0;
+    run_and_check("recovery after stopped ico", 0, 1, 1'b1, 1'b0, 1'b0);
+
+    // ico stuck high in a down gate leaves the returned enable high
+    fork
+      run_and_check("ico stuck in a gate", 2, 3, 1'b1, 1'b1, 1'b0);
+      begin
+        wait (dut.gate === 1'b1);
+        repeat (20) @(posedge clk);
+        ico_stuck_high = 1'b1;
+        wait (s2 === 1'b1 && dut.gate === 1'b1);
+        check(bist_error, "read time-out did not set bist_error");
+      end
+    join
+    ico_stuck_high = 1'b0;
+    run_and_check("recovery after stuck ico", 2, 3, 1'b1, 1'b0, 1'b0);
+
+    // start held high runs once, and done and results hold
+    run_and_check("start held high", 0, 2, 1'b1, 1'b0, 1'b1);
+    save_results();
+    for (int i = 0; i < 600; i++) begin
+      @(negedge clk);
+      check(!bist_busy && bist_done && !tm && !sten, "a held start restarted the test");
+    end
+    read_results();
+    check(results_unchanged(), "results changed while start was held");
+    bist_start = 1'b0;
+    repeat (5) @(negedge clk);
+    check(bist_done, "done fell when start was released");
+    run_and_check("start after release", 0, 0, 1'b1, 1'b0, 1'b0);
+
+    // empty range
+    save_results();
+    start_run(7, 3, 1'b1);
+    repeat (6) @(negedge clk);
+    bist_start = 1'b0;
+    check(bist_done && bist_error && !bist_busy && !tm && !sten, "empty range not flagged");
+    read_results();
+    check(results_unchanged(), "empty range changed a result");
+    read_status(error_bit, min_count);
+    check(error_bit && min_count == 0, "empty range status wrong");
+
+    // a start held high through reset must wait for its next rising edge
+    bist_start = 1'b1;
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    for (int i = 0; i < 100; i++) begin
+      @(negedge clk);
+      check(!bist_busy && !bist_done && !tm, "a start held through reset started the test");
+    end
+    bist_start = 1'b0;
+    run_and_check("start after reset", 4, 5, 1'b1, 1'b0, 1'b0);
+
+    // registers 21 to 31 read zero
+    for (int i = 21; i < 32; i++) begin
+      result_sel = 5'(i);
+      #1;
+      check(result == 10'd0, $sformatf("result_sel %0d does not read zero", i));
+    end
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,118 @@
+# Serstep
+
+Serstep is an analog macro for a microcontroller's peripheral set on SKY130 (sky130A). It is an 8-bit segmented current-steering DAC with 15 thermometer segments of 16 units and 4 binary segments of 1, 2, 4 and 8 units. One unit is 1 uA, so full scale is 255 uA into a 2 kOhm res_high_po load on each side. A 5-bit trim sets full scale within -15.5 % to +15.5 % in 1 % steps, and an on-chip self-test measures the size of every segment step.
+
+The self-test measures steps, not levels. A switched-current memory device (M1) stores the current of code A. The code then steps to B, and only the difference flows through a second memory device (M2) into a current-controlled ring oscillator (ICO). An up/down counter in the logic counts the ICO down while A is stored and up while the difference flows, so the net count is the step. Both memory devices carry about one thermometer unit, so the DAC output moves by only a few millivolts between the two phases and the array's output impedance stays out of the measurement. The sequence is a zero-step baseline, the 4 binary bits and the 15 thermometer units, each over four 4 us gates.
+
+```
+ IREF  TRIM[4:0] EN                  code[7:0] clk rst_n bist_start   result_sel
+   |      |      |                        |      |    |      |             |
+ +-v------v------v-+  VBP,VBC   +---------v------v----v------v-------------v--+
+ |  serstep_ref    |----------->|  serstep_logic (SystemVerilog)             |
+ |  mirror, trim   |     |      |  decoder, sequencer, counter, results      |
+ +-----------------+     |      +---+-----------------------+------------^---+
+                         |  T[14:0],B[3:0]     TM,S1,S2,BE0,BE1,STEN     | cko
+ +-----------------------v--+       |                       |            |
+ |  serstep_array           |<------+                       |            |
+ |  19 cascoded PMOS        |  IOP  +--------------+  IIN +-v---------+  |  IICO  +-------------+
+ |  segments, diff switches |------>|  serstep_out |----->| serstep_sd|--------->| serstep_ico |--+
+ |                          |  ION  |  loads, S0,SL|      | M1,M2,C1  |          | ring, replica|
+ +--------------------------+------>|              |      +-----------+          +-------------+
+                                    +--+--------+--+
+                                       |        |
+                                     OUTP     OUTN
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/serstep.toml` in CI. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/serstep/` holds the run's report after `make check`.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| serstep_ref | cells/serstep_ref.spice | NMOS diode on IREF, trim legs of 84.5 % and 1 to 16 %, 40-unit PMOS master diode (VBP), replica cascode bias referred to VDD (VBC), power-down on EN |
+| serstep_array | cells/serstep_array.spice | 15 + 4 segments, each a source of n fingers, a low-threshold cascode, a low-threshold differential switch pair and a local driver |
+| serstep_out | cells/serstep_out.spice | 2 kOhm res_high_po loads, SL (IOP to OUTP) and S0 (IOP to IIN) with make-before-break from one TM pin |
+| serstep_sd | cells/serstep_sd.spice | M1 with cascode, C1 (cap_mim_m3_1, 2 pF) and S1; M2 with cascode through S2; bias sources IB0, IB1, IB2 and ISUB; output mirror M3 |
+| serstep_ico | cells/serstep_ico.spice | PMOS input diode, four-stage differential ring with symmetric loads and replica bias, differential-to-CMOS converter |
+| serstep_core | cells/serstep_core.spice | analog top of the five blocks |
+| serstep_logic | rtl/serstep_logic.sv, rtl/serstep_counter.sv | thermometer decoder, self-test sequencer, 10-bit up/down counter in the CKO domain, 20 result registers and a status register |
+
+### Logic ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk, rst_n | in | 1 | 10 MHz clock, asynchronous reset |
+| bist_first, bist_last | in | 5, 5 | range of measurements to run (0 and 19 in production) |
+| bist_cycles | in | 1 | 0 for two sample-and-difference cycles a measurement, 1 for one |
+| code | in | 8 | DAC code in normal mode |
+| bist_start | in | 1 | a rising edge starts the self-test (ignored while busy) |
+| bist_busy, bist_done, bist_error | out | 1 | status; done and the results hold until the next rising edge of bist_start |
+| result_sel, result | in, out | 5, 10 | result select (0 to 19, 20 for the status register, 21 to 31 read zero), signed count |
+| t_sel, b_sel | out | 15, 4 | segment controls |
+| tm, s1, s2, be0, be1, sten | out | 1 | analog controls |
+| cko | in | 1 | ICO clock |
+
+### Measurement table
+
+| Result | Name | Code A | Code B | Bias on |
+|---|---|---|---|---|
+| 0 | base | 15 | 15 | none |
+| 1 | b0 | 0 | 1 | IB0, IB1 |
+| 2 | b1 | 1 | 2 | IB0, IB1 |
+| 3 | b2 | 3 | 4 | IB0, IB1 |
+| 4 | b3 | 7 | 8 | IB0 |
+| 5 to 19 | t0 to t14 | 15 | segment Ti alone | none |
+
+S1 closes with TM and STEN and M1 settles for 2 us before the first cycle. In each cycle the counter counts down for 40 clocks with S1 closed, S1 opens, S2 closes one clock later, the code steps one clock after that, and after a 10-clock settle the counter counts up for 40 clocks. S2 stays closed until S1 closes again, so the DAC output always has a sink. The counter is read only after the gate enable has come back from the CKO domain, and a missing return within 2 us or a gate under 8 counts sets bist_error.
+
+## Tools
+
+The project needs the sign-off command `signoff`, which runs the benches at the corners of `signoff/serstep.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also uses ngspice 45 with the XSPICE d_cosim model and Icarus Verilog (ivlng), Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
+
+## Use
+
+Two commands do all the set-up on a fresh machine.
+
+```
+make selftest    # whole circuit at tt: base, b0 and t7 through the logic, prints the baseline and the step counts
+make check       # installs, builds, runs the tests and signoff run on every configuration in signoff/
+```
+
+`.ci/run` calls `make check`. One bench at one corner runs with `signoff sim signoff/serstep.toml BENCH --corner tt`.
+
+## Benches
+
+| Bench | Kind | Rows |
+|---|---|---|
+| dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread |
+| trim | command `benches/trim.py`, successive-approximation search at 27 C through `serstep.trim`, then full scale at the row's temperature | fs_error, fs_pretrim |
+| compliance | deck, full scale into the load and one segment into the memory input, against 0 V | compliance |
+| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current |
+| ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb |
+| thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 through the chain in parallel runs, against DC steps | thermo_step_error |
+| ico_startup | deck, STEN rising to a period within 1 % of its final value | ico_startup |
+| sd_settle | deck, M1 taking a 3 LSB step when S1 closes | sd_settle, sd_overshoot |
+| powerdown | deck, self-test blocks on their own supply with STEN low | powerdown |
+| logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset |
+| flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate | flow_violations, flow_setup, flow_hold |
+
+The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer bench runs `SERSTEP_JOBS` simulations at once (4 by default).
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | SPICE subcircuits, one block a file |
+| rtl/, tb/ | logic and its Icarus benches |
+| benches/ | ngspice decks, bench scripts and bench parts |
+| serstep/ | Python measurements: linearity, trim search, edge counting, step errors |
+| tests/ | pytest cases (tests/cases/) and planted faults (tests/faults/) |
+| flow/ | OpenROAD flow configuration and script |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design failures |
