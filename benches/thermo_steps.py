@@ -1,6 +1,8 @@
-"""Thermometer steps through the whole self-test chain against DC-measured steps.
+"""Thermometer steps through the sample-and-difference circuit and the ICO against DC-measured steps.
 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+The controls follow the sequencer's clock timing with one cycle a measurement, and the counter is
+emulated by counting ICO rising edges inside each gate, so the counts carry the counter's quantisation.
 """
 
 import concurrent.futures
@@ -12,20 +14,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from serstep.edges import EdgeError, load_waveform, rising_edges  # noqa: E402
 from serstep.steps import StepError, net_counts, step_errors  # noqa: E402
 
 ROOT = Path.cwd()
 SEGMENTS = 15
+BASE = 0
 FIRST_THERMO = 5
-GROUP = 3
+GROUP = 4
 JOBS = int(os.environ.get("SERSTEP_JOBS", "4"))
 
-# logic timing from the sequencer: start edge to busy, warm-up, one single-cycle measurement
-START_US = 1.0
-WARMUP_US = 2.3
-MEASUREMENT_US = 10.9
-MARGIN_US = 0.6
+# sequencer timing in us: test mode and S1 at TEST_US, first S1 period after the warm-up
+TEST_US = 0.5
+WARMUP_US = 2.0
+SETTLE_US = 1.0
+GATE_US = 4.0
+CLOCK_US = 0.1
 READ_US = 0.3
+MEASUREMENT_US = 2 * (SETTLE_US + GATE_US) + 2 * CLOCK_US + READ_US
+EDGE_NS = 0.2
 
 
 class BenchError(RuntimeError):
@@ -39,93 +46,63 @@ def environment():
         raise BenchError(f"{missing} is not set; run this bench through signoff")
 
 
+def code_bits(index, phase):
+    # (thermometer bits, binary bits) of code A or B of a base or thermometer measurement
+    if index == BASE or phase == "a":
+        return 0, 15
+    return 1 << (index - FIRST_THERMO), 0
+
+
+def schedule(indices):
+    """Gate windows and control edges of one run, in us."""
+    gates = []
+    s1 = [(TEST_US, 1)]
+    s2 = []
+    thermo = {k: [(0.0, 0)] for k in range(SEGMENTS)}
+    binary = {k: [(0.0, 0)] for k in range(4)}
+
+    def set_code(time_us, index, phase):
+        t_bits, b_bits = code_bits(index, phase)
+        for k in range(SEGMENTS):
+            thermo[k].append((time_us, (t_bits >> k) & 1))
+        for k in range(4):
+            binary[k].append((time_us, (b_bits >> k) & 1))
+
+    start = TEST_US + WARMUP_US
+    set_code(TEST_US, indices[0], "a")
+    for number, index in enumerate(indices):
+        if number > 0:
+            s1.append((start, 1))
+            s2.append((start, 0))
+            set_code(start, index, "a")
+        down = (start + SETTLE_US, start + SETTLE_US + GATE_US)
+        s1.append((down[1], 0))
+        s2.append((down[1] + CLOCK_US, 1))
+        set_code(down[1] + 2 * CLOCK_US, index, "b")
+        up_start = down[1] + 2 * CLOCK_US + SETTLE_US
+        up = (up_start, up_start + GATE_US)
+        gates.append((index, down, up))
+        start += MEASUREMENT_US
+    stop = gates[-1][2][1] + CLOCK_US
+    return gates, s1, s2, thermo, binary, stop
+
+
+def pwl(name, node, points):
+    text = ["0 0"]
+    level = 0
+    for time_us, new in points:
+        if new != level:
+            text.append(f"{time_us:.4f}u {{{level}*vdd}}")
+            text.append(f"{time_us + EDGE_NS * 1e-3:.5f}u {{{new}*vdd}}")
+            level = new
+    return [f"v{name} {node}_source 0 pwl({' '.join(text)})", f"r{name} {node}_source {node} 1k"]
+
+
 def common_lines(env):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     return [
         f".include {env['HEADER']}",
         f".include {env['NETLIST']}",
-        f".include {kit}",
         f".include {ROOT / 'cells/serstep_core.spice'}",
-    ]
-
-
-def chain_circuit():
-    text = (ROOT / "benches/parts/chain_circuit.spice").read_text()
-    return text.replace("$ROOT", str(ROOT))
-
-
-def level_source(name, bits):
-    # static pins through a source resistance
-    lines = []
-    for bit, high in enumerate(bits):
-        node = f"{name}{bit}"
-        value = "{vccd}" if high else "0"
-        lines.append(f"v{node} {node}_source 0 {value}")
-        lines.append(f"r{node} {node}_source {node} 1k")
-    return lines
-
-
-def bits(value, width=5):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def pwl_select(reads):
-    # result_sel steps through the reads with 0.2 ns edges
-    lines = []
-    for bit in range(5):
-        points = ["0 0"]
-        level = 0
-        for time_us, index in reads:
-            new = (index >> bit) & 1
-            if new != level:
-                points.append(f"{time_us:.4f}u {{{level}*vccd}}")
-                points.append(f"{time_us + 0.0002:.4f}u {{{new}*vccd}}")
-                level = new
-        node = f"sel{bit}"
-        lines.append(f"v{node} {node}_source 0 pwl({' '.join(points)})")
-        lines.append(f"r{node} {node}_source {node} 1k")
-    return lines
-
-
-def selftest_deck(env, first, last):
-    count = last - first + 1
-    done_us = START_US + WARMUP_US + count * MEASUREMENT_US
-    reads = [(done_us + MARGIN_US + k * READ_US, first + k) for k in range(count)]
-    stop_us = reads[-1][0] + READ_US
-    lines = [f"Serstep self-test measurements {first} to {last}, one cycle each"]
-    lines += common_lines(env)
-    lines.append(".param iref=10u")
-    lines.append(".csparam half={vccd/2}")
-    lines.append(chain_circuit())
-    lines.append(f"vstart start_source 0 pwl(0 0 {START_US}u 0 {START_US + 0.0002}u {{vccd}} "
-                 f"{START_US + 0.5}u {{vccd}} {START_US + 0.5002}u 0)")
-    lines.append("rstart start_source bist_start 100")
-    lines.append("rcycles vccd cycles 1k")
-    lines += level_source("first", bits(first))
-    lines += level_source("last", bits(last))
-    lines += pwl_select(reads)
-    lines += [".control", "set num_threads=1", "set xtrtol=7", "save result done error",
-              f"tran 1n {stop_us:.4f}u",
-              f"meas tran done_level find v(done) at={done_us + MARGIN_US - 0.1:.4f}u"]
-    for time_us, index in reads:
-        lines.append(f"meas tran result_{index} find v(result) at={time_us + READ_US / 2:.4f}u")
-    lines.append(f"meas tran error_level find v(error) at={reads[0][0]:.4f}u")
-    lines.append("let done_ok = done_level gt half")
-    lines.append("let error_high = error_level gt half")
-    lines.append('echo "done_ok = $&done_ok"')
-    lines.append('echo "error_high = $&error_high"')
-    for _, index in reads:
-        lines.append(f'echo "result_{index} = $&result_{index}"')
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def dc_deck(env):
-    # code 15, then each thermometer segment alone, normal mode, into the load
-    controls = [f"t{k}" for k in range(SEGMENTS)] + [f"b{k}" for k in range(4)]
-    lines = ["Serstep thermometer steps, DC into the load"]
-    lines += common_lines(env)
-    lines += [
         "vdd vdd 0 {vdd}",
         "iref vdd iref 10u",
         "rref vdd iref 100meg",
@@ -133,14 +110,46 @@ def dc_deck(env):
         "ren en_source en 1k",
         "rtrimlow trimlow 0 1k",
         "rtrimhigh vdd trimhigh 1k",
-        "rtest test 0 1k",
     ]
+
+
+def core_line(controls):
+    return ("xcore vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en "
+            + " ".join(controls) + " outp outn cko serstep_core")
+
+
+def selftest_deck(env, name, indices):
+    gates, s1, s2, thermo, binary, stop = schedule(indices)
+    lines = [f"Serstep self-test measurements {indices[0]} to {indices[-1]}, one cycle each"]
+    lines += common_lines(env)
+    for k in range(SEGMENTS):
+        lines += pwl(f"t{k}", f"t{k}", thermo[k])
+    for k in range(4):
+        lines += pwl(f"b{k}", f"b{k}", binary[k])
+    lines += pwl("tm", "tm", [(TEST_US, 1)])
+    lines += pwl("sten", "sten", [(TEST_US, 1)])
+    lines += pwl("s1", "s1", s1)
+    lines += pwl("s2", "s2", s2)
+    lines += ["rbe0 be0 0 1k", "rbe1 be1 0 1k", "ccko cko 0 5f"]
+    controls = [f"t{k}" for k in range(SEGMENTS)] + [f"b{k}" for k in range(4)]
+    controls += ["tm", "s1", "s2", "be0", "be1", "sten"]
+    lines.append(core_line(controls))
+    lines += [".control", "set num_threads=1", "save v(cko)", f"tran 0.5n {stop:.4f}u",
+              f"wrdata {name}.cko v(cko)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", gates
+
+
+def dc_deck(env):
+    # code 15, then each thermometer segment alone, normal mode, into the load
+    controls = [f"t{k}" for k in range(SEGMENTS)] + [f"b{k}" for k in range(4)]
+    lines = ["Serstep thermometer steps, DC into the load"]
+    lines += common_lines(env)
+    lines.append("rtest test 0 1k")
     for name in controls:
         high = "{vdd}" if name.startswith("b") else "0"
         lines.append(f"v{name} {name}_source 0 {high}")
         lines.append(f"r{name} {name}_source {name} 1k")
-    lines.append("xcore vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en "
-                 + " ".join(controls) + " test test test test test test outp outn cko serstep_core")
+    lines.append(core_line(controls + ["test"] * 6))
     lines += [".csparam vdd_level={vdd}", ".control", "set num_threads=1",
               "op", "let level = v(outp)", 'echo "level_base = $&level"']
     for bit in range(4):
@@ -155,13 +164,15 @@ def dc_deck(env):
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
-def run(name, text, directory):
+def simulate(name, text, directory):
     path = directory / f"{name}.sp"
     path.write_text(text)
     log = directory / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"{log}: ngspice exited with {status}")
     figures = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
@@ -170,9 +181,27 @@ def run(name, text, directory):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise BenchError(f"{log}: unreadable figure line {line!r}")
-    if status != 0:
-        raise BenchError(f"{log}: ngspice exited with {status}")
     return figures
+
+
+def edges_in(edges, window):
+    start, stop = window
+    return int(((edges >= start) & (edges < stop)).sum())
+
+
+def gate_counts(path, gates, level):
+    """Net count of each measurement, up gate less down gate, as the counter sees it."""
+    time, value = load_waveform(path)
+    edges = rising_edges(time, value, level)
+    counts = {}
+    for index, down, up in gates:
+        down_s = (down[0] * 1e-6, down[1] * 1e-6)
+        up_s = (up[0] * 1e-6, up[1] * 1e-6)
+        down_count = edges_in(edges, down_s)
+        if down_count < 8 or edges_in(edges, up_s) < 8:
+            raise BenchError(f"{path}: fewer than 8 ICO edges in a gate of measurement {index}")
+        counts[index] = edges_in(edges, up_s) - down_count
+    return counts
 
 
 def need(figures, name, source):
@@ -185,41 +214,37 @@ def main():
     env = environment()
     directory = Path(env["DIR"])
     directory.mkdir(parents=True, exist_ok=True)
+    level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
 
-    jobs = {"dc": dc_deck(env), "base": selftest_deck(env, 0, 0)}
-    for first in range(FIRST_THERMO, FIRST_THERMO + SEGMENTS, GROUP):
-        last = min(first + GROUP - 1, FIRST_THERMO + SEGMENTS - 1)
-        jobs[f"steps_{first}_{last}"] = selftest_deck(env, first, last)
+    thermo = list(range(FIRST_THERMO, FIRST_THERMO + SEGMENTS))
+    groups = [[BASE] + thermo[:GROUP - 1]]
+    groups += [thermo[k:k + GROUP] for k in range(GROUP - 1, SEGMENTS, GROUP)]
+
+    decks = {}
+    for number, indices in enumerate(groups):
+        name = f"steps_{number}"
+        decks[name] = selftest_deck(env, name, indices)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(run, name, text, directory) for name, text in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
+        dc_future = pool.submit(simulate, "dc", dc_deck(env), directory)
+        futures = {name: pool.submit(simulate, name, text, directory) for name, (text, _) in decks.items()}
+        dc = dc_future.result()
+        for future in futures.values():
+            future.result()
 
-    for name, figures in results.items():
-        if name == "dc":
-            continue
-        if need(figures, "done_ok", name) != 1:
-            raise BenchError(f"{name}: the self-test was not done before the read")
-        if need(figures, "error_high", name) != 0:
-            raise BenchError(f"{name}: bist_error set")
+    counts = {}
+    for name, (_, gates) in decks.items():
+        counts.update(gate_counts(directory / f"{name}.cko", gates, level))
+    missing = [index for index in [BASE] + thermo if index not in counts]
+    if missing:
+        raise BenchError(f"no count for measurements {missing}")
 
-    dc = results["dc"]
     base_level = need(dc, "level_base", "dc")
     dc_steps = [need(dc, f"level_t{k}", "dc") - base_level for k in range(SEGMENTS)]
-
-    baseline = need(results["base"], "result_0", "base")
-    counts = {}
-    for name, figures in results.items():
-        for key, value in figures.items():
-            if key.startswith("result_") and name != "base":
-                counts[int(key.split("_")[1])] = value
-    missing = [FIRST_THERMO + k for k in range(SEGMENTS) if FIRST_THERMO + k not in counts]
-    if missing:
-        raise BenchError(f"no result for measurements {missing}")
-    selftest = net_counts([counts[FIRST_THERMO + k] for k in range(SEGMENTS)], baseline)
-
+    selftest = net_counts([counts[index] for index in thermo], counts[BASE])
     errors = step_errors(dc_steps, selftest)
-    print(f"baseline_counts = {baseline:g}")
+
+    print(f"baseline_counts = {counts[BASE]}")
     for k in range(SEGMENTS):
         print(f"t{k}_step_counts = {selftest[k]:g}")
         print(f"t{k}_dc_step_mv = {dc_steps[k] * 1e3:.5g}")
@@ -230,6 +255,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, StepError, OSError) as error:
+    except (BenchError, StepError, EdgeError, OSError) as error:
         print(f"thermo_steps: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,54 +16,76 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - Memory-node switches at ss, -40 C, 1.62 V. A standard-threshold NMOS or a transmission gate at a 0.85 V node is below threshold, so S0, S1 and S2 stay open.
      - serious
      - Memory node at or below 0.70 V with low-threshold M1 and M2. S0, S1 and S2 are NMOS-only nfet_01v8_lvt, L of 0.5 um or more, gates at VDD. Open S0 leaks under 10 nA at ff, 85 C.
-     - TBD
+     - compliance row, memory-input case, at every corner (S0 drop 25 mV at ss); function row at every corner; sd_settle row. The memory node sits at 0.57 V at tt and 0.63 V at ss, -40 C, 1.62 V. The open-S0 leakage is printed by the compliance bench at about 0.2 V across S0 only, so the 10 nA case at ff, 85 C with the full drop is not run yet.
    * - R2
      - Array stack. The on switch puts the cascode drain at Vsg of the switch, leaving too little room for the source and cascode with a standard-threshold switch.
      - serious
      - pfet_01v8_lvt switches, with VDD minus Vsg(switch) minus both saturation voltages above 100 mV.
-     - TBD
+     - compliance row at every corner, dnl and inl rows at every corner. The compliance bench prints the source and cascode Vsd of segment t0.
    * - R3
      - Merged segments. One wide device per segment has a different threshold from a unit, giving -0.67 LSB DNL at every major carry.
      - serious
      - Each segment is one device of n fingers at the unit finger width, never m. Per-unit current of every segment equal within 0.1 % at nominal.
-     - TBD
+     - unit_spread row (0.1 % at tt, no mismatch) from the dac_sweep bench. At ss and ff the spread is 0.3 to 0.4 %, inside the DNL and INL rows.
    * - R4
      - Fixed sequence. Only all 20 measurements could run, which made the transistor benches too long.
      - serious
      - Static inputs bist_first, bist_last and bist_cycles.
-     - TBD
+     - chain bench runs measurements 0 and 1, then 12, with one cycle each; thermo_steps runs groups of three; the logic bench covers every range and both cycle settings.
    * - R5
      - The count read races the synchroniser for a slow ICO.
      - serious
      - Gate enable returned to the clk domain, read only after it is seen low, 2 us time-out sets bist_error.
-     - TBD
+     - logic bench with 3 MHz, 2 MHz, stopped and stuck ICO models, and a check at every gate opening that the last count was read and the direction turned.
    * - R6
      - A count file cut inside its last number still parses.
      - serious
      - Final line ``end 20`` and a newline. Tests cut a good file at every byte.
-     - TBD
+     - not covered yet: the count file and its reader are part of the model work, listed in signoff/pending.
    * - R7
      - A stopped ICO gives a well-formed all-zero file that passes a one-sided check.
      - serious
      - Status line with bist_error and the smallest gate count. Every gate is checked against 8 counts, and reconstruction refuses bad input.
-     - TBD
+     - logic bench (stopped ICO sets bist_error, status register holds the smallest gate count); the reconstruction checks are part of the model work, listed in signoff/pending.
    * - R8
      - Quantisation margin at the slow corner with counts per LSB worked from f/I.
      - minor
      - Centre 15 counts per LSB at tt from df/dI, at least 12 at ss, at most 19 at ff.
-     - TBD
+     - counts_per_lsb row at every corner (15.3 at tt, 13.7 at ss, 17.6 at ff on the schematic core).
    * - R9
      - Reconstruction budget missing, since errors add up along the code.
      - minor
      - Budget of 0.13 and 0.22 LSB at 0.035 LSB a measurement.
-     - TBD
+     - not covered yet: selftest_dnl and selftest_inl rows are pending with the model.
    * - R10
      - CPU time of CI.
      - minor
      - About 160 CPU-minutes in all, thermometer bench split into parallel runs.
-     - TBD
+     - CI wall time printed by .ci/run on every landing. The budget is not met: the whole chain runs at about 20 CPU-seconds a simulated microsecond, four times the plan's figure, so the chain bench takes about 15 CPU-minutes a corner and the thermometer bench about 80. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost, and it is listed in signoff/pending.
    * - R11
      - result_sel 20 to 31 read unknown values.
      - minor
      - 20 reads the status register and 21 to 31 read zero.
-     - TBD
+     - logic_reset row: the reset test reads all 32 values of result_sel.
+
+A second review of the plan and the specification, also by reading alone, added two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A self-test that reports the same count for every step still meets the thermometer step row and the model rows, because with no planted errors all normalised steps are equal and the array's own DNL and INL lie inside the model limits.
+     - serious
+     - Fixed cases with known unequal segment errors of 0.5 to 1 LSB in both directions, run through the DC and the self-test path on the same array and held to the same limits.
+     - not covered yet: listed in signoff/pending as known_segment_errors.
+   * - S2
+     - A bist_start held high until bist_done restarts the self-test at once, so done lasts one clock and the results are overwritten while they are read.
+     - serious
+     - The sequencer starts only on a rising edge of bist_start, and bist_done and the results hold until the next rising edge.
+     - logic bench, case with bist_start held high through a run.
