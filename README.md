@@ -27,7 +27,30 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/serstep.toml` in CI. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/serstep/` holds the run's report after `make check`.
 
-RESULTS_TABLE
+| Row | Limit | Figure, worst case | Corners | Source |
+|---|---|---|---|---|
+| DNL, after gain and offset removal | within 0.5 LSB | 0.168 LSB (ss, seed 18) | tt, ss, ff, 20 seeds each | schematic, run A |
+| INL, after gain and offset removal | within 0.7 LSB | 0.229 LSB (ss, seed 18) | tt, ss, ff, 20 seeds each | schematic, run A |
+| Full-scale error after trim | within 3 % | -2.15 % (ss, -40 C), range -2.15 to +1.27 % | tt, ss, ff at -40, 27, 85 C | schematic, run A |
+| Full-scale error before trim (reported) | none | -3.22 to +2.06 %, -0.57 % at tt | tt, ss, ff | schematic, run A |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0039 LSB (ff) | tt, ss, ff, load and memory input | schematic, run A |
+| Counts per LSB in a 4 us gate | 8 to 20 | 13.7 (ss), 15.3 (tt), 17.7 (ff) | tt, ss, ff | schematic, run A |
+| ICO start-up from STEN | at most 1000 ns | 342 ns (tt), 219 to 342 ns | tt, ss, ff | schematic, run A |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 61 ns (ff), 42 to 61 ns | tt, ss, ff | schematic, run A |
+| Memory overshoot (project row) | at most 25 % | 0.007 % | tt, ss, ff | schematic, run A |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0022 % | tt | schematic, run A |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | 16 and 14 counts, baseline 0 | tt | schematic, run B |
+| Test-mode supply current | at most 1.3 mA | 0.372 mA | tt | schematic, run B |
+| Self-test blocks powered down (stretch) | at most 2 uA | 0.31 uA | ff | schematic, run A |
+| Logic bench failures | 0 | 0 | Icarus | run A |
+| Unknown outputs after reset | 0 | 0 | Icarus | run A |
+| Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | run A |
+| Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | run A |
+| Thermometer step error against DC steps | at most 0.15 LSB | not reached | tt, ss, ff | pending |
+| Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
+| Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
+
+Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic. The whole-circuit rows at ss and ff have no figure yet.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -115,4 +138,4 @@ The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by defau
 | tests/ | pytest cases (tests/cases/) and planted faults (tests/faults/) |
 | flow/ | OpenROAD flow configuration and script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | datasheet, design review table, design failures and the datasheet plots |
