@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - CPU time of CI.
      - minor
      - About 160 CPU-minutes in all, thermometer bench split into parallel runs.
-     - CI wall time printed by .ci/run on every landing. The budget is not met: the whole chain runs at about 20 CPU-seconds a simulated microsecond, four times the plan's figure, so the chain bench takes about 15 CPU-minutes a corner and the thermometer bench about 80. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost, and it is listed in signoff/pending.
+     - CI wall time printed by .ci/run on every landing. The budget is not met: the whole chain runs at about 20 CPU-seconds a simulated microsecond, four times the plan's figure, so the chain bench takes about 15 CPU-minutes a corner and the thermometer bench about 80. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost.
    * - R11
      - result_sel 20 to 31 read unknown values.
      - minor
