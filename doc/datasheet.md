@@ -29,18 +29,18 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 | Memory settling after S1 closes (project row) | at most 1000 ns | 61 ns (ff), 42 to 61 ns | tt, ss, ff | schematic, run A |
 | Memory overshoot (project row) | at most 25 % | 0.007 % | tt, ss, ff | schematic, run A |
 | Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0022 % | tt | schematic, run A |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | 16 and 14 counts, baseline 0 | tt | schematic, run B |
-| Test-mode supply current | at most 1.3 mA | 0.372 mA | tt | schematic, run B |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 16 and 14, ss 13 and 14, ff 16 and 17 counts | tt, ss, ff | schematic, run D |
+| Test-mode supply current | at most 1.3 mA | 0.372 mA (0.353 at ss, 0.398 at ff) | tt | schematic, run D |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.31 uA | ff | schematic, run A |
 | Logic bench failures | 0 | 0 | Icarus | run A |
 | Unknown outputs after reset | 0 | 0 | Icarus | run A |
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | run A |
 | Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | run A |
-| Thermometer step error against DC steps (the row asks for the extracted layout) | at most 0.15 LSB | 0.034 LSB at tt, worst of 15 | tt | schematic, run C |
+| Thermometer step error against DC steps (the row asks for the extracted layout) | at most 0.15 LSB | 0.034 LSB at tt, 0.097 LSB at ss, worst of 15 | tt, ss | schematic, run D |
 | Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
 | Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
 
-Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic, and run C is `signoff sim signoff/serstep.toml thermo_steps --corner tt` with the thermometer bench as it now stands. The whole-circuit rows at ss and ff have no figure yet.
+Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic, and run C is `signoff sim signoff/serstep.toml thermo_steps --corner tt` with the thermometer bench as it now stands. Run D is `.ci/run` in a clean clone of commit c597039, the same circuits, logic and thermometer bench as the landed state with shorter bench time-outs. Its thermometer figure at ff was not read before these documents were written.
 
 ## Main curves
 
@@ -60,4 +60,4 @@ The trim scales the unit as 0.845 + 0.01 x TRIM (TRIM from 0 to 31), so full sca
 
 ## Power
 
-The test-mode supply current at tt is 0.372 mA (run B), against 1.3 mA. With STEN low the self-test blocks draw 0.31 uA at ff, 85 C (run A).
+The test-mode supply current at tt is 0.372 mA (runs B and D), against 1.3 mA. With STEN low the self-test blocks draw 0.31 uA at ff, 85 C (run A).
