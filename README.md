@@ -46,11 +46,11 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | Unknown outputs after reset | 0 | 0 | Icarus | run A |
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | run A |
 | Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | run A |
-| Thermometer step error against DC steps (the row asks for the extracted layout) | at most 0.15 LSB | 0.034 LSB at tt, 0.097 LSB at ss, worst of 15 | tt, ss | schematic, run D |
+| Thermometer step error against DC steps (the row asks for the extracted layout) | at most 0.15 LSB | 0.034 LSB at tt, 0.097 LSB at ss, 0.040 LSB at ff, worst of 15 | tt, ss, ff | schematic, run D |
 | Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
 | Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
 
-Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic, and run C is `signoff sim signoff/serstep.toml thermo_steps --corner tt` with the thermometer bench as it now stands. Run D is `.ci/run` in a clean clone of commit c597039, the same circuits, logic and thermometer bench as the landed state with shorter bench time-outs. Its thermometer figure at ff was not read before these documents were written.
+Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic, and run C is `signoff sim signoff/serstep.toml thermo_steps --corner tt` with the thermometer bench as it now stands. Run D is `.ci/run` in a clean clone of commit c597039, the same circuits, logic and thermometer bench as the landed state with shorter bench time-outs. In run D every row met its limit except the model rows, which are not built, and signoff failed the pending list for two rows that no longer fail, which were then removed.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
