@@ -9,8 +9,9 @@ setup:
 	bash scripts/setup.sh
 
 include mk/logic.mk
+include mk/layout.mk
 
-build: logic
+build: logic layout
 
 test: build logic-synth
 	$(PYTHON) -m pytest -q tests

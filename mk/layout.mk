@@ -1,0 +1,20 @@
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/serstep_*.tcl layout/serstep_*.py)))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+# magic's device generators, run in batch from the build folder
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || { tail -n 30 $*.magic.log; exit 1; }
+	test -s $@
+
+# klayout.db scripts
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+	test -s $@
