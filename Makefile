@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test check signoff selftest clean
+.PHONY: all setup build test check signoff selftest plots clean
 
 all: build
 
@@ -28,6 +28,13 @@ check: setup test signoff
 
 selftest: setup build
 	signoff sim signoff/serstep.toml chain --corner tt
+
+# datasheet plots from runs at tt
+PLOT_RUNS := build/signoff/serstep.sim
+plots: setup build
+	signoff sim signoff/serstep.toml dac_sweep --corner tt
+	signoff sim signoff/serstep.toml ico_startup --corner tt
+	$(PYTHON) scripts/plots.py $(PLOT_RUNS).dac_sweep/spec/dac_sweep/tt $(PLOT_RUNS).ico_startup/spec/ico_startup/tt
 
 clean:
 	rm -rf build

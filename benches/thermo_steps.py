@@ -1,10 +1,3 @@
-"""Thermometer steps through the sample-and-difference circuit and the ICO against DC-measured steps.
-
-Runs from the project root under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
-The controls follow the sequencer's clock timing with one cycle a measurement, and the counter is
-emulated by counting ICO rising edges inside each gate, so the counts carry the counter's quantisation.
-"""
-
 import concurrent.futures
 import os
 import re
@@ -15,14 +8,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from serstep.edges import EdgeError, load_waveform, rising_edges  # noqa: E402
-from serstep.steps import StepError, net_counts, step_errors  # noqa: E402
+from serstep.planted import PlantError, planted_array, planted_core, read_pattern  # noqa: E402
+from serstep.steps import StepError, net_counts, normalised, step_errors  # noqa: E402
 
 ROOT = Path.cwd()
 SEGMENTS = 15
 BASE = 0
 FIRST_THERMO = 5
 GROUP = 4
-JOBS = int(os.environ.get("SERSTEP_JOBS", "4"))
+JOBS = int(os.environ.get("SERSTEP_JOBS", "1"))
+PATTERN = os.environ.get("SERSTEP_THERMO_PATTERN", "tests/cases/thermo_planted.txt")
 
 # sequencer timing in us: test mode and S1 at TEST_US, first S1 period after the warm-up
 TEST_US = 0.5
@@ -33,6 +28,7 @@ CLOCK_US = 0.1
 READ_US = 0.3
 MEASUREMENT_US = 2 * (SETTLE_US + GATE_US) + 2 * CLOCK_US + READ_US
 EDGE_NS = 0.2
+STEP_NS = 0.75
 
 
 class BenchError(RuntimeError):
@@ -102,7 +98,7 @@ def common_lines(env):
     return [
         f".include {env['HEADER']}",
         f".include {env['NETLIST']}",
-        f".include {ROOT / 'cells/serstep_core.spice'}",
+        f".include {env['PLANTED']}",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 10u",
         "rref vdd iref 100meg",
@@ -115,7 +111,7 @@ def common_lines(env):
 
 def core_line(controls):
     return ("xcore vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en "
-            + " ".join(controls) + " outp outn cko serstep_core")
+            + " ".join(controls) + " outp outn cko serstep_core_planted")
 
 
 def selftest_deck(env, name, indices):
@@ -134,7 +130,7 @@ def selftest_deck(env, name, indices):
     controls = [f"t{k}" for k in range(SEGMENTS)] + [f"b{k}" for k in range(4)]
     controls += ["tm", "s1", "s2", "be0", "be1", "sten"]
     lines.append(core_line(controls))
-    lines += [".control", "set num_threads=1", "save v(cko)", f"tran 0.5n {stop:.4f}u",
+    lines += [".control", "set num_threads=1", "save v(cko)", f"tran {STEP_NS}n {stop:.4f}u",
               f"wrdata {name}.cko v(cko)", ".endc", ".end"]
     return "\n".join(lines) + "\n", gates
 
@@ -210,10 +206,23 @@ def need(figures, name, source):
     return figures[name]
 
 
+def write_planted(env, directory):
+    """Array and core copies with the pattern's segment errors, beside the run's decks."""
+    errors = read_pattern((ROOT / PATTERN).read_text())
+    netlist = Path(env["NETLIST"]).read_text()
+    array, array_name = planted_array(netlist, errors)
+    core, _ = planted_core((ROOT / "cells/serstep_core.spice").read_text(), array_name)
+    path = directory / "planted.spice"
+    path.write_text(array + "\n" + core)
+    return path, errors
+
+
 def main():
     env = environment()
     directory = Path(env["DIR"])
     directory.mkdir(parents=True, exist_ok=True)
+    planted_path, planted = write_planted(env, directory)
+    env["PLANTED"] = str(planted_path)
     level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
 
     thermo = list(range(FIRST_THERMO, FIRST_THERMO + SEGMENTS))
@@ -251,10 +260,18 @@ def main():
     for error in errors:
         print(f"step_error_lsb = {abs(error):.4f}")
 
+    # planted segments as each path sees them, against the mean step
+    dc_relative = normalised(dc_steps, "DC step")
+    selftest_relative = normalised(selftest, "self-test step")
+    for k in sorted(planted):
+        print(f"t{k}_planted_lsb = {planted[k]:+.2f}")
+        print(f"t{k}_dc_estimate_lsb = {dc_relative[k] - 1:+.4f}")
+        print(f"t{k}_selftest_estimate_lsb = {selftest_relative[k] - 1:+.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, StepError, EdgeError, OSError) as error:
+    except (BenchError, StepError, EdgeError, PlantError, OSError) as error:
         print(f"thermo_steps: {error}", file=sys.stderr)
         sys.exit(1)
