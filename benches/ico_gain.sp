@@ -47,14 +47,14 @@ alterparam codea=15
 alterparam codeb=15
 alterparam biason=0
 reset
-tran 0.5n 12.8u
+tran 0.75n 12.8u
 wrdata ico_gain_base.txt v(cko)
 
 alterparam codea=0
 alterparam codeb=1
 alterparam biason=1
 reset
-tran 0.5n 12.8u
+tran 0.75n 12.8u
 wrdata ico_gain_b0.txt v(cko)
 .endc
 .end
