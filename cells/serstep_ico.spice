@@ -11,8 +11,8 @@ xinoff iico sten vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * replica half-cell
 xrt rtail iico vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp vcn vss rtail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xrb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xrd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xrb vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xvcncap vss vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ring
@@ -44,16 +44,13 @@ xpp outm inp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xpm outp inm tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * symmetric loads
-xdm outm outm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ narrow and long, so the swing is mostly overdrive
-xbm outm vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xdp outp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xbp outp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xdm outm outm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ narrow and long, so the swing is mostly overdrive
+xbm outm vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xdp outp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xbp outp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * timing capacitors
-xcm vdd outm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate cap, not mim: thinner oxide at ff and thicker at ss offset the loads, where mim would add to them
-xcp vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm vdd outm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate cap, not mim: thinner oxide at ff and thicker at ss offset the loads, where mim would add to them
+xcp vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short, since the drawn ring wiring adds about 16 ff a node
 
-* wire
-cwm outm vss 2f
-cwp outp vss 2f
 .ends
