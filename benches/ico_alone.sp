@@ -24,13 +24,14 @@ xload cko q 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(cko) i(vsense)
+save v(cko) v(iico) i(vsense)
 
 alterparam istep=0
 reset
 tran 0.5n 10.8u
 meas tran ibase_down avg i(vsense) from=1.5u to=5.5u
 meas tran ibase_up avg i(vsense) from=6.7u to=10.7u
+meas tran iico_v avg v(iico) from=1.5u to=5.5u
 let base_change = ibase_up - ibase_down
 let input_ua = ibase_down / 1e-6
 set base_change = $&base_change

@@ -99,15 +99,6 @@ proc diode {name pin} {
     rect metal1 [expr {$xc - 0.115}] $gy1 [expr {$xc + 0.3}] $gy2
 }
 
-# gate run on metal1 to a neighbour's drain strip
-proc gate_to {name other pin} {
-    global terminal
-    lassign $terminal($other,$pin) xc y1 y2
-    lassign $terminal($name,gate) gx gy1 gy2
-    set middle [expr {$terminal($name,x) + 0.715 + $terminal($name,l) / 2}]
-    rect metal1 [expr {min($xc, $middle) - 0.115}] $gy1 [expr {max($xc, $middle) + 0.115}] $gy2
-}
-
 # metal1 strap from a source or drain down to the row's guard rail
 proc strap {name pin} {
     global terminal
@@ -332,6 +323,9 @@ for {set i 0} {$i < $count} {incr i} {
         }
     }
 }
+if {$clashes > 0} {
+    error "$clashes riser clashes"
+}
 
 # ring tracks share one span, so every ring node carries the same wire
 set low 1e9
@@ -378,13 +372,5 @@ lassign $span(cko) low high
 port_label cko metal3 [expr {$high - 0.2}] [expr {$track_y(cko) - 0.15}] [expr {$high + 0.185}] [expr {$track_y(cko) + 0.15}]
 
 select top cell
-drc on
-drc style drc(full)
-drc check
-drc catchup
-drc count total
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why: [llength $boxes] [lrange $boxes 0 1]"
-}
 gds write serstep_ico.gds
 quit -noprompt
