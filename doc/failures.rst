@@ -119,3 +119,39 @@ Symptom: measures failed and a stray file appeared in the run folder.
 Cause: ``{vdd/2}`` is not evaluated in a ``.control`` block, and ``>`` inside ``let`` or ``if`` is a file redirect.
 
 Fix: levels come in through ``.csparam``, and comparisons use ``gt`` and ``lt``.
+
+ICO gain fell by a third on the first drawn ring
+-------------------------------------------------
+
+Symptom: after extraction the ICO alone gave 8.4 counts per LSB at ss and 10.3 at ff, against 12.6 and 14.5 on the schematic.
+
+Cause: about 30 fF of wiring on each ring node, from eight 90 um tracks at 0.4 um spacing beside the IICO track.
+
+Fix: stage pitch cut from 20 to 10 um, side nets moved off the ring's span, ring tracks at 1.2 um pitch (16 fF a node), and the timing capacitors shortened from 2.6 to 1.8 um, so the extracted block reads 11.2 (ss) to 13.7 (ff). The schematic alone now reads high (19.2 at ff through ico_gain), which is why the whole-circuit benches simulate the extracted ring.
+
+Wiring widens the ICO's process spread
+--------------------------------------
+
+Symptom: the extracted ff to ss ratio of counts per LSB is 1.29, against 1.23 on the schematic.
+
+Cause: wire capacitance does not follow the gate oxide as the gate-capacitor loads do.
+
+Fix: none yet. Longer loads (L = 3 um) took the schematic spread from 1.21 to 1.15, and a more compact ring would take back part of the wiring.
+
+ICO bench mirror short of current
+---------------------------------
+
+Symptom: a plain NMOS mirror in the ico_alone bench sank 3.54 uA for 4 uA.
+
+Cause: its output sat at 0.14 V of Vds against the diode's 0.5 V.
+
+Fix: a low-voltage cascode mirror with both legs cascoded.
+
+Risers of the ICO layout shorted and under-enclosed
+---------------------------------------------------
+
+Symptom: LVS merged VCN with IICO, and Magic reported 918 via.5a errors.
+
+Cause: PMOS and NMOS risers at the same x with overlapping spans, and 0.26 um square via pads.
+
+Fix: the layout script checks every pair of risers and stops on a clash, the NMOS tile is shifted by 0.45 um, and metal1 and metal2 are extended 0.04 um along each strip.
