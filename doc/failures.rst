@@ -127,7 +127,7 @@ Symptom: after extraction the ICO alone gave 8.4 counts per LSB at ss and 10.3 a
 
 Cause: about 30 fF of wiring on each ring node, from eight 90 um tracks at 0.4 um spacing beside the IICO track.
 
-Fix: stage pitch cut from 20 to 10 um, side nets moved off the ring's span, ring tracks at 1.2 um pitch (16 fF a node), and the timing capacitors shortened from 2.6 to 1.8 um, so the extracted block reads 11.2 (ss) to 13.7 (ff). The schematic alone now reads high (19.2 at ff through ico_gain), which is why the whole-circuit benches simulate the extracted ring.
+Fix: stage pitch cut from 20 to 10 um, side nets moved off the ring's span, ring tracks at 1.2 um pitch (16 fF a node), and the timing capacitors shortened to L = 1.8 um, so the extracted block reads 11.2 (ss) to 13.7 (ff). The schematic alone now reads high (19.2 at ff through ico_gain), which is why the whole-circuit benches simulate the extracted ring.
 
 Wiring widens the ICO's process spread
 --------------------------------------
