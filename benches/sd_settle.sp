@@ -1,13 +1,13 @@
-Serstep memory settling after S1 closes on a 3 LSB step
+Serstep memory settling after S1 closes on a 3 LSB step, hold droop and ISUB headroom
 .include $ROOT/cells/serstep_core.spice
 
 .param codea=0 codeb=15
-.param ttm=0.5u tsten=0.5u ts1on=0.5u ts1off=3u ts2on=3.1u tstep=3.2u tclose=4u
+.param ttm=0.2u tsten=0.2u ts1on=0.2u ts1off=1.7u ts2on=1.8u tstep=1.9u tclose=6.9u
 .param tedge=0.2n
 
 .include $ROOT/benches/parts/core_controls.spice
 
-* m1 holds 12 units (ib0, ib1), then takes 15 (code 15) when s1 closes again
+* m1 holds 12 units (ib0, ib1) over the whole hold, then takes 15 (code 15) when s1 closes again
 vtm tm_source 0 pwl(0 0 {ttm} 0 {ttm+tedge} {vdd})
 rtm tm_source tm 1k
 vsten sten_source 0 pwl(0 0 {tsten} 0 {tsten+tedge} {vdd})
@@ -20,27 +20,48 @@ vbias bias_source 0 pwl(0 0 {tsten} 0 {tsten+tedge} {vdd} {tstep} {vdd} {tstep+t
 rbe0 bias_source be0 1k
 rbe1 bias_source be1 1k
 
+* isub replica: one finger on a copy of vbp, its drain swept, to find where the current falls
+erepgate repgate 0 xcore.vbp 0 1
+xrep repdrain repgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrepsweep vdd repdrain pwl(0 0.8 2u 0.8 6.8u 0)
+
 .control
 set num_threads=1
-save v(xcore.xsd.g1)
-tran 0.2n 5.5u
+save v(xcore.xsd.g1) v(vdd) v(xcore.xsd.isubs) v(xcore.iico) i(vrepsweep)
+tran 0.2n 8.2u
 
 * memory gate from 12 to 15 units
-meas tran gate12 avg v(xcore.xsd.g1) from=2.8u to=3u
-meas tran gate15 avg v(xcore.xsd.g1) from=5.3u to=5.5u
+meas tran gate12 avg v(xcore.xsd.g1) from=1.5u to=1.7u
+meas tran gate15 avg v(xcore.xsd.g1) from=8u to=8.2u
 let volts_per_lsb = (gate15 - gate12) / 3
 let error_lsb = abs(v(xcore.xsd.g1) - gate15) / volts_per_lsb
-meas tran tsettled when error_lsb=0.01 cross=last from=4u
-meas tran gatepeak max v(xcore.xsd.g1) from=4u to=5.5u
-let settle_ns = (tsettled - 4u) * 1e9
+meas tran tsettled when error_lsb=0.01 cross=last from=6.9u
+meas tran gatepeak max v(xcore.xsd.g1) from=6.9u to=8.2u
+let settle_ns = (tsettled - 6.9u) * 1e9
 let overshoot_pct = 100 * (gatepeak - gate15) / (gate15 - gate12)
 echo "settle_ns = $&settle_ns"
 echo "overshoot_pct = $&overshoot_pct"
 
-* hold droop of the 12 unit memory, scaled to 5 us
-meas tran holdstart find v(xcore.xsd.g1) at=3.5u
-meas tran holdend find v(xcore.xsd.g1) at=3.95u
-let droop_lsb = abs(holdend - holdstart) / volts_per_lsb * 5 / 0.45
+* droop of the 12 unit memory over the whole hold: s1 open, s2 closed, code step, 1 us settle, 4 us gate
+meas tran holdstart find v(xcore.xsd.g1) at=1.72u
+meas tran holdend find v(xcore.xsd.g1) at=6.9u
+let droop_lsb = abs(holdend - holdstart) / volts_per_lsb
 echo "droop_lsb = $&droop_lsb"
+
+* isub headroom at the ico's standing current, against the vsd where a replica loses 1 % of its current
+meas tran isubvsd find v(vdd)-v(xcore.xsd.isubs) at=1.6u
+meas tran isubvsdhold find v(vdd)-v(xcore.xsd.isubs) at=6.8u
+meas tran tatvsd when v(vdd)-v(repdrain)=isubvsd fall=1 from=2u
+let repcurrent = abs(i(vrepsweep))
+meas tran iatvsd find repcurrent at=tatvsd
+let ilow = 0.99 * iatvsd
+meas tran tknee when repcurrent=ilow cross=1 from=2u
+meas tran vsdknee find v(vdd)-v(repdrain) at=tknee
+let isub_margin_v = isubvsd - vsdknee
+let isub_margin_hold_v = isubvsdhold - vsdknee
+echo "isub_vsd_v = $&isubvsd"
+echo "isub_vdsat_v = $&vsdknee"
+echo "isub_margin_v = $&isub_margin_v"
+echo "isub_margin_hold_v = $&isub_margin_hold_v"
 .endc
 .end

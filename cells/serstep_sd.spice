@@ -20,9 +20,8 @@ xib1w iin be1b ib1c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd
 xib2s ib2s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=8 nf=15 ad=8.12 as=8.7 pd=64.12 ps=68.7
 xib2c ib2c vbc ib2s vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=15 ad=8.12 as=8.7 pd=64.12 ps=68.7
 xib2w dif stenb ib2c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xisubs isubs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=8 nf=11 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xisubc isubc vbc isubs vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=11 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xisubw iico stenb isubc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisubs isubs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=8 nf=11 ad=5.8 as=6.38 pd=45.8 ps=50.38  $ no cascode: the stack must fit inside one vsg of the ico's input diode
+xisubw iico stenb isubs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias
 xcbs cbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -35,24 +34,29 @@ xcboff vcasc stenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xiinoff iin stenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ iin would float up to vdd with s0 open and dump its charge into the array at test-mode entry
 
 * memory cell
-* m1, m2, m3 and their cascodes stay equal for the common-centroid layout
-xm1 m1d g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32  $ low vt in moderate inversion keeps iin below 0.70 v at ss, -40 c
-xm1c iin vcasc m1d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* m1, m2, m3 and their cascodes are two equal units each, for the common-centroid layout
+xm1a m1d g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32  $ low vt in moderate inversion keeps iin below 0.70 v at ss, -40 c
+xm1b m1d g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm1ca iin vcasc m1d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm1cb iin vcasc m1d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 xs1 iin s1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nmos only and low vt, the one switch type with overdrive at ss, -40 c, 1.62 v
 xs1d g1 s1b g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ half-size dummy cancels the channel charge of s1
-xc1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pf keeps the charge step of s1 small and the diode loop overdamped
+xc1a g1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 2.1 pf in four plates keeps the charge step of s1 small and the diode loop overdamped
+xc1b g1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc1c g1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc1d g1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * difference cell
 xs2 iin s2 dif vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xm2c dif vcasc m2d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xm2a m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32  $ w l of 90 um2 holds the m3 to m2 error of a -3 lsb step inside the ico's standing current
+xm2b m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm2ca dif vcasc m2d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm2cb dif vcasc m2d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 
 * output mirror
-xm3 m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xm3c iico vcasc m3d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xm3a m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm3b m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm3ca iico vcasc m3d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm3cb iico vcasc m3d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 
-* wire
-cwg1 g1 vss 5f
-cwdif dif vss 10f
-cwiico iico vss 10f
 .ends
