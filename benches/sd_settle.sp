@@ -27,7 +27,7 @@ vrepsweep vdd repdrain pwl(0 0.8 2u 0.8 6.8u 0)
 
 .control
 set num_threads=1
-save v(xcore.xsd.g1) v(vdd) v(xcore.xsd.isubs) v(xcore.iico) i(vrepsweep)
+save v(xcore.xsd.g1) v(vdd) v(xcore.xsd.isubs) v(repdrain) i(vrepsweep)
 tran 0.2n 8.2u
 
 * memory gate from 12 to 15 units
@@ -49,14 +49,16 @@ let droop_lsb = abs(holdend - holdstart) / volts_per_lsb
 echo "droop_lsb = $&droop_lsb"
 
 * isub headroom at the ico's standing current, against the vsd where a replica loses 1 % of its current
-meas tran isubvsd find v(vdd)-v(xcore.xsd.isubs) at=1.6u
-meas tran isubvsdhold find v(vdd)-v(xcore.xsd.isubs) at=6.8u
-meas tran tatvsd when v(vdd)-v(repdrain)=isubvsd fall=1 from=2u
+let isubdrop = v(vdd) - v(xcore.xsd.isubs)
+let repdrop = v(vdd) - v(repdrain)
 let repcurrent = abs(i(vrepsweep))
+meas tran isubvsd find isubdrop at=1.6u
+meas tran isubvsdhold find isubdrop at=6.8u
+meas tran tatvsd when repdrop=isubvsd fall=1 from=2u
 meas tran iatvsd find repcurrent at=tatvsd
 let ilow = 0.99 * iatvsd
 meas tran tknee when repcurrent=ilow cross=1 from=2u
-meas tran vsdknee find v(vdd)-v(repdrain) at=tknee
+meas tran vsdknee find repdrop at=tknee
 let isub_margin_v = isubvsd - vsdknee
 let isub_margin_hold_v = isubvsdhold - vsdknee
 echo "isub_vsd_v = $&isubvsd"

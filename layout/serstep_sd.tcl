@@ -48,7 +48,7 @@ proc free {x ylo yhi} {
     return 1
 }
 
-# met3 riser from a via stack at (x, y) to the net's track, with the lane moved right until free
+# met3 riser from a via stack at (x, y) to the net's track, in the nearest free lane within lo..hi
 proc riser {net x y lo hi} {
     set yt [trackY $net]
     set ylo [expr {min($y,$yt) - 40}]
@@ -73,7 +73,6 @@ proc mos {name type w l nf x rowy flip terms {dummy 0} {offset 0}} {
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 botc 0 viagt 100
     select cell $name
     lassign [select bbox] bx0 by0 bx1 by1
-    puts "place $name [select bbox]"
     set width [expr {$bx1 - $bx0 - 106}]
     set height [expr {$by1 - $by0 - 106}]
     if {$flip} {
@@ -206,7 +205,7 @@ set nend $x
 
 # hold capacitor below the small nmos: bottom plate (metal3) to vss, top plate (metal4) to g1
 set capx [expr {$ccend + 400}]
-set capy [expr {$n2 - 7800}]
+set capy [expr {$n1 - 1800 - 7040}]
 box values $capx $capy $capx $capy
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1 w 16 l 16 nx 2 ny 2
 select cell xc1
