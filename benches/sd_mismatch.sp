@@ -3,8 +3,8 @@ Serstep ico count in the up gate of a -3 LSB step, with mismatch
 
 * code 7 to 4 with ib0 on, so m1 holds 15 units and the ico gets its standing current less 3 units
 .param codea=7 codeb=4
-.param ttm=0.2u tsten=0.2u ts1on=0.2u ts1off=2.7u ts2on=2.8u tstep=2.9u
-.param gateon=3.9u gateoff=7.9u
+.param ttm=0.2u tsten=0.2u ts1on=0.2u ts1off=1.7u ts2on=1.8u tstep=1.9u
+.param gateon=2.9u gateoff=6.9u
 .param tedge=0.2n
 .csparam vdd_level={vdd}
 .csparam gate_on={gateon}
@@ -28,25 +28,30 @@ rbe1 0 be1 1k
 .control
 set num_threads=1
 save v(cko) v(xcore.iin) v(xcore.xsd.dif)
-tran 1n 7.9u
+tran 1n 6.9u
 
 * memory input and difference node, which move with the seed
-meas tran iin_v find v(xcore.iin) at=2.6u
-meas tran dif_v find v(xcore.xsd.dif) at=3.8u
+meas tran iin_v find v(xcore.iin) at=1.6u
+meas tran dif_v find v(xcore.xsd.dif) at=2.8u
 echo "memory_input_v = $&iin_v"
 echo "difference_node_v = $&dif_v"
 
-* rising cko edges inside the up gate, as the counter sees them
-let level = vdd_level / 2
-let above = v(cko) gt level
+* rising cko edges inside the up gate, with hysteresis so that numerical ringing counts nothing
+let high = v(cko) gt 0.7 * vdd_level
+let low = v(cko) lt 0.3 * vdd_level
 let stamps = time
 let points = length(stamps)
 let edges = 0
-let index = 1
+let armed = 0
+let index = 0
 while index < points
-  if stamps[index] > gate_on
-    if stamps[index] <= gate_off
-      if above[index] > above[index - 1]
+  if low[index]
+    let armed = 1
+  end
+  if high[index] & armed
+    let armed = 0
+    if stamps[index] > gate_on
+      if stamps[index] <= gate_off
         let edges = edges + 1
       end
     end

@@ -20,10 +20,10 @@ vbias bias_source 0 pwl(0 0 {tsten} 0 {tsten+tedge} {vdd} {tstep} {vdd} {tstep+t
 rbe0 bias_source be0 1k
 rbe1 bias_source be1 1k
 
-* isub replica: one finger on a copy of vbp, its drain swept, to find where the current falls
+* isub replica: one finger on a copy of vbp, its drain swept once vbp has recovered from the bias step at 1.9 us
 erepgate repgate 0 xcore.vbp 0 1
 xrep repdrain repgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vrepsweep vdd repdrain pwl(0 0.8 2u 0.8 6.8u 0)
+vrepsweep vdd repdrain pwl(0 0.8 2.8u 0.8 6.8u 0)
 
 .control
 set num_threads=1
@@ -54,10 +54,10 @@ let repdrop = v(vdd) - v(repdrain)
 let repcurrent = abs(i(vrepsweep))
 meas tran isubvsd find isubdrop at=1.6u
 meas tran isubvsdhold find isubdrop at=6.8u
-meas tran tatvsd when repdrop=isubvsd fall=1 from=2u
+meas tran tatvsd when repdrop=isubvsd fall=1 from=2.8u
 meas tran iatvsd find repcurrent at=tatvsd
 let ilow = 0.99 * iatvsd
-meas tran tknee when repcurrent=ilow cross=1 from=2u
+meas tran tknee when repcurrent=ilow cross=1 from=2.8u
 meas tran vsdknee find repdrop at=tknee
 let isub_margin_v = isubvsd - vsdknee
 let isub_margin_hold_v = isubvsdhold - vsdknee
