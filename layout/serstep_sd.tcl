@@ -6,7 +6,7 @@ drc off
 # all coordinates in magic internal units (5 nm)
 set lane 160
 set margin 300
-set tracks {vdd vbp vbc ib0s ib0c ib1s ib1c ib2s ib2c cbs cbc isubs be0b be1b s1b stenb be0 be1 s1 sten iico dif s2 iin vcasc g1 m3d m2d m1d vss}
+set tracks {vdd vbp vbc ib0s ib0c ib1s ib1c ib2s ib2c cbs cbc isubs be0b be1b s1b stenb be0 be1 s1 sten iico dif s2 iin vcasc m3d m2d m1d vss g1}
 set ports {vdd vss vbp vbc iin s1 s2 be0 be1 sten iico}
 set risers {}
 set reach {}
@@ -67,7 +67,7 @@ proc riser {net x y lo hi} {
 }
 
 # one kit transistor with its guard ring, gate side on the row line (flip: gate side down)
-proc mos {name type w l nf x rowy flip terms {dummy 0} {offset 0}} {
+proc mos {name type w l nf x rowy flip terms {dummy 0} {offset 0} {lanes {-160 0 160}}} {
     set pmos [string match p* $type]
     box values $x 0 $x 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1 botc 0 viagt 100
@@ -132,12 +132,13 @@ proc mos {name type w l nf x rowy flip terms {dummy 0} {offset 0}} {
         return [expr {$x + $width}]
     }
     lassign $terms nd ng ns
-    set gx [riser $ng [expr {$xl - $::lane}] $gy $lo $hi]
+    lassign $lanes lg ld ls
+    set gx [riser $ng [expr {$xl + $lg}] $gy $lo $hi]
     rect metal1 [expr {min($gx0, $gx - 32)}] $gb0 [expr {max($gx1, $gx + 32)}] $gb1
     via via1 $gx $gy
-    set xd [riser $nd $xl $ym $lo $hi]
+    set xd [riser $nd [expr {$xl + $ld}] $ym $lo $hi]
     rect metal2 [expr {min([lindex $dx 0], $xd) - 40}] [expr {$ym - 32}] [expr {max([lindex $dx end], $xd) + 40}] [expr {$ym + 32}]
-    set xs [riser $ns [expr {$xl + $::lane}] $sy $lo $hi]
+    set xs [riser $ns [expr {$xl + $ls}] $sy $lo $hi]
     rect metal1 [expr {min($sx0, $xs) - 32}] $sb0 [expr {max($sx1, $xs) + 32}] $sb1
     via via1 $xs $sy
     return [expr {$x + $width}]
@@ -178,7 +179,7 @@ for {set j 0} {$j < 8} {incr j} {
     set part [dict get $suffix $unit]
     dict set suffix $unit b
     set gate [expr {$unit eq "m1" ? "g1" : "dif"}]
-    mos x$unit$part nfet_01v8_lvt 7.5 3 2 $xm $n2 0 [list ${unit}d $gate vss] 0 -560
+    mos x$unit$part nfet_01v8_lvt 7.5 3 2 $xm $n2 0 [list ${unit}d $gate vss] 0 -560 {-160 160 0}
     mos x${unit}c$part nfet_01v8_lvt 7.5 0.5 2 $xcasc $n1 0 [list [dict get $drains $unit] vcasc ${unit}d]
 }
 set ccend [expr {8 * $column}]
@@ -186,19 +187,19 @@ rail vss -100 $ccend $n2 0
 
 # switches beside the memory gate, then the small nmos
 set x [expr {$ccend + 200}]
-foreach {name type w l terms} {
-    xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1}
-    xs1d nfet_01v8_lvt 0.5 0.5 {g1 s1b g1}
-    xs2 nfet_01v8_lvt 2 0.5 {iin s2 dif}
-    xcbd nfet_01v8_lvt 0.5 4 {vcasc vcasc vss}
-    xcboff nfet_01v8 0.42 0.15 {vcasc stenb vss}
-    xiinoff nfet_01v8 0.42 0.15 {iin stenb vss}
-    xs1invn nfet_01v8 0.42 0.15 {s1b s1 vss}
-    xbe0invn nfet_01v8 0.42 0.15 {be0b be0 vss}
-    xbe1invn nfet_01v8 0.42 0.15 {be1b be1 vss}
-    xsteninvn nfet_01v8 0.42 0.15 {stenb sten vss}
+foreach {name type w l terms lanes} {
+    xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {-160 0 160}
+    xs1d nfet_01v8_lvt 0.5 0.5 {g1 s1b g1} {-480 0 160}
+    xs2 nfet_01v8_lvt 2 0.5 {iin s2 dif} {-160 0 160}
+    xcbd nfet_01v8_lvt 0.5 4 {vcasc vcasc vss} {-160 0 160}
+    xcboff nfet_01v8 0.42 0.15 {vcasc stenb vss} {-160 0 160}
+    xiinoff nfet_01v8 0.42 0.15 {iin stenb vss} {-160 0 160}
+    xs1invn nfet_01v8 0.42 0.15 {s1b s1 vss} {-160 0 160}
+    xbe0invn nfet_01v8 0.42 0.15 {be0b be0 vss} {-160 0 160}
+    xbe1invn nfet_01v8 0.42 0.15 {be1b be1 vss} {-160 0 160}
+    xsteninvn nfet_01v8 0.42 0.15 {stenb sten vss} {-160 0 160}
 } {
-    set x [expr {[mos $name $type $w $l 1 $x $n1 0 $terms] + 560}]
+    set x [expr {[mos $name $type $w $l 1 $x $n1 0 $terms 0 0 $lanes] + 560}]
 }
 rail vss -100 $x $n1 0
 set nend $x
