@@ -185,12 +185,11 @@ for {set j 0} {$j < 8} {incr j} {
 set ccend [expr {8 * $column}]
 rail vss -100 $ccend $n2 0
 
-# switches beside the memory gate, then the small nmos
+# s1 and its dummy beside the memory gate, s2 at the far end, away from g1
 set x [expr {$ccend + 200}]
 foreach {name type w l terms lanes} {
-    xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {-160 0 160}
-    xs1d nfet_01v8_lvt 0.5 0.5 {g1 s1b g1} {-480 0 160}
-    xs2 nfet_01v8_lvt 2 0.5 {iin s2 dif} {-160 0 160}
+    xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {0 320 -320}
+    xs1d nfet_01v8_lvt 0.5 0.5 {g1 s1b g1} {480 -160 0}
     xcbd nfet_01v8_lvt 0.5 4 {vcasc vcasc vss} {-160 0 160}
     xcboff nfet_01v8 0.42 0.15 {vcasc stenb vss} {-160 0 160}
     xiinoff nfet_01v8 0.42 0.15 {iin stenb vss} {-160 0 160}
@@ -198,6 +197,7 @@ foreach {name type w l terms lanes} {
     xbe0invn nfet_01v8 0.42 0.15 {be0b be0 vss} {-160 0 160}
     xbe1invn nfet_01v8 0.42 0.15 {be1b be1 vss} {-160 0 160}
     xsteninvn nfet_01v8 0.42 0.15 {stenb sten vss} {-160 0 160}
+    xs2 nfet_01v8_lvt 2 0.5 {iin s2 dif} {-160 0 160}
 } {
     set x [expr {[mos $name $type $w $l 1 $x $n1 0 $terms 0 0 $lanes] + 560}]
 }
