@@ -1,3 +1,4 @@
+# a copy saved by an earlier run would be loaded with stale instances, so start from nothing
 file delete -force serstep_sd.mag
 load serstep_sd -force
 snap internal
@@ -186,6 +187,7 @@ set ccend [expr {8 * $column}]
 rail vss -100 $ccend $n2 0
 
 # s1 and its dummy beside the memory gate, s2 at the far end, away from g1
+# the lanes of s1 and its dummy set their gate-to-g1 wiring couplings equal, so the charge steps still cancel
 set x [expr {$ccend + 200}]
 foreach {name type w l terms lanes} {
     xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {0 320 -320}
@@ -202,7 +204,6 @@ foreach {name type w l terms lanes} {
     set x [expr {[mos $name $type $w $l 1 $x $n1 0 $terms 0 0 $lanes] + 560}]
 }
 rail vss -100 $x $n1 0
-set nend $x
 
 # hold capacitor below the small nmos: bottom plate (metal3) to vss, top plate (metal4) to g1
 set capx [expr {$ccend + 400}]
