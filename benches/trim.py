@@ -9,6 +9,7 @@ from serstep import trim
 
 TARGET_UA = 255.0
 SEARCH_TEMP = 27
+OFF_REFERENCES_UA = (8.8, 11.2)
 LINE_LIMIT = 200000
 
 DECK = """Serstep full-scale trim session
@@ -104,6 +105,16 @@ def full_scale_ua(session, code, vdd, temp):
     return 1e6 * session.value("i(vmeasp)", *commands)
 
 
+def trim_at(session, iref_ua, vdd, temp):
+    session.run(f"alter iref dc = {iref_ua}u")
+    code, log = trim.search(lambda c: full_scale_ua(session, c, vdd, SEARCH_TEMP), TARGET_UA)
+    return code, log, full_scale_ua(session, code, vdd, temp)
+
+
+def error_pct(full_scale):
+    return 100 * (full_scale / TARGET_UA - 1)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--iref-ua", type=float, default=float(os.environ.get("SERSTEP_IREF_UA", "10")))
@@ -126,8 +137,9 @@ def main():
     session = Session(deck, folder)
     try:
         pretrim = full_scale_ua(session, trim.RESET_CODE, vdd, SEARCH_TEMP)
-        code, log = trim.search(lambda c: full_scale_ua(session, c, vdd, SEARCH_TEMP), TARGET_UA)
-        trimmed = full_scale_ua(session, code, vdd, temp)
+        pretrim_here = full_scale_ua(session, trim.RESET_CODE, vdd, temp)
+        code, log, trimmed = trim_at(session, arguments.iref_ua, vdd, temp)
+        offsets = [(iref_ua,) + trim_at(session, iref_ua, vdd, temp) for iref_ua in OFF_REFERENCES_UA]
     except trim.TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -137,16 +149,21 @@ def main():
             handle.write("\n".join(session.transcript) + "\n")
 
     with open(os.path.join(folder, "trim.log"), "w") as handle:
-        handle.write(f"# reference {arguments.iref_ua:g} uA, search at {SEARCH_TEMP} C, target {TARGET_UA:g} uA\n")
-        for step, value in log:
-            handle.write(f"{step} {value:.4f}\n")
-        handle.write(f"code {code}\n")
+        for iref_ua, found, steps in [(arguments.iref_ua, code, log)] + [entry[:3] for entry in offsets]:
+            handle.write(f"# reference {iref_ua:g} uA, search at {SEARCH_TEMP} C, target {TARGET_UA:g} uA\n")
+            for step, value in steps:
+                handle.write(f"{step} {value:.4f}\n")
+            handle.write(f"code {found}\n")
     for step, value in log:
         print(f"search code {step:2d}: full scale {value:.3f} uA")
     print(f"trim_code = {code}")
-    print(f"pretrim_error_pct = {100 * (pretrim / TARGET_UA - 1):.3f}")
+    print(f"pretrim_error_pct = {error_pct(pretrim):.3f}")
+    print(f"pretrim_error_at_temp_pct = {error_pct(pretrim_here):.3f}")
     print(f"fs_ua = {trimmed:.3f}")
-    print(f"fs_error_pct = {100 * (trimmed / TARGET_UA - 1):.3f}")
+    print(f"fs_error_pct = {error_pct(trimmed):.3f}")
+    for iref_ua, found, _, full_scale in offsets:
+        print(f"reference {iref_ua:g} uA: trim code {found}, full scale {full_scale:.3f} uA")
+        print(f"fs_error_offref_pct = {error_pct(full_scale):.3f}")
     return 0
 
 

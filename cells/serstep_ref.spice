@@ -1,57 +1,28 @@
 .subckt serstep_ref vdd vss iref trim0 trim1 trim2 trim3 trim4 en vbp vbc
 
 * input diode
-xdiode iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6  $ 0.5 ua a finger, low vt leaves the legs room at ss, 1.62 v
+* self-cascode: the low-vt cascode gates sit on iref, so the diode and the legs below them
+* run at the same drain voltage, 0.12 to 0.16 v, wherever vbp sits
+xdiodecas iref iref dmid vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ low vt and 64 times the diode's w/l set the drain voltage
+xdiode dmid iref vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=50 ad=29 as=29 pd=229 ps=229  $ 0.2 ua a finger
 
-* mirror legs into the master diode
-* every leg is four copies of its one-unit size, so the master carries 40 ua
-xbase vbp gbase vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=5 nf=64 ad=18.56 as=18.56 pd=165.2 ps=165.2  $ 64 leg fingers at the diode's 0.5 ua each, 80 % of the master current
-xbasefine_0 vbp gbase vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.3 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18  $ 0.45 of a diode finger tops the base leg up to 84.5 %
-xbasefine_1 vbp gbase vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.3 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xbasefine_2 vbp gbase vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.3 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xbasefine_3 vbp gbase vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.3 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg0_0 vbp g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18  $ narrow legs carry about 0.78 of a wide finger of their length
-xleg0_1 vbp g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg0_2 vbp g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg0_3 vbp g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg1_0 vbp g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=10 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg1_1 vbp g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=10 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg1_2 vbp g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=10 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg1_3 vbp g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=10 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg2_0 vbp g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg2_1 vbp g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg2_2 vbp g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg2_3 vbp g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3a_0 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3a_1 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3a_2 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3a_3 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3b_0 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3b_1 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3b_2 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg3b_3 vbp g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4a_0 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4a_1 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4a_2 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4a_3 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4b_0 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4b_1 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4b_2 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4b_3 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4c_0 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4c_1 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4c_2 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4c_3 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4d_0 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4d_1 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4d_2 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xleg4d_3 vbp g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=5 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* mirror legs into the master
+* every leg is whole diode fingers, 0.5 % of the reset-code current each
+xlegcas vbp iref sum vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=128 ad=185.6 as=185.6 pd=1354 ps=1354  $ four diode cascodes, the diode's density at the reset code
+xbase sum gbase vss vss sky130_fd_pr__nfet_01v8 w=338 l=5 nf=169 ad=98.02 as=98.02 pd=774 ps=774  $ 84.5 %
+xleg0 sum g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xleg1 sum g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xleg2 sum g2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xleg3 sum g3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=5 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xleg4 sum g4 vss vss sky130_fd_pr__nfet_01v8 w=64 l=5 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
 
-* master diode
-xmaster vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=8 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2  $ forty array units at four times the reference, so vbp recovers from switching kicks in about 0.3 us
+* master
+* a copy of the array's source and cascode stack, so the master source runs at the units' vsd
+xmaster msrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=8 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2  $ forty array units at four times the reference, so vbp recovers from switching kicks in about 0.3 us
+xmastercas vbp vbc msrc vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2  $ forty array cascode units
 
 * cascode bias
-xcasleg vbc gbase vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=5 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ eight diode fingers, 4 ua, so vbc recovers from switching kicks within a few hundred ns
+xcasleg vbc gbase vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6  $ twenty diode fingers, 4 ua, so vbc recovers from switching kicks within a few hundred ns
 xcastop vbctop vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 nf=4 ad=0.8 as=0.8 pd=7.92 ps=7.92  $ in triode, holds the unit source vsd near 0.5 v, 0.2 v above its vdsat
 xcasrep vbc vbc vbctop vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ four array cascode units at one unit each
 
@@ -88,6 +59,9 @@ xupvbc vbc enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * wire
 cng iref vss 50f
 cvbp vbp vss 50f
+csum sum vss 50f
+cdmid dmid vss 20f
+cmsrc msrc vss 50f
 .ends
 
 .subckt serstep_ref_and2 vdd vss a b y_n y
