@@ -10,6 +10,7 @@ setup:
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 build: logic layout
 
