@@ -110,9 +110,16 @@ Every figure comes from the schematic (transistor netlists with junction areas a
      - 0.0006
      - 0.60
      - 0
+   * - counts_per_lsb
+     - 8 to 20
+     - 15.45
+     - 14.31
+     - 17.32
+     - 14.32
+     - 17.44
 
-The pre-trim error at the reset code stays between 0.33 and 0.72 % over every crossing and temperature, so the trim search ends at code 15 or 16 everywhere.
+Every row is met at every crossing, except the two powerdown cells below. The pre-trim error at the reset code stays between 0.33 and 0.72 % over every crossing and temperature, so the trim search ends at code 15 or 16 everywhere.
 
 At ss_cold and ss_rc_low the powered-down current is 5.1e-5 uA. The sign-off command takes so small a figure for one printed without its unit prefix and does not judge it, so ``make crossings`` fails on those two cells until the powerdown bench lists ``idd_off_ua`` in ``as_printed``.
 
-The sample-and-difference and ICO figures are those of the circuits at this commit. Those blocks are still changing, so their crossing figures must be rerun once they settle.
+The sample-and-difference and ICO figures are those of the circuits at this commit, and each run of these benches takes one to seven CPU-minutes a crossing (ico_gain the longest). Those blocks are still changing, so their crossing figures must be rerun once they settle.
