@@ -122,4 +122,4 @@ Every row is met at every crossing, except the two powerdown cells below. The pr
 
 At ss_cold and ss_rc_low the powered-down current is 5.1e-5 uA. The sign-off command takes so small a figure for one printed without its unit prefix and does not judge it, so ``make crossings`` fails on those two cells until the powerdown bench lists ``idd_off_ua`` in ``as_printed``.
 
-The sample-and-difference and ICO figures are those of the circuits at this commit, and each run of these benches takes one to seven CPU-minutes a crossing (ico_gain the longest). Those blocks are still changing, so their crossing figures must be rerun once they settle.
+The sample-and-difference and ICO figures are those of the circuits at this commit, and a run of these benches takes from a quarter of a CPU-minute (powerdown) to 7.5 CPU-minutes (ico_gain) at each crossing. Those blocks are still changing, so their crossing figures must be rerun once they settle.
