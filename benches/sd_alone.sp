@@ -52,7 +52,7 @@ ciico iico 0 100f
 .control
 set num_threads=1
 save i(vload) i(vinput) v(iin) v(iico)
-tran 1n 61.4u
+tran 5n 61.4u
 
 meas tran down0 avg i(vload) from=1.2u to=5.2u
 meas tran up0 avg i(vload) from=6.4u to=10.4u

@@ -28,7 +28,7 @@ vrepsweep vdd repdrain pwl(0 0.8 2.8u 0.8 6.8u 0)
 .control
 set num_threads=1
 save v(xcore.xsd.g1) v(vdd) v(xcore.xsd.isubs) v(repdrain) i(vrepsweep)
-tran 0.2n 8.2u
+tran 0.5n 8.2u
 
 * memory gate from 12 to 15 units
 meas tran gate12 avg v(xcore.xsd.g1) from=1.5u to=1.7u

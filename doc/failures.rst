@@ -155,3 +155,57 @@ Symptom: LVS merged VCN with IICO, and Magic reported 918 via.5a errors.
 Cause: PMOS and NMOS risers at the same x with overlapping spans, and 0.26 um square via pads.
 
 Fix: the layout script checks every pair of risers and stops on a clash, the NMOS tile is shifted by 0.45 um, and metal1 and metal2 are extended 0.04 um along each strip.
+
+Reference mirrors ran at unequal drain voltages
+-----------------------------------------------
+
+Symptom: pre-trim full-scale error of -3.2 to +2.1 % over the corners, and at ss a reference 12 % low could not be trimmed back.
+
+Cause: the NMOS legs sat at VBP (0.27 to 0.79 V) against the input diode's 0.55 V, and the PMOS master diode sat at its own Vsg (1.27 V at tt) against the units' Vsd of 0.43 to 0.59 V.
+
+Fix: a self-cascoded NMOS mirror (standard-threshold lower devices of whole 2 um fingers, low-threshold cascodes with their gates on IREF), and a master that copies the array's source and cascode stack with its cascode on VBC. The drains of each mirror now agree within a few millivolts and the pre-trim error is 0.33 to 0.72 % at every corner and temperature.
+
+Trim legs short once the drains matched
+---------------------------------------
+
+Symptom: -3.3 % at tt and a 4 % spread over the corners after the first cascoded mirror.
+
+Cause: the 0.8 um legs had lengths set against the old drain offset, and their narrow-width effect moves with the corner.
+
+Fix: every leg is made of whole fingers of the input diode's size.
+
+Low-threshold self-cascode left the mirror in triode
+----------------------------------------------------
+
+Symptom: -1.5 % at ss, -40 C and +0.5 % at ff.
+
+Cause: low-threshold lower devices in moderate inversion sat at 57 to 100 mV of drain voltage, where the few millivolts between the leg and diode cascodes matter.
+
+Fix: standard-threshold lower devices under the low-threshold cascodes, which puts the drains at 0.12 to 0.16 V.
+
+ISUB cascode in triode at the hot corners
+-----------------------------------------
+
+Symptom: the cascode of ISUB had 41 to 48 mV of Vsd against a saturation voltage of 180 to 190 mV at ff, 85 C.
+
+Cause: the whole ISUB stack must fit inside one Vsg of the ICO's input diode.
+
+Fix: the cascode was dropped. ISUB's exact value cancels between the down and up gates, and its source now keeps 0.24 to 0.36 V of margin at the standing current at every corner.
+
+M3 to M2 mismatch could stop the ICO
+------------------------------------
+
+Symptom: sigma(M3/M2) was 4.2 % at ss, so a -3 LSB step could leave the ICO with no current at three sigma.
+
+Cause: M1, M2 and M3 were 10 um2 of gate each.
+
+Fix: each is two units of W = 15 um, L = 3 um (90 um2 a device) with W/L unchanged, so the memory input stays at 0.585 V at ss, -40 C, 1.62 V. The sd_mismatch_counts row holds the smallest up-gate count of a -3 LSB step over 20 seeds at ss.
+
+Extracted hold node drooped
+---------------------------
+
+Symptom: the first drawn sample-and-difference circuit read 0.038 LSB of droop over the hold, and 0.027 LSB after a first repair, against 0.005.
+
+Cause: about 0.2 fF from the S2 gate wire to g1, extra coupling from the S1 dummy's gate wire to g1 that spoiled the charge cancellation of S1, and the g1 track beside the VCASC track.
+
+Fix: g1 runs on the bottom track with only VSS beside it, S2 sits at the far end of the row, and the risers of S1 and its dummy are placed so that their gate couplings to g1 balance.
