@@ -89,3 +89,60 @@ A second review of the plan and the specification, also by reading alone, added 
      - serious
      - The sequencer starts only on a rising edge of bist_start, and bist_done and the results hold until the next rising edge.
      - logic bench, case with bist_start held high through a run.
+
+A review of the first transistor cut, which read the landed circuits and benches and ran short single-block simulations, added nine cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Both reference mirrors ran diode and legs at different drain voltages, so the pre-trim error spanned -3.2 to +2.1 % and at ss a reference 12 % low could not be trimmed back.
+     - serious
+     - Self-cascoded NMOS mirror with legs of whole diode fingers, and a master that copies the array's source and cascode with its cascode on VBC.
+     - fs_error_offref row (trim search with the reference at 8.8 and 11.2 uA, every corner at -40, 27 and 85 C) in the trim bench; fs_pretrim printed at 27 C and at the row's temperature; the trim rows at the crossings in doc/crossings.rst.
+   * - L2
+     - The thermometer row could not fail, because the bench ran an array with equal segments.
+     - serious
+     - The bench builds a copy of the array whose segments t0, t5, t9 and t14 carry +1.0, -0.6, +0.5 and -0.8 LSB of planted error (source finger width scaled), takes the DC and the self-test steps from that copy, and prints each planted segment's estimate. The pattern is tests/cases/thermo_planted.txt, and SERSTEP_THERMO_PATTERN names another.
+     - thermo_step_error row at every corner on the planted array; pytest cases of serstep.planted.
+   * - L3
+     - CI time, with the ring taking 2,000 points a microsecond and 15 or more simulations sharing 8 cores.
+     - minor
+     - Trapezoidal rule with a 0.75 ns largest step, chosen against a 0.1 ns reference (doc/simulation.rst). The thermometer bench runs its simulations one at a time, so signoff's own parallel runs are the only ones.
+     - doc/simulation.rst study; CI wall and CPU time in the README. The CPU budget is not met, as the README's bench table shows.
+   * - L4
+     - Counts per LSB of 17.7 at ff left 11 % margin to the limit of 20, and the spread was not centred in 8 to 20.
+     - serious
+     - Longer ICO loads (L = 3 um) narrow the spread, and the timing capacitors are sized for the drawn ring, whose wiring adds about 16 fF a node.
+     - counts_per_lsb at every corner with the extracted ICO and sample-and-difference circuit; ico_counts_per_lsb in the ICO's own configuration.
+   * - L5
+     - M3 to M2 mismatch set the ICO's standing current with a sigma of 0.62 uA at ss, so a -3 LSB step could stop the ICO.
+     - minor
+     - M1, M2 and M3 are two units each of W = 15 um, L = 3 um, nine times the gate area, in a common centroid.
+     - sd_mismatch_counts row, smallest up-gate count of a -3 LSB step over 20 seeds at ss.
+   * - L6
+     - ISUB's cascode was in triode at ff, 85 C.
+     - minor
+     - ISUB's cascode was dropped.
+     - sd_settle prints ISUB's margin at the standing current and in the up phase at every corner.
+   * - L7
+     - The hold droop was printed but judged by no row.
+     - minor
+     - The sd_settle bench simulates the whole 5.2 us hold.
+     - sd_droop row at every corner, with the extracted sample-and-difference circuit.
+   * - L8
+     - scripts/plots.py imported matplotlib, which was not installed.
+     - minor
+     - matplotlib is in requirements.txt, and ``make plots`` runs the two benches it plots.
+     - ``make plots`` on a clean clone.
+   * - L9
+     - The results table printed the thermometer row as met while it could not fail.
+     - minor
+     - The row now runs on the planted array, and the results table gives its figure from that run.
+     - README and datasheet results tables.
