@@ -45,7 +45,7 @@ def ico_startup(run, output):
     axis.plot(rising[1:] * 1e6, periods * 1e9, marker=".", linewidth=0.8)
     axis.set_xlabel("time (us), STEN rises at 0.2 us")
     axis.set_ylabel("ICO period (ns)")
-    axis.set_title(f"serstep ICO start-up, schematic, {label(run)}", fontsize=9)
+    axis.set_title(f"serstep ICO start-up, ICO and sample-and-difference extracted, {label(run)}", fontsize=9)
     axis.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
