@@ -17,11 +17,15 @@ build: logic layout
 test: build logic-synth
 	$(PYTHON) -m pytest -q tests
 
+# at most eight simulations at once: five signoff runs, of which the thermometer bench may hold three with two each
+SIGNOFF_JOBS ?= 5
+export SERSTEP_JOBS ?= 2
+
 # signoff exits 0 on SIGNOFF OPEN too, so the verdict line is checked as well
 signoff: build
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 

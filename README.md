@@ -58,13 +58,15 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending` 
 
 | Block | File | Function |
 |---|---|---|
-| serstep_ref | cells/serstep_ref.spice | NMOS diode on IREF, trim legs of 84.5 % and 1 to 16 %, 40-unit PMOS master diode (VBP), replica cascode bias referred to VDD (VBC), power-down on EN |
+| serstep_ref | cells/serstep_ref.spice | self-cascoded NMOS mirror on IREF with a base leg of 84.5 % and trim legs of 1 to 16 %, 40-unit PMOS master built as a copy of the array's source and cascode (VBP), replica cascode bias referred to VDD (VBC), power-down on EN |
 | serstep_array | cells/serstep_array.spice | 15 + 4 segments, each a source of n fingers, a low-threshold cascode, a low-threshold differential switch pair and a local driver |
 | serstep_out | cells/serstep_out.spice | 2 kOhm res_high_po loads, SL (IOP to OUTP) and S0 (IOP to IIN) with make-before-break from one TM pin |
-| serstep_sd | cells/serstep_sd.spice | M1 with cascode, C1 (cap_mim_m3_1, 2 pF) and S1; M2 with cascode through S2; bias sources IB0, IB1, IB2 and ISUB; output mirror M3 |
-| serstep_ico | cells/serstep_ico.spice | PMOS input diode, four-stage differential ring with symmetric loads and replica bias, differential-to-CMOS converter |
+| serstep_sd | cells/serstep_sd.spice, layout/serstep_sd.tcl | M1 with cascode, C1 (cap_mim_m3_1, four plates, 2.1 pF) and S1; M2 with cascode through S2; output mirror M3; M1, M2 and M3 as two units each in a common centroid with dummies; bias sources IB0, IB1, IB2 and ISUB (no cascode) |
+| serstep_ico | cells/serstep_ico.spice, layout/serstep_ico.tcl | PMOS input diode, four-stage differential ring with symmetric loads and replica bias, differential-to-CMOS converter; the four stages drawn alike at a 10 um pitch |
 | serstep_core | cells/serstep_core.spice | analog top of the five blocks |
 | serstep_logic | rtl/serstep_logic.sv, rtl/serstep_counter.sv | thermometer decoder, self-test sequencer, 10-bit up/down counter in the CKO domain, 20 result registers and a status register |
+
+serstep_sd and serstep_ico are drawn by Magic scripts with the kit's device generators and wired at explicit coordinates. `make layout` builds their GDS into build/gds/. Every whole-circuit bench simulates them from their extracted netlists (capacitance only), and each has its own analog configuration (signoff/serstep_sd.toml, signoff/serstep_ico.toml) with DRC, LVS and a bench on the block alone. The other blocks stay schematics with estimated wire loads.
 
 ### Logic ports
 
