@@ -98,7 +98,7 @@ S1 closes with TM and STEN and M1 settles for 2 us before the first cycle. In ea
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at the corners of `signoff/serstep.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also uses ngspice 45 with the XSPICE d_cosim model and Icarus Verilog (ivlng), Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest.
+The project needs the sign-off command `signoff`, which runs the benches at the corners of `signoff/serstep.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also uses ngspice 45 with the XSPICE d_cosim model and Icarus Verilog (ivlng), Yosys with read_slang, the OpenROAD flow scripts in `$FLOW_HOME`, Magic with the kit's device generators for the layouts, KLayout's Python module (`$PYTHON_EXE`) for the layout pictures, the sky130A PDK under `$PDK_ROOT`, and Python 3 with NumPy, pytest and matplotlib.
 
 ## Use
 
@@ -109,35 +109,42 @@ make selftest    # whole circuit at tt: base, b0 and t7 through the logic, print
 make check       # installs, builds, runs the tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` calls `make check`. One bench at one corner runs with `signoff sim signoff/serstep.toml BENCH --corner tt`.
+`.ci/run` calls `make check`. One bench at one corner runs with `signoff sim signoff/serstep.toml BENCH --corner tt`. `make layout` builds the GDS of the drawn blocks, `make crossings` runs each block's shortest bench at the crossings of doc/crossings.rst (outside CI), and `make plots` redraws the datasheet plots.
 
 ## Benches
 
-| Bench | Kind | Rows |
-|---|---|---|
-| dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread |
-| trim | command `benches/trim.py`, successive-approximation search at 27 C through `serstep.trim`, then full scale at the row's temperature | fs_error, fs_pretrim |
-| compliance | deck, full scale into the load and one segment into the memory input, against 0 V | compliance |
-| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current |
-| ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb |
-| thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 through the chain in parallel runs, against DC steps | thermo_step_error |
-| ico_startup | deck, STEN rising to a period within 1 % of its final value | ico_startup |
-| sd_settle | deck, M1 taking a 3 LSB step when S1 closes | sd_settle, sd_overshoot |
-| powerdown | deck, self-test blocks on their own supply with STEN low | powerdown |
-| logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset |
-| flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate | flow_violations, flow_setup, flow_hold |
+Every bench that counts ICO edges uses the transient settings of doc/simulation.rst. The CPU time is for one run of the bench, from single `signoff sim` runs on this project's 8-core machine while other simulations shared it, so it is a rough guide. The whole-circuit figures include the extracted sample-and-difference circuit and ICO.
 
-The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer bench runs `SERSTEP_JOBS` simulations at once (4 by default).
+| Bench | Kind | Rows | Runs in CI | CPU a run |
+|---|---|---|---|---|
+| dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread | 63 (3 corners, nominal and 20 seeds) | 56 s |
+| trim | command `benches/trim.py`, successive-approximation search at 27 C through `serstep.trim` with the reference at 10, 8.8 and 11.2 uA, then full scale at the row's temperature | fs_error, fs_error_offref, fs_pretrim | 9 | 10 s |
+| compliance | deck, full scale into the load and one segment into the memory input, against 0 V | compliance | 3 | 4 s |
+| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current | 3 | 15 min (ss) |
+| ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb | 3 | 6.7 min |
+| thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 on the planted array copy, one cycle each, in four runs of four measurements, against DC steps | thermo_step_error | 3 | 45 min (ss) |
+| ico_startup | deck, STEN rising to a period within 1 % of its final value | ico_startup | 3 | 1 min |
+| sd_settle | deck, M1 taking a 3 LSB step when S1 closes, then the whole hold | sd_settle, sd_overshoot, sd_droop | 3 | 2.5 min |
+| sd_mismatch | deck, a -3 LSB step (code 7 to 4) through one cycle, ICO edges in the up gate | sd_mismatch_counts | 20 (ss) | 1.1 min |
+| powerdown | deck, self-test blocks on their own supply with STEN low | powerdown | 1 | 13 s |
+| logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset | 1 | under 1 min |
+| flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate | flow_violations, flow_setup, flow_hold | 1 | a few minutes |
+| sd_alone | deck in signoff/serstep_sd.toml, the extracted block alone, input stepped from 15 units by 0.5 to 1.5 LSB | sd_step_error | 3 | 30 s |
+| ico_alone | deck in signoff/serstep_ico.toml, the extracted ICO alone, 4 uA and 5 uA through a cascode mirror | ico_counts_per_lsb | 3 | 50 s |
+
+The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer bench runs `SERSTEP_JOBS` simulations at once (1 by default, 2 under `make check`, which gives signoff five cores so that no more than eight simulations run together) and reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | SPICE subcircuits, one block a file |
+| layout/ | layout scripts of the drawn blocks (Magic, kit device generators) |
 | rtl/, tb/ | logic and its Icarus benches |
 | benches/ | ngspice decks, bench scripts and bench parts |
-| serstep/ | Python measurements: linearity, trim search, edge counting, step errors |
+| serstep/ | Python measurements: linearity, trim search, edge counting, step errors, the planted array copy |
 | tests/ | pytest cases (tests/cases/) and planted faults (tests/faults/) |
 | flow/ | OpenROAD flow configuration and script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures and the datasheet plots |
+| doc/ | datasheet, design review table, design failures, crossings, transient settings, plots and layout pictures |
+| scripts/ | set-up, plots, layout pictures, crossings and the transient-settings study |
