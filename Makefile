@@ -37,7 +37,7 @@ selftest: setup build
 # datasheet plots from runs at tt
 PLOT_RUNS := build/signoff/serstep.sim
 plots: setup build
-	signoff sim signoff/serstep.toml dac_sweep --corner tt --samples 1
+	signoff sim signoff/serstep.toml dac_sweep --corner tt --samples 2
 	signoff sim signoff/serstep.toml ico_startup --corner tt
 	$(PYTHON) scripts/plots.py $(PLOT_RUNS).dac_sweep/spec/dac_sweep/tt_sample_1 $(PLOT_RUNS).ico_startup/spec/ico_startup/tt
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_sd.gds doc/layout_sd.png
