@@ -42,7 +42,7 @@ The corners are not part of the locked limits, so ``scripts/crossings.py`` write
 Results
 -------
 
-Every figure comes from the schematic (transistor netlists with junction areas and estimated wire loads, no layout). They were made by ``python3 scripts/crossings.py --bench trim --bench compliance`` and ``python3 scripts/crossings.py --bench ico_startup --bench powerdown --bench sd_settle --bench ico_gain --jobs 1``, which is what ``make crossings`` runs in one call.
+The figures come from ``make crossings`` (``python3 scripts/crossings.py --jobs 2``) on the circuits of commit 0766bb4. serstep_sd and serstep_ico are simulated from their extracted layouts and the other blocks from their schematics, so the sign-off command's wording "met on the schematic" in ``build/crossings/table.md`` refers to the run mode only. The run took 55 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -84,42 +84,45 @@ Every figure comes from the schematic (transistor netlists with junction areas a
      - 0.0069
    * - ico_startup (ns)
      - at most 1000
-     - 339
-     - 322
-     - 291
-     - 323
-     - 222
+     - 408
+     - 341
+     - 409
+     - 341
+     - 433
    * - powerdown (uA)
      - at most 2 (stretch)
      - 0.0021
-     - not judged
-     - 0.242
-     - not judged
-     - 0.313
+     - 0.000056
+     - 0.244
+     - 0.000056
+     - 0.315
    * - sd_settle (ns)
      - at most 1000
-     - 57.6
-     - 25.2
-     - 64.9
-     - 29.2
-     - 78.9
+     - 71.0
+     - 48.7
+     - 75.5
+     - 42.4
+     - 90.5
    * - sd_overshoot (%)
      - at most 25
-     - 0.0007
-     - 0.0080
-     - 0.0006
-     - 0.60
-     - 0
+     - 0.0056
+     - 0.0089
+     - 0.0043
+     - 0.0089
+     - 0.0049
+   * - sd_droop (LSB)
+     - at most 0.005
+     - 0.00088
+     - 0.00010
+     - 0.00041
+     - 0.00012
+     - 0.00051
    * - counts_per_lsb
      - 8 to 20
-     - 15.45
-     - 14.31
-     - 17.32
-     - 14.32
-     - 17.44
+     - 12.18
+     - 11.25
+     - 13.49
+     - 11.25
+     - 13.69
 
-Every row is met at every crossing, except the two powerdown cells below. The pre-trim error at the reset code stays between 0.33 and 0.72 % over every crossing and temperature, so the trim search ends at code 15 or 16 everywhere.
-
-At ss_cold and ss_rc_low the powered-down current is 5.1e-5 uA. The sign-off command takes so small a figure for one printed without its unit prefix and does not judge it, so ``make crossings`` fails on those two cells until the powerdown bench lists ``idd_off_ua`` in ``as_printed``.
-
-The sample-and-difference and ICO figures are those of the circuits at this commit, and a run of these benches takes from a quarter of a CPU-minute (powerdown) to 7.5 CPU-minutes (ico_gain) at each crossing. Those blocks are still changing, so their crossing figures must be rerun once they settle.
+Every row is met at every crossing. The pre-trim error at the reset code stays between 0.42 and 0.69 % at 27 C over the crossings, and the trim search ends at code 15 or 16 everywhere. The passives make no difference to the self-test blocks (ss_cold against ss_rc_low), and the low supply at ff lowers counts per LSB by 1.5 % against the ff corner. The slowest settling, 90 ns, is at ff with high passives, where the MIM capacitor is largest.
