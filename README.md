@@ -25,34 +25,40 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet), simulated in ngspice 45 by `signoff run signoff/serstep.toml` in CI. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/serstep/` holds the run's report after `make check`.
+Every figure below comes from run E, `.ci/run` with an empty HOME in a clean clone of commit 0766bb4, which ran `signoff run` on signoff/serstep.toml (SIGNOFF OPEN, the three model rows pending), signoff/serstep_sd.toml (SIGNOFF PASS) and signoff/serstep_ico.toml (SIGNOFF PASS). The sample-and-difference circuit and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
-| DNL, after gain and offset removal | within 0.5 LSB | 0.168 LSB (ss, seed 18) | tt, ss, ff, 20 seeds each | schematic, run A |
-| INL, after gain and offset removal | within 0.7 LSB | 0.229 LSB (ss, seed 18) | tt, ss, ff, 20 seeds each | schematic, run A |
-| Full-scale error after trim | within 3 % | -2.15 % (ss, -40 C), range -2.15 to +1.27 % | tt, ss, ff at -40, 27, 85 C | schematic, run A |
-| Full-scale error before trim (reported) | none | -3.22 to +2.06 %, -0.57 % at tt | tt, ss, ff | schematic, run A |
-| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0039 LSB (ff) | tt, ss, ff, load and memory input | schematic, run A |
-| Counts per LSB in a 4 us gate | 8 to 20 | 13.7 (ss), 15.3 (tt), 17.7 (ff) | tt, ss, ff | schematic, run A |
-| ICO start-up from STEN | at most 1000 ns | 342 ns (tt), 219 to 342 ns | tt, ss, ff | schematic, run A |
-| Memory settling after S1 closes (project row) | at most 1000 ns | 61 ns (ff), 42 to 61 ns | tt, ss, ff | schematic, run A |
-| Memory overshoot (project row) | at most 25 % | 0.007 % | tt, ss, ff | schematic, run A |
-| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0022 % | tt | schematic, run A |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 16 and 14, ss 13 and 14, ff 16 and 17 counts | tt, ss, ff | schematic, run D |
-| Test-mode supply current | at most 1.3 mA | 0.372 mA (0.353 at ss, 0.398 at ff) | tt | schematic, run D |
-| Self-test blocks powered down (stretch) | at most 2 uA | 0.31 uA | ff | schematic, run A |
-| Logic bench failures | 0 | 0 | Icarus | run A |
-| Unknown outputs after reset | 0 | 0 | Icarus | run A |
-| Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | run A |
-| Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | run A |
-| Thermometer step error against DC steps (the row asks for the extracted layout) | at most 0.15 LSB | 0.034 LSB at tt, 0.097 LSB at ss, 0.040 LSB at ff, worst of 15 | tt, ss, ff | schematic, run D |
+| DNL, after gain and offset removal | within 0.5 LSB | 0.227 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | schematic |
+| INL, after gain and offset removal | within 0.7 LSB | 0.251 LSB (ss, seed 16) | tt, ss, ff, 20 seeds each | schematic |
+| Full-scale error after trim | within 3 % | -0.47 to +0.49 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | schematic |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.24 (ss), 12.18 (tt), 13.68 (ff) | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.106 (ss), 0.139 (ff), worst of 15 | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 341 to 408 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 11 and 11, ff 13 and 12 counts | tt, ss, ff | extracted |
+| Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.008 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00088 LSB (tt) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 12 counts (seed 9), 12 to 21 | ss, 20 seeds | extracted |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00046 LSB | tt, ss, ff | extracted |
+| ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
+| DRC and LVS of the drawn blocks | no error, match | no error, match (44 and 55 devices) | | extracted |
+| Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
+| Logic bench failures | 0 | 0 | Icarus | |
+| Unknown outputs after reset | 0 | 0 | Icarus | |
+| Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
+| Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | |
 | Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
 | Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
 
-Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic, and run C is `signoff sim signoff/serstep.toml thermo_steps --corner tt` with the thermometer bench as it now stands. Run D is `.ci/run` in a clean clone of commit c597039, the same circuits, logic and thermometer bench as the landed state with shorter bench time-outs. In run D every row met its limit except the model rows, which are not built, and signoff failed the pending list for two rows that no longer fail, which were then removed.
+The planted faults were caught in run E: binary_segment_short (b3 netlisted with seven units) by unit_spread at 12.2 %, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. The thermometer row has the least margin, at ff, where the counter's quantisation of the planted steps of up to 1.8 LSB sets the error. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Run E took 3877 s of wall time and 383 CPU-minutes on 8 cores, which is over the project's budget of 150 CPU-minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 

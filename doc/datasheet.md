@@ -1,6 +1,6 @@
 # Serstep datasheet
 
-Serstep is an 8-bit segmented current-steering DAC macro on SKY130 with a 5-bit full-scale trim and an on-chip self-test that measures every segment step through a switched-current sample-and-difference circuit, a current-controlled ring oscillator and an up/down counter. This sheet gives the figures of the first transistor cut. Every analog figure is from the schematic (no layout yet).
+Serstep is an 8-bit segmented current-steering DAC macro on SKY130 with a 5-bit full-scale trim and an on-chip self-test that measures every segment step through a switched-current sample-and-difference circuit, a current-controlled ring oscillator and an up/down counter. This sheet gives the figures of the second cut, in which the sample-and-difference circuit and the ICO are drawn and every whole-circuit figure simulates them from their extracted layouts. The reference, the array and the output stage are schematics with estimated wire loads.
 
 ## Operating conditions
 
@@ -17,47 +17,66 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 
 ## Results
 
+Every figure comes from run E, `.ci/run` with an empty HOME in a clean clone of commit 0766bb4. The sample-and-difference circuit and the ICO are simulated from their extracted layouts (capacitance only), and the reference, array and output stage from their schematics with estimated wire loads. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
+
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
-| DNL, after gain and offset removal | within 0.5 LSB | 0.168 LSB (ss, seed 18) | tt, ss, ff, 20 seeds each | schematic, run A |
-| INL, after gain and offset removal | within 0.7 LSB | 0.229 LSB (ss, seed 18) | tt, ss, ff, 20 seeds each | schematic, run A |
-| Full-scale error after trim | within 3 % | -2.15 % (ss, -40 C), range -2.15 to +1.27 % | tt, ss, ff at -40, 27, 85 C | schematic, run A |
-| Full-scale error before trim (reported) | none | -3.22 to +2.06 %, -0.57 % at tt | tt, ss, ff | schematic, run A |
-| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0039 LSB (ff) | tt, ss, ff, load and memory input | schematic, run A |
-| Counts per LSB in a 4 us gate | 8 to 20 | 13.7 (ss), 15.3 (tt), 17.7 (ff) | tt, ss, ff | schematic, run A |
-| ICO start-up from STEN | at most 1000 ns | 342 ns (tt), 219 to 342 ns | tt, ss, ff | schematic, run A |
-| Memory settling after S1 closes (project row) | at most 1000 ns | 61 ns (ff), 42 to 61 ns | tt, ss, ff | schematic, run A |
-| Memory overshoot (project row) | at most 25 % | 0.007 % | tt, ss, ff | schematic, run A |
-| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0022 % | tt | schematic, run A |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 16 and 14, ss 13 and 14, ff 16 and 17 counts | tt, ss, ff | schematic, run D |
-| Test-mode supply current | at most 1.3 mA | 0.372 mA (0.353 at ss, 0.398 at ff) | tt | schematic, run D |
-| Self-test blocks powered down (stretch) | at most 2 uA | 0.31 uA | ff | schematic, run A |
-| Logic bench failures | 0 | 0 | Icarus | run A |
-| Unknown outputs after reset | 0 | 0 | Icarus | run A |
-| Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | run A |
-| Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | run A |
-| Thermometer step error against DC steps (the row asks for the extracted layout) | at most 0.15 LSB | 0.034 LSB at tt, 0.097 LSB at ss, 0.040 LSB at ff, worst of 15 | tt, ss, ff | schematic, run D |
+| DNL, after gain and offset removal | within 0.5 LSB | 0.227 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | schematic |
+| INL, after gain and offset removal | within 0.7 LSB | 0.251 LSB (ss, seed 16) | tt, ss, ff, 20 seeds each | schematic |
+| Full-scale error after trim | within 3 % | -0.47 to +0.49 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | schematic |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.24 (ss), 12.18 (tt), 13.68 (ff) | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.106 (ss), 0.139 (ff), worst of 15 | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 341 to 408 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 11 and 11, ff 13 and 12 counts | tt, ss, ff | extracted |
+| Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.008 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00088 LSB (tt) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 12 counts (seed 9), 12 to 21 | ss, 20 seeds | extracted |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00046 LSB | tt, ss, ff | extracted |
+| ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
+| DRC and LVS of the drawn blocks | no error, match | no error, match (44 and 55 devices) | | extracted |
+| Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
+| Logic bench failures | 0 | 0 | Icarus | |
+| Unknown outputs after reset | 0 | 0 | Icarus | |
+| Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
+| Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | |
 | Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
 | Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
 
-Run A is `signoff run signoff/serstep.toml` in a clean clone of commit f988c5b, in which the whole-circuit bench ran past its 20-minute time-out. Run B is `signoff sim signoff/serstep.toml chain --corner tt` on the same circuits and logic, and run C is `signoff sim signoff/serstep.toml thermo_steps --corner tt` with the thermometer bench as it now stands. Run D is `.ci/run` in a clean clone of commit c597039, the same circuits, logic and thermometer bench as the landed state with shorter bench time-outs. In run D every row met its limit except the model rows, which are not built, and signoff failed the pending list for two rows that no longer fail, which were then removed.
 
 ## Main curves
 
 ![DNL and INL](dnl_inl.png)
 
-DNL and INL of one mismatch sample (tt, seed 1 of run A), from the dac_sweep bench.
+DNL and INL of one mismatch sample (tt, seed 1), from the dac_sweep bench on the schematic, drawn by `make plots` on commit 0766bb4.
 
 ![ICO start-up](ico_startup.png)
 
-ICO period after STEN rises, from the ico_startup bench at tt (`signoff sim`, same circuits as run A).
+ICO period after STEN rises, from the ico_startup bench at tt with the ICO and the sample-and-difference circuit extracted, drawn by `make plots` on commit 0766bb4.
 
-Both plots are generated by `scripts/plots.py` from the run folders named above.
+Both plots are generated by `scripts/plots.py` from the run folders that `make plots` leaves.
 
 ## Trim
 
-The trim scales the unit as 0.845 + 0.01 x TRIM (TRIM from 0 to 31), so full scale moves by 1 % a code around its reset value of 16. The production procedure (`serstep.trim`) measures full scale at 27 C, sets the code one bit at a time from the MSB, keeping each bit while full scale stays at or below 255 uA, then keeps whichever of the result and the next code up lies nearer 255 uA. The trim bench logs every code it tried in `trim.log`.
+The trim scales the unit as 0.845 + 0.01 x TRIM (TRIM from 0 to 31), so full scale moves by 1 % a code around its reset value of 16. The reference mirror runs its input diode and every leg at equal drain voltages (a self-cascoded NMOS mirror), and its master copies the array's source and cascode, so the pre-trim error stays between 0.33 and 0.72 % over the corners and temperatures. The production procedure (`serstep.trim`) measures full scale at 27 C, sets the code one bit at a time from the MSB, keeping each bit while full scale stays at or below 255 uA, then keeps whichever of the result and the next code up lies nearer 255 uA. The trim bench logs every code it tried in `trim.log`. With the nominal 10 uA reference the search ends at code 15 or 16, and a reference 12 % off (8.8 or 11.2 uA) ends at code 29 or 5, two codes inside the range at each end.
+
+## Layout
+
+![sample-and-difference layout](layout_sd.png)
+
+serstep_sd, 184 x 117 um. M1, M2 and M3 with their cascodes are two units each in the order A B C C B A with a shorted dummy at each end, S1 and its dummy sit beside the memory units, and C1 is four MIM plates. The hold node g1 runs on the bottom track with only VSS beside it.
+
+![ICO layout](layout_ico.png)
+
+serstep_ico, 3002 um2. The four stages are drawn alike at a 10 um pitch and every ring node has the same track length and risers, so the extracted ring adds 15.6 to 16.4 fF to each node.
+
+Both pictures are drawn by `scripts/layout_png.py` from the GDS that `make layout` builds, and `make plots` redraws them.
 
 ## Power
 
-The test-mode supply current at tt is 0.372 mA (runs B and D), against 1.3 mA. With STEN low the self-test blocks draw 0.31 uA at ff, 85 C (run A).
+The test-mode supply current at tt is 0.376 mA (run E), against 1.3 mA, and 0.372 and 0.390 mA at ss and ff. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run E).
