@@ -42,7 +42,7 @@ The corners are not part of the locked limits, so ``scripts/crossings.py`` write
 Results
 -------
 
-The figures come from ``make crossings`` (``python3 scripts/crossings.py --jobs 2``) on the circuits of commit 0766bb4. serstep_sd and serstep_ico are simulated from their extracted layouts and the other blocks from their schematics, so the sign-off command's wording "met on the schematic" in ``build/crossings/table.md`` refers to the run mode only. The run took 55 CPU-minutes.
+The figures come from ``make crossings`` (``python3 scripts/crossings.py --jobs 2``) on the circuits and benches of run E (commit 0766bb4, which differs from the commit the run started on only in documents and the pending list). serstep_sd and serstep_ico are simulated from their extracted layouts and the other blocks from their schematics, so the sign-off command's wording "met on the schematic" in ``build/crossings/table.md`` refers to the run mode only. The run took 55 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
