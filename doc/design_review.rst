@@ -83,7 +83,7 @@ A second review of the plan and the specification, also by reading alone, added 
      - A self-test that reports the same count for every step still meets the thermometer step row and the model rows, because with no planted errors all normalised steps are equal and the array's own DNL and INL lie inside the model limits.
      - serious
      - Fixed cases with known unequal segment errors of 0.5 to 1 LSB in both directions, run through the DC and the self-test path on the same array and held to the same limits.
-     - not covered yet: listed in signoff/pending as known_segment_errors.
+     - thermo_step_error row on the planted array of L2 below. The model bench on the same array is part of the model, still listed in signoff/pending.
    * - S2
      - A bist_start held high until bist_done restarts the self-test at once, so done lasts one clock and the results are overwritten while they are read.
      - serious
@@ -110,12 +110,12 @@ A review of the first transistor cut, which read the landed circuits and benches
      - The thermometer row could not fail, because the bench ran an array with equal segments.
      - serious
      - The bench builds a copy of the array whose segments t0, t5, t9 and t14 carry +1.0, -0.6, +0.5 and -0.8 LSB of planted error (source finger width scaled), takes the DC and the self-test steps from that copy, and prints each planted segment's estimate. The pattern is tests/cases/thermo_planted.txt, and SERSTEP_THERMO_PATTERN names another.
-     - thermo_step_error row at every corner on the planted array; pytest cases of serstep.planted.
+     - thermo_step_error row at every corner on the planted array (0.048, 0.106 and 0.139 LSB at tt, ss and ff in run E); pytest cases of serstep.planted.
    * - L3
      - CI time, with the ring taking 2,000 points a microsecond and 15 or more simulations sharing 8 cores.
      - minor
      - Trapezoidal rule with a 0.75 ns largest step, chosen against a 0.1 ns reference (doc/simulation.rst). The thermometer bench runs its simulations one at a time, so signoff's own parallel runs are the only ones.
-     - doc/simulation.rst study; CI wall and CPU time in the README. The CPU budget is not met, as the README's bench table shows.
+     - doc/simulation.rst study; CI wall and CPU time in the README. The CPU budget is not met: run E took 383 CPU-minutes and 65 minutes on 8 cores, listed as ci_cpu in signoff/pending.
    * - L4
      - Counts per LSB of 17.7 at ff left 11 % margin to the limit of 20, and the spread was not centred in 8 to 20.
      - serious
