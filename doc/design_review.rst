@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - Quantisation margin at the slow corner with counts per LSB worked from f/I.
      - minor
      - Centre 15 counts per LSB at tt from df/dI, at least 12 at ss, at most 19 at ff.
-     - counts_per_lsb row at every corner (15.3 at tt, 13.7 at ss, 17.6 at ff on the schematic core).
+     - counts_per_lsb row at every corner (12.18 at tt, 11.24 at ss, 13.68 at ff with the drawn blocks extracted, run E). The centre moved below 15 because both ends now keep 20 % margin inside 8 to 20 (L4).
    * - R9
      - Reconstruction budget missing, since errors add up along the code.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - CPU time of CI.
      - minor
      - About 160 CPU-minutes in all, thermometer bench split into parallel runs.
-     - CI wall time printed by .ci/run on every landing. The budget is not met: the whole chain runs at about 20 CPU-seconds a simulated microsecond, four times the plan's figure, so the chain bench takes about 15 CPU-minutes a corner and the thermometer bench about 80. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost.
+     - CI wall time printed by .ci/run on every landing. The budget is not met (L3 below): run E took 383 CPU-minutes, with the thermometer bench at about 48 CPU-minutes a corner, the DAC sweep at about one CPU-minute for each of its 63 runs and the whole-circuit bench at about 16 CPU-minutes a corner. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost.
    * - R11
      - result_sel 20 to 31 read unknown values.
      - minor
