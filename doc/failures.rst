@@ -209,3 +209,12 @@ Symptom: the first drawn sample-and-difference circuit read 0.038 LSB of droop o
 Cause: about 0.2 fF from the S2 gate wire to g1, extra coupling from the S1 dummy's gate wire to g1 that spoiled the charge cancellation of S1, and the g1 track beside the VCASC track.
 
 Fix: g1 runs on the bottom track with only VSS beside it, S2 sits at the far end of the row, and the risers of S1 and its dummy are placed so that their gate couplings to g1 balance.
+
+Schematic fault hidden by the extracted ICO
+-------------------------------------------
+
+Symptom: the planted fault that drew the ICO timing capacitors at the pair length patched cells/serstep_ico.spice, which no whole-circuit bench simulates once the ICO is taken from its layout.
+
+Cause: with a layout key, the schematic of a drawn block serves only LVS.
+
+Fix: the circuit fault moved to the array, which stays a schematic (b3 netlisted with seven units, caught by unit_spread), and the layout fault patches the layout script of serstep_sd (caught by LVS).
