@@ -49,16 +49,12 @@ proc free {x ylo yhi} {
     return 1
 }
 
-# met3 riser from a via stack at (x, y) to the net's track, in the nearest free lane within lo..hi
+# met3 riser from a via stack at (x, y) to the net's track; the script stops if the lane is taken or out of lo..hi
 proc riser {net x y lo hi} {
     set yt [trackY $net]
     set ylo [expr {min($y,$yt) - 40}]
     set yhi [expr {max($y,$yt) + 40}]
-    set start $x
-    for {set k 1} {$x < $lo || $x > $hi || ![free $x $ylo $yhi]} {incr k} {
-        set x [expr {$start + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $::lane}]
-        if {$k > 80} { error "no free lane for $net near $lo..$hi" }
-    }
+    if {$x < $lo || $x > $hi || ![free $x $ylo $yhi]} { error "riser of $net at $x clashes or leaves $lo..$hi" }
     lappend ::risers [list $x $ylo $yhi]
     rect metal3 [expr {$x - 40}] $ylo [expr {$x + 40}] $yhi
     via via2 $x $yt
@@ -190,7 +186,7 @@ rail vss -100 $ccend $n2 0
 # the lanes of s1 and its dummy set their gate-to-g1 wiring couplings equal, so the charge steps still cancel
 set x [expr {$ccend + 200}]
 foreach {name type w l terms lanes} {
-    xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {0 320 -320}
+    xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {0 320 -160}
     xs1d nfet_01v8_lvt 0.5 0.5 {g1 s1b g1} {480 -160 0}
     xcbd nfet_01v8_lvt 0.5 4 {vcasc vcasc vss} {-160 0 160}
     xcboff nfet_01v8 0.42 0.15 {vcasc stenb vss} {-160 0 160}
@@ -222,9 +218,9 @@ set stubleft [expr {$cx0 + 3692 - 2052}]
 rect metal4 [expr {$stubleft - 52}] [expr {$ctop - 100}] [expr {$stubleft + 52}] [expr {$gy + 40}]
 rect metal4 [expr {$stubleft - 52}] [expr {$gy - 40}] [expr {max($stub, $gx) + 40}] [expr {$gy + 40}]
 via via3 $gx $gy
-set vx [expr {$cx0 + 800}]
+set vx [expr {$cx0 + 960}]
 riser vss $vx [expr {$ctop - 100}] $vx [expr {$vx + 1000}]
-set vx [expr {$cx0 + 3692 + 2600}]
+set vx [expr {$cx0 + 3692 + 2760}]
 riser vss $vx [expr {$ctop - 100}] $vx [expr {$vx + 600}]
 
 # pmos rows, gate side down to the channel
@@ -250,19 +246,19 @@ foreach {name type w l nf terms} {
 rail vdd -100 $x $p2 1
 set x 0
 set margin 600
-foreach {name type w l nf terms} {
-    xs1invp pfet_01v8 0.84 0.15 1 {s1b s1 vdd}
-    xbe0invp pfet_01v8 0.84 0.15 1 {be0b be0 vdd}
-    xbe1invp pfet_01v8 0.84 0.15 1 {be1b be1 vdd}
-    xsteninvp pfet_01v8 0.84 0.15 1 {stenb sten vdd}
-    xib0s pfet_01v8 4 8 8 {ib0s vbp vdd}
-    xib0c pfet_01v8_lvt 4 1 8 {ib0c vbc ib0s}
-    xib0w pfet_01v8_lvt 2 0.5 1 {iin be0b ib0c}
-    xcbs pfet_01v8 4 8 2 {cbs vbp vdd}
-    xcbc pfet_01v8_lvt 4 1 2 {cbc vbc cbs}
-    xcbw pfet_01v8_lvt 2 0.5 1 {vcasc stenb cbc}
+foreach {name type w l nf terms lanes} {
+    xs1invp pfet_01v8 0.84 0.15 1 {s1b s1 vdd} {-160 0 160}
+    xbe0invp pfet_01v8 0.84 0.15 1 {be0b be0 vdd} {-160 0 160}
+    xbe1invp pfet_01v8 0.84 0.15 1 {be1b be1 vdd} {160 320 480}
+    xsteninvp pfet_01v8 0.84 0.15 1 {stenb sten vdd} {-160 0 160}
+    xib0s pfet_01v8 4 8 8 {ib0s vbp vdd} {-160 0 160}
+    xib0c pfet_01v8_lvt 4 1 8 {ib0c vbc ib0s} {-160 0 160}
+    xib0w pfet_01v8_lvt 2 0.5 1 {iin be0b ib0c} {-160 0 160}
+    xcbs pfet_01v8 4 8 2 {cbs vbp vdd} {-320 480 640}
+    xcbc pfet_01v8_lvt 4 1 2 {cbc vbc cbs} {-160 0 160}
+    xcbw pfet_01v8_lvt 2 0.5 1 {vcasc stenb cbc} {-160 0 160}
 } {
-    set x [expr {[mos $name $type $w $l $nf $x $p3 1 $terms] + 1400}]
+    set x [expr {[mos $name $type $w $l $nf $x $p3 1 $terms 0 0 $lanes] + 1400}]
 }
 rail vdd -100 $x $p3 1
 
