@@ -77,6 +77,9 @@ rb3 b3src b3 100
 .control
 set num_threads=1
 save v(outp) i(vmeasp)
+* under the kit's hspice compatibility ngspice solves every sweep point from its initial guess,
+* where the direct newton attempt always fails, so go straight to gmin stepping
+option noopiter klu
 dc vcode 0 255 1
 let iout = i(vmeasp)
 set wr_singlescale

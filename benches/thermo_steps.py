@@ -109,12 +109,12 @@ def common_lines(env):
     ]
 
 
-def core_line(controls):
+def core_line(controls, core="serstep_core_planted"):
     return ("xcore vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en "
-            + " ".join(controls) + " outp outn cko serstep_core_planted")
+            + " ".join(controls) + f" outp outn cko {core}")
 
 
-def selftest_deck(env, name, indices):
+def selftest_deck(env, name, indices, core):
     gates, s1, s2, thermo, binary, stop = schedule(indices)
     lines = [f"Serstep self-test measurements {indices[0]} to {indices[-1]}, one cycle each"]
     lines += common_lines(env)
@@ -129,7 +129,7 @@ def selftest_deck(env, name, indices):
     lines += ["rbe0 be0 0 1k", "rbe1 be1 0 1k", "ccko cko 0 5f"]
     controls = [f"t{k}" for k in range(SEGMENTS)] + [f"b{k}" for k in range(4)]
     controls += ["tm", "s1", "s2", "be0", "be1", "sten"]
-    lines.append(core_line(controls))
+    lines.append(core_line(controls, core))
     lines += [".control", "set num_threads=1", "save v(cko)", f"tran {STEP_NS}n {stop:.4f}u",
               f"wrdata {name}.cko v(cko)", ".endc", ".end"]
     return "\n".join(lines) + "\n", gates
@@ -206,33 +206,49 @@ def need(figures, name, source):
     return figures[name]
 
 
-def write_planted(env, directory):
-    """Array and core copies with the pattern's segment errors, beside the run's decks."""
+def write_planted(env, directory, groups):
+    """Array and core copies with the pattern's segment errors, beside the run's decks.
+
+    The DC deck takes the whole copy. Each self-test run takes its own copy, in which the
+    segments that the run never switches are merged, to save simulation time.
+    """
     errors = read_pattern((ROOT / PATTERN).read_text())
     netlist = Path(env["NETLIST"]).read_text()
+    core_text = (ROOT / "cells/serstep_core.spice").read_text()
     array, array_name = planted_array(netlist, errors)
-    core, _ = planted_core((ROOT / "cells/serstep_core.spice").read_text(), array_name)
+    core, _ = planted_core(core_text, array_name)
+    parts = [array, core]
+    cores = []
+    for number, indices in enumerate(groups):
+        switched = {index - FIRST_THERMO for index in indices if index != BASE}
+        static = [k for k in range(SEGMENTS) if k not in switched]
+        suffix = f"run{number}"
+        run_array, run_array_name = planted_array(netlist, errors, suffix, static)
+        run_core, run_core_name = planted_core(core_text, run_array_name, suffix)
+        parts += [run_array, run_core]
+        cores.append(run_core_name)
     path = directory / "planted.spice"
-    path.write_text(array + "\n" + core)
-    return path, errors
+    path.write_text("\n".join(parts))
+    return path, errors, cores
 
 
 def main():
     env = environment()
     directory = Path(env["DIR"])
     directory.mkdir(parents=True, exist_ok=True)
-    planted_path, planted = write_planted(env, directory)
-    env["PLANTED"] = str(planted_path)
     level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
 
     thermo = list(range(FIRST_THERMO, FIRST_THERMO + SEGMENTS))
     groups = [[BASE] + thermo[:GROUP - 1]]
     groups += [thermo[k:k + GROUP] for k in range(GROUP - 1, SEGMENTS, GROUP)]
 
+    planted_path, planted, cores = write_planted(env, directory, groups)
+    env["PLANTED"] = str(planted_path)
+
     decks = {}
     for number, indices in enumerate(groups):
         name = f"steps_{number}"
-        decks[name] = selftest_deck(env, name, indices)
+        decks[name] = selftest_deck(env, name, indices, cores[number])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         dc_future = pool.submit(simulate, "dc", dc_deck(env), directory)

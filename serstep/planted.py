@@ -9,6 +9,7 @@ UNITS = 16
 _LINE = re.compile(r"^t(\d+)\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 _SOURCE_WIDTH = "w={4*n}"
+_MID_WIRE = "{2e-15+0.5e-15*n}"
 
 
 class PlantError(ValueError):
@@ -51,11 +52,15 @@ def subcircuit(netlist, name):
     raise PlantError(f"no subcircuit {name} in the netlist")
 
 
-def planted_array(netlist, errors, suffix="planted"):
+def planted_array(netlist, errors, suffix="planted", static=()):
     """serstep_array_<suffix>: the array with each listed segment's source finger width scaled.
 
     A segment of 16 units with an error of e LSB gets source fingers (16 + e) / 16 wide,
     so its current moves by about e units. The DC bench measures the real step on the same copy.
+
+    Unplanted segments in static, whose control a run never changes, become one segment of
+    their summed fingers. They sit at the same node voltages, so the merge is exact in the
+    nominal bench; only their drivers, which never switch, become one inverter pair.
     """
     array = subcircuit(netlist, "serstep_array")
     segment = subcircuit(netlist, "serstep_array_segment")
@@ -69,9 +74,22 @@ def planted_array(netlist, errors, suffix="planted"):
                      rf"\g<1>{segment_name}\g<2> scale=1", segment.splitlines()[0], flags=re.IGNORECASE) \
         + "\n" + "\n".join(segment.splitlines()[1:])
     segment = segment.replace(sources[0], sources[0].replace(_SOURCE_WIDTH, "w={4*n*scale}"))
+    if _MID_WIRE not in segment:
+        raise PlantError(f"the segment has no mid node wire {_MID_WIRE}")
+    segment = segment.replace(_MID_WIRE, "{2e-15*merged+0.5e-15*n}")
+    segment, count = re.subn(r" scale=1\n", " scale=1 merged=1\n", segment, count=1)
+    if count != 1:
+        raise PlantError("the segment copy has no scale parameter on its .subckt line")
+    if not set(static) <= set(range(SEGMENTS)):
+        raise PlantError(f"static segments {sorted(static)} are not all thermometer segments")
+
+    merged = sorted(set(static) - set(errors))
+    if len(merged) < 2:
+        merged = []
 
     lines = []
     found = set()
+    merged_nodes = None
     for line in array.splitlines():
         match = re.match(r"^(xseg(\d+)\s.*\s)serstep_array_segment(\s+n=16)\s*$", line)
         if line.lower().startswith(".subckt"):
@@ -79,6 +97,14 @@ def planted_array(netlist, errors, suffix="planted"):
         elif match:
             index = int(match.group(2))
             found.add(index)
+            if index in merged:
+                if merged_nodes is None:
+                    merged_nodes = match.group(1).split()[1:]
+                    names = " ".join(f"t{k}" for k in merged)
+                    lines.append(f"* {names} never switch in this run")
+                    lines.append(f"xsegstatic {' '.join(merged_nodes)} {segment_name} "
+                                 f"n={UNITS * len(merged)} scale=1 merged={len(merged)}")
+                continue
             scale = (UNITS + errors.get(index, 0.0)) / UNITS
             line = f"{match.group(1)}{segment_name}{match.group(3)} scale={scale:.6f}"
         elif re.match(r"^xsegb\d", line):

@@ -85,3 +85,52 @@ def test_array_without_the_source_line_fails():
 def test_core_without_the_array_fails():
     with pytest.raises(PlantError):
         planted_core(CORE.replace("serstep_array", "other_array"), "serstep_array_planted")
+
+
+def thermo_units(text):
+    units = 0
+    for line in text.splitlines():
+        match = re.match(r"^xseg(\d+|static) .* n=(\d+)", line)
+        if match:
+            units += int(match.group(2))
+    return units
+
+
+def test_static_unplanted_segments_merge_into_one():
+    static = [k for k in range(15) if k not in (3, 4, 5, 6)]
+    text, name = planted_array(ARRAY, {0: 1.0, 5: -0.6}, "run1", static)
+    merged = [line for line in text.splitlines() if line.startswith("xsegstatic ")]
+    assert name == "serstep_array_run1"
+    assert len(merged) == 1
+    assert merged[0].endswith("n=160 scale=1 merged=10")
+    assert sorted(scales(text)) == [0, 3, 4, 5, 6]
+    assert thermo_units(text) == 240
+
+
+def test_planted_and_switched_segments_stay_apart():
+    static = [k for k in range(15) if k not in (0, 14)]
+    text, _ = planted_array(ARRAY, {0: 1.0, 14: -0.8, 7: 0.5}, "run0", static)
+    found = scales(text)
+    assert found[0] == pytest.approx(17 / 16)
+    assert found[14] == pytest.approx(15.2 / 16)
+    assert found[7] == pytest.approx(16.5 / 16)
+    assert "n=192 scale=1 merged=12" in text
+    assert thermo_units(text) == 240
+
+
+def test_mid_wire_follows_the_merged_count():
+    text, _ = planted_array(ARRAY, {0: 1.0}, "run0", [1, 2])
+    assert "cmid mid vss {2e-15*merged+0.5e-15*n}" in text
+    assert "n=1 scale=1 merged=1" in text
+    assert "n=32 scale=1 merged=2" in text
+
+
+def test_a_lone_static_segment_is_not_merged():
+    text, _ = planted_array(ARRAY, {0: 1.0}, "run0", [0, 1])
+    assert "xsegstatic" not in text
+    assert len(scales(text)) == 15
+
+
+def test_static_outside_the_thermometer_fails():
+    with pytest.raises(PlantError):
+        planted_array(ARRAY, {0: 1.0}, "run0", [3, 15])
