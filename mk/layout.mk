@@ -18,3 +18,16 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 	test -s $@
+
+# serstep_sd is simulated from its extraction with parallel fingers merged, which cuts its device count from 124 to 34
+MERGED := build/extracted/merged/serstep_sd.spice
+
+.PHONY: merged
+
+merged: $(MERGED)
+
+build: merged
+
+build/extracted/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py
+	signoff extract signoff/serstep.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
