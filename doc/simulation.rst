@@ -50,3 +50,53 @@ Every bench that counts ICO edges runs the trapezoidal rule with a largest time 
 The figures come from the schematic at tt (circuits of commit e9a1941), made by ``python3 scripts/timestep_study.py build/signoff/serstep.sim.ico_gain/spec/ico_gain/tt`` with the settings above, after ``signoff sim signoff/serstep.toml ico_gain --corner tt`` had written that folder. The CPU seconds were taken on a shared 8-core machine running other simulations, so they rank the settings only roughly. Gear damps the ring and device bypass skips evaluations that the ring needs, so both move the frequency more than the step does.
 
 The transient costs about 3.3 Newton iterations a time point whatever the tolerances, and device evaluation takes three quarters of the time, so the cost of a bench follows its simulated time and the number of transistors in it. The whole-circuit bench keeps 1 ns, since it judges whole counts in a wide window and the study shows that 1 ns leaves every gate count unchanged.
+
+Merged extraction of the sample-and-difference circuit
+-------------------------------------------------------
+
+Magic extracts every gate finger of serstep_sd as a device of its own, so its netlist holds 120 MOS devices and 4 MIM plates where the schematic has 45 devices. The whole-circuit benches of signoff/serstep.toml simulate build/extracted/merged/serstep_sd.spice instead, which ``make build`` writes through the ``merged`` target of mk/layout.mk. The target runs ``signoff extract signoff/serstep.toml serstep_sd`` on the built GDS and then ``python3 scripts/merge_fingers.py build/extracted/serstep_sd.spice build/extracted/merged/serstep_sd.spice``.
+
+The script replaces every group of fingers with the same model, gate, bulk, length, finger width and drain and source nets by one device with nf set to the finger count and w, ad, as, pd and ps summed, as the schematic writes its multi-finger devices. Junction areas follow the net, so a finger drawn with drain and source exchanged adds its source area to the merged drain. The 8 dummies with every terminal on vss are dropped. The merged netlist holds 34 MOS devices, the 4 MIM plates and all 312 wiring capacitors of Magic's netlist, with its port order and net names. signoff matches it against the schematic and checks that it holds at least half of Magic's capacitance. The block's own configuration (signoff/serstep_sd.toml) still simulates and matches Magic's netlist, so its LVS judges the drawn block.
+
+ngspice runs with ngbehavior=hsa, in which one device of nf fingers carries the current of nf single fingers. Note that ngspice puts its gmin (1e-12 S) across every junction, so the merged netlist has fewer of these conductances, and that the kit's threshold shift at the ss and ff corners depends on the whole width of a device, so a merged device takes the shift of its total width as the schematic's multi-finger devices do. The shift is zero at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Figure
+     - Magic's netlist
+     - Merged netlist
+     - CPU seconds, Magic's and merged
+   * - sd_settle
+     - settle_ns
+     - 71.001
+     - 71.002
+     - 101.9 and 80.1
+   * - sd_settle
+     - overshoot_pct
+     - 0.0055698
+     - 0.0055698
+     -
+   * - sd_settle
+     - droop_lsb
+     - 0.00087725
+     - 0.00085636
+     -
+   * - sd_settle
+     - isub_margin_v
+     - 0.35808
+     - 0.35798
+     -
+   * - ico_gain
+     - counts_per_lsb
+     - 12.183
+     - 12.169
+     - 226.1 and 170.3
+   * - ico_gain
+     - step_net_counts
+     - 12.095
+     - 12.092
+     -
+
+The figures come from the extracted layouts at tt (circuits of commit 13ca379), made by ``signoff sim signoff/serstep.toml sd_settle --corner tt`` and ``signoff sim signoff/serstep.toml ico_gain --corner tt`` with and without the ``extracted`` key, and the CPU seconds (user and system) from ``/usr/bin/time`` on the shared 8-core machine. The merged netlist saves 21 % of the CPU time of sd_settle and 25 % of that of ico_gain. The droop differs by 2.4 % because it is a drift of about 4 uV on a memory gate at 0.518 V, far below ngspice's default tolerance (reltol 1e-3), so it moves with the time points that the solver takes. Run from the same decks with reltol 1e-6, vntol 0.1 nV and abstol 1e-14, the two netlists give 0.000856361 and 0.000856355 LSB.
