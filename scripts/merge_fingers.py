@@ -116,10 +116,10 @@ def merge_netlist(text):
     if not any(line.strip() for _, line in lines):
         raise NetlistError("the netlist is empty")
 
-    output = []
+    output = ["* parallel fingers merged by scripts/merge_fingers.py"]
     groups = {}
     inside = False
-    counts = {"fingers": 0, "devices": 0, "dropped": 0}
+    counts = {"mos": 0, "devices": 0, "dropped": 0}
 
     for index, line in lines:
         where = f"line {index}"
@@ -146,7 +146,7 @@ def merge_netlist(text):
             raise NetlistError(f"{where}: element outside a subcircuit")
         elif head[0] == "x" and any(is_mos(token) for token in tokens[1:] if "=" not in token):
             device = parse_mos(tokens, where)
-            counts["fingers"] += 1
+            counts["mos"] += 1
             # a device with every terminal on one net carries no current
             if shorted(device):
                 counts["dropped"] += 1
@@ -166,7 +166,7 @@ def merge_netlist(text):
 
     if inside:
         raise NetlistError("the netlist ends inside a subcircuit (no .ends)")
-    if counts["fingers"] == 0:
+    if counts["mos"] == 0:
         raise NetlistError("the netlist holds no MOS device")
     return "\n".join(output) + "\n", counts
 
@@ -183,11 +183,12 @@ def main():
         merged, counts = merge_netlist(args.source.read_text())
     except NetlistError as error:
         print(f"merge_fingers: {args.source}: {error}", file=sys.stderr)
+        args.target.unlink(missing_ok=True)
         return 1
 
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(merged)
-    print(f"{args.target}: {counts['fingers']} MOS lines, {counts['dropped']} shorted dummies dropped, "
+    print(f"{args.target}: {counts['mos']} MOS lines, {counts['dropped']} shorted dummies dropped, "
           f"{counts['devices']} devices written")
     return 0
 
