@@ -28,6 +28,8 @@ merged: $(MERGED)
 
 build: merged
 
-build/extracted/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py
-	signoff extract signoff/serstep.toml $*
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+# extracted through the block's own configuration, because signoff/serstep.toml names the
+# merged file as its extraction and would read that back, or fail before it exists
+$(MERGED): build/gds/serstep_sd.gds cells/serstep_sd.spice scripts/merge_fingers.py
+	signoff extract signoff/serstep_sd.toml serstep_sd
+	$(PYTHON) scripts/merge_fingers.py build/extracted/serstep_sd.spice $@
