@@ -54,7 +54,7 @@ The transient costs about 3.3 Newton iterations a time point whatever the tolera
 Merged extraction of the sample-and-difference circuit
 -------------------------------------------------------
 
-Magic extracts every gate finger of serstep_sd as a device of its own, so its netlist holds 120 MOS devices and 4 MIM plates where the schematic has 45 devices. The whole-circuit benches of signoff/serstep.toml simulate build/extracted/merged/serstep_sd.spice instead, which ``make build`` writes through the ``merged`` target of mk/layout.mk. The target runs ``signoff extract signoff/serstep.toml serstep_sd`` on the built GDS and then ``python3 scripts/merge_fingers.py build/extracted/serstep_sd.spice build/extracted/merged/serstep_sd.spice``.
+Magic extracts every gate finger of serstep_sd as a device of its own, so its netlist holds 120 MOS devices and 4 MIM plates where the schematic has 45 devices. The whole-circuit benches of signoff/serstep.toml simulate build/extracted/merged/serstep_sd.spice instead, which ``make build`` writes through the ``merged`` target of mk/layout.mk. The target runs ``signoff extract signoff/serstep_sd.toml serstep_sd`` on the built GDS and then ``python3 scripts/merge_fingers.py build/extracted/serstep_sd.spice build/extracted/merged/serstep_sd.spice``. The extraction goes through the block's own configuration because signoff/serstep.toml, once it names the merged file, gives that file back from ``signoff extract`` (and fails while it does not exist).
 
 The script replaces every group of fingers with the same model, gate, bulk, length, finger width and drain and source nets by one device with nf set to the finger count and w, ad, as, pd and ps summed, as the schematic writes its multi-finger devices. Junction areas follow the net, so a finger drawn with drain and source exchanged adds its source area to the merged drain. The 8 dummies with every terminal on vss are dropped. The merged netlist holds 34 MOS devices, the 4 MIM plates and all 312 wiring capacitors of Magic's netlist, with its port order and net names. signoff matches it against the schematic and checks that it holds at least half of Magic's capacitance. The block's own configuration (signoff/serstep_sd.toml) still simulates and matches Magic's netlist, so its LVS judges the drawn block.
 
