@@ -56,14 +56,14 @@ Merged extraction of the sample-and-difference circuit
 
 Magic extracts every gate finger of serstep_sd as a device of its own, so its netlist holds 120 MOS devices and 4 MIM plates where the schematic has 45 devices. The whole-circuit benches of signoff/serstep.toml simulate build/extracted/merged/serstep_sd.spice instead, which ``make build`` writes through the ``merged`` target of mk/layout.mk. The target runs ``signoff extract signoff/serstep_sd.toml serstep_sd`` on the built GDS and then ``python3 scripts/merge_fingers.py build/extracted/serstep_sd.spice build/extracted/merged/serstep_sd.spice``. The extraction goes through the block's own configuration because signoff/serstep.toml, once it names the merged file, gives that file back from ``signoff extract`` (and fails while it does not exist).
 
-The script replaces every group of fingers with the same model, gate, bulk, length, finger width and drain and source nets by one device with nf set to the finger count and w, ad, as, pd and ps summed, as the schematic writes its multi-finger devices. Junction areas follow the net, so a finger drawn with drain and source exchanged adds its source area to the merged drain. The 8 dummies with every terminal on vss are dropped. The merged netlist holds 34 MOS devices, the 4 MIM plates and all 312 wiring capacitors of Magic's netlist, with its port order and net names. signoff matches it against the schematic and checks that it holds at least half of Magic's capacitance. The block's own configuration (signoff/serstep_sd.toml) still simulates and matches Magic's netlist, so its LVS judges the drawn block.
+The script replaces every group of fingers with the same model, gate, bulk, length, finger width and drain and source nets by one device with nf set to the finger count and w, ad, as, pd and ps summed, as the schematic writes its multi-finger devices. Junction areas follow the net, so a finger drawn with drain and source exchanged adds its source area to the merged drain. The 8 dummies with every terminal on vss are dropped. The merged netlist holds 34 MOS devices, the 4 MIM plates and all 312 wiring capacitors of Magic's netlist, with its port order and net names. signoff matches it against the schematic and requires at least half of Magic's capacitance, of which it keeps all. The block's own configuration (signoff/serstep_sd.toml) still simulates and matches Magic's netlist, so its LVS judges the drawn block.
 
-ngspice runs with ngbehavior=hsa, in which one device of nf fingers carries the current of nf single fingers. Note that ngspice puts its gmin (1e-12 S) across every junction, so the merged netlist has fewer of these conductances, and that the kit's threshold shift at the ss and ff corners depends on the whole width of a device, so a merged device takes the shift of its total width as the schematic's multi-finger devices do. The shift is zero at tt.
+ngspice runs with ngbehavior=hsa, in which one device of nf fingers carries the current of nf single fingers. Note that ngspice puts its gmin (1e-12 S) across every junction, so the merged netlist has fewer of these conductances, and that the kit's threshold shift at the ss and ff corners depends on the whole width of a device, so a merged device takes the shift of its total width as the schematic's multi-finger devices do. The shift is zero at tt. At the same bias, a merged memory device (four fingers of 7.5/3) carries 0.6 % more current than its four fingers at ss and 0.5 % less at ff, and a two-finger bias source 0.3 % more and less. M1, M2 and M3 shift alike, so the steps keep their ratios, and counts per LSB at ff moved by 0.015 %.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench at tt
+   * - Bench
      - Figure
      - Magic's netlist
      - Merged netlist
@@ -98,5 +98,10 @@ ngspice runs with ngbehavior=hsa, in which one device of nf fingers carries the 
      - 12.095
      - 12.092
      -
+   * - ico_gain at ff
+     - counts_per_lsb
+     - 13.681
+     - 13.683
+     - 168.4 and 130.6
 
-The figures come from the extracted layouts at tt (circuits of commit 13ca379), made by ``signoff sim signoff/serstep.toml sd_settle --corner tt`` and ``signoff sim signoff/serstep.toml ico_gain --corner tt`` with and without the ``extracted`` key, and the CPU seconds (user and system) from ``/usr/bin/time`` on the shared 8-core machine. The merged netlist saves 21 % of the CPU time of sd_settle and 25 % of that of ico_gain. The droop differs by 2.4 % because it is a drift of about 4 uV on a memory gate at 0.518 V, far below ngspice's default tolerance (reltol 1e-3), so it moves with the time points that the solver takes. Run from the same decks with reltol 1e-6, vntol 0.1 nV and abstol 1e-14, the two netlists give 0.000856361 and 0.000856355 LSB.
+The figures come from the extracted layouts at tt unless the table says ff (circuits of commit 13ca379), made by ``signoff sim signoff/serstep.toml sd_settle --corner tt`` and ``signoff sim signoff/serstep.toml ico_gain --corner tt`` (and ``--corner ff``) with and without the ``extracted`` key, and the CPU seconds (user and system) from ``/usr/bin/time`` on the shared 8-core machine. The merged netlist saves 21 % of the CPU time of sd_settle and 22 to 25 % of that of ico_gain. The droop differs by 2.4 % because it is a drift of about 4 uV on a memory gate at 0.518 V, far below ngspice's default tolerance (reltol 1e-3), so it moves with the time points that the solver takes. Run from the same decks with reltol 1e-6, vntol 0.1 nV and abstol 1e-14, the two netlists give 0.000856361 and 0.000856355 LSB.
