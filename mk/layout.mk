@@ -18,3 +18,18 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 	test -s $@
+
+# serstep_sd is simulated from its extraction with parallel fingers merged, which cuts its device count from 124 to 34
+MERGED := build/extracted/merged/serstep_sd.spice
+
+.PHONY: merged
+
+merged: $(MERGED)
+
+build: merged
+
+# extracted through the block's own configuration, because signoff/serstep.toml names the
+# merged file as its extraction and would read that back, or fail before it exists
+$(MERGED): build/gds/serstep_sd.gds cells/serstep_sd.spice scripts/merge_fingers.py
+	signoff extract signoff/serstep_sd.toml serstep_sd
+	$(PYTHON) scripts/merge_fingers.py build/extracted/serstep_sd.spice $@
