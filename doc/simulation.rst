@@ -105,3 +105,15 @@ ngspice runs with ngbehavior=hsa, in which one device of nf fingers carries the 
      - 168.4 and 130.6
 
 The figures come from the extracted layouts at tt unless the table says ff (circuits of commit 13ca379), made by ``signoff sim signoff/serstep.toml sd_settle --corner tt`` and ``signoff sim signoff/serstep.toml ico_gain --corner tt`` (and ``--corner ff``) with and without the ``extracted`` key, and the CPU seconds (user and system) from ``/usr/bin/time`` on the shared 8-core machine. The merged netlist saves 21 % of the CPU time of sd_settle and 22 to 25 % of that of ico_gain. The droop differs by 2.4 % because it is a drift of about 4 uV on a memory gate at 0.518 V, far below ngspice's default tolerance (reltol 1e-3), so it moves with the time points that the solver takes. Run from the same decks with reltol 1e-6, vntol 0.1 nV and abstol 1e-14, the two netlists give 0.000856361 and 0.000856355 LSB.
+
+Segments that a run never switches
+----------------------------------
+
+Each run of the thermometer bench switches four thermometer segments and the binary ones. The bench's copy of the array for that run (serstep.planted) merges the unplanted segments that the run holds off into one segment of their summed fingers, with the constant part of their mid-node wire capacitance kept for each. Those segments sit at the same node voltages and carry no mismatch in the nominal bench, so the merge leaves the circuit unchanged apart from their drivers, which never switch and become one inverter pair. The planted segments keep their own instances. The DC steps come from the whole copy, unmerged.
+
+On the second run (t3 to t6, eight segments merged) at tt, simulated for 13.5 us on the extracted blocks by ngspice directly from the bench's own decks, the merge cut the CPU time from 159 s to 138 s. Both gates of the first measurement counted 58 and 70 edges in either netlist, and the edge times agreed within 0.4 ns.
+
+DC sweep
+--------
+
+Under ngbehavior=hsa, which the kit and signoff set, ngspice solves every point of a DC sweep from its initial guess instead of from the point before, and the direct Newton attempt fails at nearly every code of the DAC sweep, which then falls back to gmin stepping. The sweep sets ``noopiter`` to skip the attempt and KLU as its solver. At tt on the schematic, that took the deck from 34 s to 23 s of CPU time, with the output levels unchanged within 4 nV and the currents within 2 pA (ngspice run directly on the deck, 256 codes, against the deck without the options). A sweep in which the codes ramp smoothly (0.1 code a point) does not help, since every point still starts cold, and a transient sweep is not an option, because the bias lines take far longer than a DC point to settle after each code (at 40 ns a code the per-unit spread read 0.26 % against 0.002 %).

@@ -72,7 +72,7 @@ Run E took 3877 s of wall time and 383 CPU-minutes on 8 cores, which is over the
 | serstep_core | cells/serstep_core.spice | analog top of the five blocks |
 | serstep_logic | rtl/serstep_logic.sv, rtl/serstep_counter.sv | thermometer decoder, self-test sequencer, 10-bit up/down counter in the CKO domain, 20 result registers and a status register |
 
-serstep_sd and serstep_ico are drawn by Magic scripts with the kit's device generators and wired at explicit coordinates. `make layout` builds their GDS into build/gds/. Every whole-circuit bench simulates them from their extracted netlists (capacitance only), and each has its own analog configuration (signoff/serstep_sd.toml, signoff/serstep_ico.toml) with DRC, LVS and a bench on the block alone. The other blocks stay schematics with estimated wire loads.
+serstep_sd and serstep_ico are drawn by Magic scripts with the kit's device generators and wired at explicit coordinates. `make layout` builds their GDS into build/gds/. Every whole-circuit bench simulates them from their extracted netlists (capacitance only), serstep_sd with its parallel fingers merged into multi-finger devices as doc/simulation.rst describes, and each has its own analog configuration (signoff/serstep_sd.toml, signoff/serstep_ico.toml) with DRC, LVS and a bench on the block alone. The other blocks stay schematics with estimated wire loads.
 
 ### Logic ports
 
@@ -123,14 +123,14 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 
 | Bench | Kind | Rows | Runs in CI | CPU a run |
 |---|---|---|---|---|
-| dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread | 63 (3 corners, nominal and 20 seeds) | 56 s |
+| dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread | 63 (3 corners, nominal and 20 seeds) | 23 s (tt) |
 | trim | command `benches/trim.py`, successive-approximation search at 27 C through `serstep.trim` with the reference at 10, 8.8 and 11.2 uA, then full scale at the row's temperature | fs_error, fs_error_offref, fs_pretrim | 9 | 10 s |
 | compliance | deck, full scale into the load and one segment into the memory input, against 0 V | compliance | 3 | 4 s |
 | chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current | 3 | 15 min (ss) |
-| ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb | 3 | 6.7 min |
-| thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 on the planted array copy, one cycle each, in four runs of four measurements, against DC steps | thermo_step_error | 3 | 45 min (ss) |
+| ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb | 3 | 2.8 min (tt) |
+| thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 on the planted array copy, one cycle each, in four runs of four measurements, each on a copy that merges the segments the run never switches, against DC steps | thermo_step_error | 3 | 18 min (tt) |
 | ico_startup | deck, STEN rising to a period within 1 % of its final value | ico_startup | 3 | 1 min |
-| sd_settle | deck, M1 taking a 3 LSB step when S1 closes, then the whole hold | sd_settle, sd_overshoot, sd_droop | 3 | 2.5 min |
+| sd_settle | deck, M1 taking a 3 LSB step when S1 closes, then the whole hold | sd_settle, sd_overshoot, sd_droop | 3 | 1.3 min (tt) |
 | sd_mismatch | deck, a -3 LSB step (code 7 to 4) through one cycle, ICO edges in the up gate | sd_mismatch_counts | 20 (ss) | 1.1 min |
 | powerdown | deck, self-test blocks on their own supply with STEN low | powerdown | 1 | 13 s |
 | logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset | 1 | under 1 min |
