@@ -218,3 +218,21 @@ Symptom: the planted fault that drew the ICO timing capacitors at the pair lengt
 Cause: with a layout key, the schematic of a drawn block serves only LVS.
 
 Fix: the circuit fault moved to the array, which stays a schematic (b3 netlisted with seven units, caught by unit_spread), and the layout fault patches the layout script of serstep_sd (caught by LVS).
+
+DAC sweep solved every code from scratch
+----------------------------------------
+
+Symptom: the DAC sweep took about 200 Newton iterations a code and started gmin stepping at 203 of its 256 codes, even at points where no input changed.
+
+Cause: under ngbehavior=hsa, which the kit needs for its multi-finger devices, ngspice solves each DC sweep point as a new operating point from its initial guess, and the direct Newton attempt from that guess fails on the array.
+
+Fix: the sweep sets noopiter and KLU, so each point goes straight to gmin stepping. The sweep takes about two thirds of its former CPU time, with the same levels.
+
+Merged netlist could not be made through the whole-circuit configuration
+-------------------------------------------------------------------------
+
+Symptom: in a clean clone, ``signoff extract signoff/serstep.toml serstep_sd`` failed with "there is no file build/extracted/merged/serstep_sd.spice", and where the merged file existed it returned that file instead of an extraction.
+
+Cause: once a cell has an ``extracted`` key, signoff takes the named file as the cell's extraction.
+
+Fix: the merged target extracts through signoff/serstep_sd.toml, whose netlist is the same as the whole-circuit configuration's extraction was before the key was set.
