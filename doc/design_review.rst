@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - Quantisation margin at the slow corner with counts per LSB worked from f/I.
      - minor
      - Centre 15 counts per LSB at tt from df/dI, at least 12 at ss, at most 19 at ff.
-     - counts_per_lsb row at every corner (12.18 at tt, 11.24 at ss, 13.68 at ff with the drawn blocks extracted, run E). The centre moved below 15 because both ends now keep 20 % margin inside 8 to 20 (L4).
+     - counts_per_lsb row at every corner (12.17 at tt, 11.22 at ss, 13.68 at ff with the drawn blocks extracted, run G). The centre moved below 15 because both ends now keep 20 % margin inside 8 to 20 (L4).
    * - R9
      - Reconstruction budget missing, since errors add up along the code.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - CPU time of CI.
      - minor
      - About 160 CPU-minutes in all, thermometer bench split into parallel runs.
-     - CI wall time printed by .ci/run on every landing. The budget is not met (L3 below): run E took 383 CPU-minutes, with the thermometer bench at about 48 CPU-minutes a corner, the DAC sweep at about one CPU-minute for each of its 63 runs and the whole-circuit bench at about 16 CPU-minutes a corner. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost.
+     - CI wall time printed by .ci/run on every landing. The budget is not met (L3 below): run G took 239 CPU-minutes, down from 383 in run E. The thermometer bench drives the core with the sequencer's timing and emulates the counter from ICO edges in place of running the logic, which halves its cost.
    * - R11
      - result_sel 20 to 31 read unknown values.
      - minor
@@ -110,12 +110,12 @@ A review of the first transistor cut, which read the landed circuits and benches
      - The thermometer row could not fail, because the bench ran an array with equal segments.
      - serious
      - The bench builds a copy of the array whose segments t0, t5, t9 and t14 carry +1.0, -0.6, +0.5 and -0.8 LSB of planted error (source finger width scaled), takes the DC and the self-test steps from that copy, and prints each planted segment's estimate. The pattern is tests/cases/thermo_planted.txt, and SERSTEP_THERMO_PATTERN names another.
-     - thermo_step_error row at every corner on the planted array (0.048, 0.106 and 0.139 LSB at tt, ss and ff in run E); pytest cases of serstep.planted.
+     - thermo_step_error row at every corner on the planted array (0.048, 0.078 and 0.077 LSB at tt, ss and ff in run G); pytest cases of serstep.planted.
    * - L3
      - CI time, with the ring taking 2,000 points a microsecond and 15 or more simulations sharing 8 cores.
      - minor
-     - Trapezoidal rule with a 0.75 ns largest step, chosen against a 0.1 ns reference (doc/simulation.rst). The thermometer bench runs its simulations one at a time, so signoff's own parallel runs are the only ones.
-     - doc/simulation.rst study; CI wall and CPU time in the README. The CPU budget is not met: run E took 383 CPU-minutes and 65 minutes on 8 cores, listed as ci_cpu in signoff/pending.
+     - Trapezoidal rule with a 0.75 ns largest step, chosen against a 0.1 ns reference (doc/simulation.rst). The extracted sample-and-difference circuit is simulated with its parallel fingers merged (124 devices to 34), each thermometer run merges the segments it never switches, and the DAC sweep skips the Newton attempt that fails at every code. No more than eight simulations run at once.
+     - doc/simulation.rst study; CI wall and CPU time in the README. The CPU budget is not met: run G took 239 CPU-minutes and 41 minutes on 8 cores (run E 383 and 65), listed as ci_cpu in signoff/pending with its attempts.
    * - L4
      - Counts per LSB of 17.7 at ff left 11 % margin to the limit of 20, and the spread was not centred in 8 to 20.
      - serious

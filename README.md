@@ -25,7 +25,7 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from run E, `.ci/run` with an empty HOME in a clean clone of commit 0766bb4, which ran `signoff run` on signoff/serstep.toml (SIGNOFF OPEN, the three model rows pending), signoff/serstep_sd.toml (SIGNOFF PASS) and signoff/serstep_ico.toml (SIGNOFF PASS). The sample-and-difference circuit and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
+Every figure below comes from run G, `.ci/run` with an empty HOME in a clean clone of commit 4b61c36, which ran `signoff run` on signoff/serstep.toml (SIGNOFF OPEN, the three model rows pending), signoff/serstep_sd.toml (SIGNOFF PASS) and signoff/serstep_ico.toml (SIGNOFF PASS). The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -35,15 +35,15 @@ Every figure below comes from run E, `.ci/run` with an empty HOME in a clean clo
 | Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
 | Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
 | Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | schematic |
-| Counts per LSB in a 4 us gate | 8 to 20 | 11.24 (ss), 12.18 (tt), 13.68 (ff) | tt, ss, ff | extracted |
-| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.106 (ss), 0.139 (ff), worst of 15 | tt, ss, ff | extracted |
-| ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 341 to 408 ns | tt, ss, ff | extracted |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 11 and 11, ff 13 and 12 counts | tt, ss, ff | extracted |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.22 (ss), 12.17 (tt), 13.68 (ff) | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 376 ns (ff), 310 to 376 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
 | Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
-| Memory overshoot (project row) | at most 25 % | 0.008 % | tt, ss, ff | extracted |
-| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00088 LSB (tt) | tt, ss, ff | extracted |
-| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 12 counts (seed 9), 12 to 21 | ss, 20 seeds | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00086 LSB (tt) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 9 counts (seed 8), 9 to 21 | ss, 20 seeds | extracted |
 | Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
 | Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00046 LSB | tt, ss, ff | extracted |
 | ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
@@ -56,9 +56,9 @@ Every figure below comes from run E, `.ci/run` with an empty HOME in a clean clo
 | Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
 | Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
 
-The planted faults were caught in run E: binary_segment_short (b3 netlisted with seven units) by unit_spread at 12.2 %, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. The thermometer row has the least margin, at ff, where the counter's quantisation of the planted steps of up to 1.8 LSB sets the error. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
+The planted faults were caught in run G: binary_segment_short (b3 netlisted with seven units) by unit_spread at 12.15 %, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
 
-Run E took 3877 s of wall time and 383 CPU-minutes on 8 cores, which is over the project's budget of 150 CPU-minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run G took 2438 s of wall time and 239 CPU-minutes on 8 cores (run E, before the merged netlists and the DC sweep options, took 3877 s and 383 CPU-minutes), which is over the project's budget of 150 CPU-minutes and 30 minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
