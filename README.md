@@ -126,7 +126,7 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 | dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread | 63 (3 corners, nominal and 20 seeds) | 23 s (tt) |
 | trim | command `benches/trim.py`, successive-approximation search at 27 C through `serstep.trim` with the reference at 10, 8.8 and 11.2 uA, then full scale at the row's temperature | fs_error, fs_error_offref, fs_pretrim | 9 | 10 s |
 | compliance | deck, full scale into the load and one segment into the memory input, against 0 V | compliance | 3 | 4 s |
-| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current | 3 | 15 min (ss) |
+| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current | 3 | 8.6 min (tt) |
 | ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb | 3 | 2.8 min (tt) |
 | thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 on the planted array copy, one cycle each, in four runs of four measurements, each on a copy that merges the segments the run never switches, against DC steps | thermo_step_error | 3 | 18 min (tt) |
 | ico_startup | deck, STEN rising to a period within 1 % of its final value | ico_startup | 3 | 1 min |
