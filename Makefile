@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test check signoff selftest plots clean
+.PHONY: all setup build test check signoff model selftest plots clean
 
 all: build
 
@@ -31,8 +31,14 @@ signoff: build
 
 check: setup test signoff
 
+# the whole self-test on the real-number model at tt, one mismatch seed
+MODEL_RUN := build/signoff/serstep.sim.selftest_model/spec/selftest_model/tt_sample_1
+model: setup build
+	@signoff sim signoff/serstep.toml selftest_model --corner tt --samples 1 > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	@$(PYTHON) scripts/selftest_report.py $(MODEL_RUN) build/selftest_model.png
+
 selftest: setup build
-	signoff sim signoff/serstep.toml chain --corner tt
+	bash scripts/selftest_transistors.sh
 
 # datasheet plots from runs at tt
 PLOT_RUNS := build/signoff/serstep.sim

@@ -1,7 +1,5 @@
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from serstep.edges import EdgeError, load_waveform, rising_edges  # noqa: E402
 from serstep.planted import PlantError, planted_array, planted_core, read_pattern  # noqa: E402
+from serstep.spice import SpiceError, environment, need, simulate  # noqa: E402
 from serstep.steps import StepError, net_counts, normalised, step_errors  # noqa: E402
 
 ROOT = Path.cwd()
@@ -33,13 +32,6 @@ STEP_NS = 0.75
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR")}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; run this bench through signoff")
 
 
 def code_bits(index, phase):
@@ -157,29 +149,6 @@ def dc_deck(env):
     return "\n".join(lines) + "\n"
 
 
-FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
-
-
-def simulate(name, text, directory):
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise BenchError(f"{log}: ngspice exited with {status}")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{log}: unreadable figure line {line!r}")
-    return figures
-
-
 def edges_in(edges, window):
     start, stop = window
     return int(((edges >= start) & (edges < stop)).sum())
@@ -198,12 +167,6 @@ def gate_counts(path, gates, level):
             raise BenchError(f"{path}: fewer than 8 ICO edges in a gate of measurement {index}")
         counts[index] = edges_in(edges, up_s) - down_count
     return counts
-
-
-def need(figures, name, source):
-    if name not in figures:
-        raise BenchError(f"{source}: no {name}")
-    return figures[name]
 
 
 def write_planted(env, directory, groups):
@@ -288,6 +251,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, StepError, EdgeError, PlantError, OSError) as error:
+    except (BenchError, SpiceError, StepError, EdgeError, PlantError, OSError) as error:
         print(f"thermo_steps: {error}", file=sys.stderr)
         sys.exit(1)

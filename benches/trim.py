@@ -1,16 +1,15 @@
 import argparse
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from serstep import trim
+from serstep.spice import Session, SpiceError
 
 TARGET_UA = 255.0
 SEARCH_TEMP = 27
 OFF_REFERENCES_UA = (8.8, 11.2)
-LINE_LIMIT = 200000
 
 DECK = """Serstep full-scale trim session
 .include {header}
@@ -47,54 +46,6 @@ vtrim4 trim4src 0 0
 rtrim4 trim4src trim4 100
 .end
 """
-
-
-class Session:
-    """One ngspice process in pipe mode, so the models load once for the whole search."""
-
-    def __init__(self, deck, folder):
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.marker = 0
-        self.transcript = []
-        self.run("set num_threads=1")
-
-    def run(self, *commands):
-        self.marker += 1
-        tag = f"@@done{self.marker}"
-        for command in commands + (f"echo {tag}",):
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
-        lines = []
-        for _ in range(LINE_LIMIT):
-            line = self.process.stdout.readline()
-            if not line:
-                raise trim.TrimError("ngspice stopped: " + " | ".join(lines[-5:]))
-            line = line.strip()
-            self.transcript.append(line)
-            if line.endswith(tag):
-                break
-            lines.append(line)
-            if line.startswith("Error") or "simulation(s) aborted" in line:
-                raise trim.TrimError(f"ngspice: {line}")
-        else:
-            raise trim.TrimError("ngspice gave no end marker")
-        return lines
-
-    def value(self, expression, *commands):
-        lines = self.run(*commands, f"print {expression}")
-        for line in lines:
-            name, _, number = line.partition(" = ")
-            if name.strip() == expression and number:
-                return float(number.split()[0])
-        raise trim.TrimError(f"no value for {expression}")
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        self.process.communicate()
 
 
 def full_scale_ua(session, code, vdd, temp):
@@ -140,13 +91,11 @@ def main():
         pretrim_here = full_scale_ua(session, trim.RESET_CODE, vdd, temp)
         code, log, trimmed = trim_at(session, arguments.iref_ua, vdd, temp)
         offsets = [(iref_ua,) + trim_at(session, iref_ua, vdd, temp) for iref_ua in OFF_REFERENCES_UA]
-    except trim.TrimError as error:
+    except (trim.TrimError, SpiceError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
-        session.close()
-        with open(os.path.join(folder, "ngspice_session.log"), "w") as handle:
-            handle.write("\n".join(session.transcript) + "\n")
+        session.close(os.path.join(folder, "ngspice_session.log"))
 
     with open(os.path.join(folder, "trim.log"), "w") as handle:
         for iref_ua, found, steps in [(arguments.iref_ua, code, log)] + [entry[:3] for entry in offsets]:

@@ -1,0 +1,62 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from serstep import linearity, model, reconstruction, trim  # noqa: E402
+from serstep.edges import EdgeError  # noqa: E402
+from serstep.spice import SpiceError, environment  # noqa: E402
+
+TARGET_UA = 255.0
+
+
+def main():
+    env = environment()
+    folder = Path(env["DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "?")
+
+    array, selftest, fit_error = model.block_runs(env, folder, vdd)
+    array_file, selftest_file = folder / "array.params", folder / "selftest.params"
+    model.write_parameters(array_file, array)
+    model.write_parameters(selftest_file, selftest)
+    vvp = model.compile_model(folder)
+
+    # production trim on the model array, then the sequence and the sweep at that code
+    table = model.full_scale_table(folder, vvp, array_file)
+    code, log = trim.search(lambda c: table[c], TARGET_UA)
+    paths = model.run_sequence(folder, vvp, array_file, selftest_file, code,
+                               f"model, corner {corner}, seed {seed}, trim code {code}")
+
+    result = reconstruction.read_count_file(paths["counts"])
+    estimated = reconstruction.estimate(result)
+    swept = linearity.dnl_inl(linearity.read_curve(paths["levels"]))
+    dnl_error, inl_error = reconstruction.estimate_errors(estimated, swept)
+
+    for step, value in log:
+        print(f"trim search code {step:2d}: model full scale {value:.3f} uA")
+    print(f"trim_code = {code}")
+    for name, count in result.counts.items():
+        print(f"{name}_count = {count}")
+    print(f"min_gate_count = {result.min_gate_count}")
+    print(f"sd_gain = {selftest['gain']:.5f}")
+    print(f"sd_pedestal_lsb = {selftest['pedestal_ua']:.5f}")
+    print(f"sd_pedestal_fit_error_lsb = {fit_error:.5f}")
+    print(f"swept_dnl_peak_lsb = {abs(linearity.peak(swept[0])):.4f}")
+    print(f"swept_inl_peak_lsb = {abs(linearity.peak(swept[1])):.4f}")
+    print(f"selftest_dnl_peak_lsb = {abs(linearity.peak(estimated[0])):.4f}")
+    print(f"selftest_inl_peak_lsb = {abs(linearity.peak(estimated[1])):.4f}")
+    print(f"dnl_error_lsb = {dnl_error:.4f}")
+    print(f"inl_error_lsb = {inl_error:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, SpiceError, EdgeError, reconstruction.ReconstructionError,
+            linearity.CurveError, trim.TrimError, OSError, KeyError, ValueError) as error:
+        print(f"selftest_model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,174 @@
+`timescale 1ns / 1ps
+
+module serstep_model_bench;
+
+  localparam real CLOCK_PERIOD_NS = 100.0;
+  localparam int MEASUREMENTS = 20;
+  localparam int RUN_CLOCK_LIMIT = 10000;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [4:0]  bist_first = 5'd0;
+  logic [4:0]  bist_last = 5'd19;
+  logic        bist_cycles = 1'b0;
+  logic [7:0]  code = 8'd0;
+  logic        bist_start = 1'b0;
+  logic [4:0]  result_sel = 5'd0;
+  logic [4:0]  trim = 5'd16;
+  logic        cko;
+  logic        bist_busy;
+  logic        bist_done;
+  logic        bist_error;
+  logic [9:0]  result;
+  logic [14:0] t_sel;
+  logic [3:0]  b_sel;
+  logic        tm;
+  logic        s1;
+  logic        s2;
+  logic        be0;
+  logic        be1;
+  logic        sten;
+
+  serstep_logic logic_core (.*);
+
+  serstep_analog_model analog (
+      .t_sel(t_sel),
+      .b_sel(b_sel),
+      .trim (trim),
+      .s1   (s1),
+      .s2   (s2),
+      .be0  (be0),
+      .be1  (be1),
+      .sten (sten),
+      .cko  (cko)
+  );
+
+  always #(CLOCK_PERIOD_NS / 2) clk = ~clk;
+
+  string names[MEASUREMENTS] = '{"base", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "t5",
+                                 "t6", "t7", "t8", "t9", "t10", "t11", "t12", "t13", "t14"};
+
+  // ico phase at every edge of the gate, for counts that are not quantised
+  integer phase_file = 0;
+
+  bit gate_opened = 1'b0;
+
+  always @(posedge logic_core.gate)
+    if (phase_file != 0) begin
+      $fdisplay(phase_file, "open %.3f %.6f", $realtime, analog.phase);
+      gate_opened = 1'b1;
+    end
+
+  // the gate leaves x for 0 at reset, which is no gate
+  always @(negedge logic_core.gate)
+    if (phase_file != 0 && gate_opened) $fdisplay(phase_file, "close %.3f %.6f", $realtime, analog.phase);
+
+  function automatic int signed_count(input logic [9:0] value);
+    return value[9] ? int'(value) - 1024 : int'(value);
+  endfunction
+
+  task automatic write_counts(input string path, input string source, input int cycles);
+    integer file;
+    file = $fopen(path, "w");
+    if (file == 0) begin
+      $display("model bench: cannot write %s", path);
+      $fatal(1);
+    end
+    $fdisplay(file, "# serstep self-test counts");
+    $fdisplay(file, "# %0s", source);
+    $fdisplay(file, "cycles %0d", cycles);
+    result_sel = 5'd20;
+    #1;
+    $fdisplay(file, "status bist_error %0d min_gate_count %0d", result[9], result[8:0]);
+    for (int i = 0; i < MEASUREMENTS; i++) begin
+      result_sel = 5'(i);
+      #1;
+      $fdisplay(file, "%0s %0d", names[i], signed_count(result));
+    end
+    $fdisplay(file, "end %0d", MEASUREMENTS);
+    $fclose(file);
+  endtask
+
+  task automatic write_levels(input string path);
+    integer file;
+    file = $fopen(path, "w");
+    if (file == 0) begin
+      $display("model bench: cannot write %s", path);
+      $fatal(1);
+    end
+    $fdisplay(file, "code level_ua");
+    for (int c = 0; c < 256; c++) begin
+      @(negedge clk);
+      code = 8'(c);
+      repeat (2) @(negedge clk);
+      $fdisplay(file, "%0d %.9f", c, analog.array_current(t_sel, b_sel, trim));
+    end
+    $fclose(file);
+  endtask
+
+  task automatic write_full_scale(input string path);
+    integer file;
+    file = $fopen(path, "w");
+    if (file == 0) begin
+      $display("model bench: cannot write %s", path);
+      $fatal(1);
+    end
+    $fdisplay(file, "trim full_scale_ua");
+    for (int c = 0; c < 32; c++) $fdisplay(file, "%0d %.6f", c, analog.array_current('1, '1, 5'(c)));
+    $fclose(file);
+  endtask
+
+  initial begin
+    string array_path, selftest_path, counts_path, levels_path, phases_path, full_scale_path, source;
+    int trim_code, first, last, one_cycle, clocks;
+
+    if (!$value$plusargs("array=%s", array_path)) begin
+      $display("model bench: no +array=FILE");
+      $fatal(1);
+    end
+    analog.load_array(array_path);
+
+    // trim table only
+    if ($value$plusargs("full_scale=%s", full_scale_path)) begin
+      write_full_scale(full_scale_path);
+      $finish;
+    end
+
+    if (!$value$plusargs("selftest=%s", selftest_path) || !$value$plusargs("counts=%s", counts_path)) begin
+      $display("model bench: no +selftest=FILE or +counts=FILE");
+      $fatal(1);
+    end
+    analog.load_selftest(selftest_path);
+    if ($value$plusargs("trim=%d", trim_code)) trim = 5'(trim_code);
+    if (!$value$plusargs("source=%s", source)) source = "model";
+    if ($value$plusargs("first=%d", first)) bist_first = 5'(first);
+    if ($value$plusargs("last=%d", last)) bist_last = 5'(last);
+    if ($value$plusargs("one_cycle=%d", one_cycle)) bist_cycles = 1'(one_cycle);
+    if ($value$plusargs("phases=%s", phases_path)) phase_file = $fopen(phases_path, "w");
+
+    // reset, then the whole sequence
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    bist_start = 1'b1;
+    repeat (5) @(negedge clk);
+    bist_start = 1'b0;
+    clocks = 0;
+    while (!(bist_done && !bist_busy) && clocks < RUN_CLOCK_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+    end
+    if (clocks >= RUN_CLOCK_LIMIT) begin
+      $display("model bench: the sequence did not finish in %0d clocks", RUN_CLOCK_LIMIT);
+      $fatal(1);
+    end
+    $display("sequence_us = %.1f", clocks * CLOCK_PERIOD_NS * 1e-3);
+    write_counts(counts_path, source, bist_cycles ? 1 : 2);
+    if (phase_file != 0) $fclose(phase_file);
+
+    // direct sweep of the same model array in normal mode
+    if ($value$plusargs("levels=%s", levels_path)) write_levels(levels_path);
+    $finish;
+  end
+
+endmodule
