@@ -45,7 +45,12 @@ PLOT_RUNS := build/signoff/serstep.sim
 plots: setup build
 	signoff sim signoff/serstep.toml dac_sweep --corner tt --samples 2
 	signoff sim signoff/serstep.toml ico_startup --corner tt
-	$(PYTHON) scripts/plots.py $(PLOT_RUNS).dac_sweep/spec/dac_sweep/tt_sample_1 $(PLOT_RUNS).ico_startup/spec/ico_startup/tt
+	signoff sim signoff/serstep.toml selftest_model --corner tt --samples 1 --out build/plots.selftest_model
+	for corner in tt ss ff; do signoff sim signoff/serstep.toml selftest_model --corner $$corner --samples 0 \
+	  --out build/plots.model_$$corner || exit 1; done
+	$(PYTHON) scripts/plots.py $(PLOT_RUNS).dac_sweep/spec/dac_sweep/tt_sample_1 $(PLOT_RUNS).ico_startup/spec/ico_startup/tt \
+	  build/plots.selftest_model/spec/selftest_model/tt_sample_1 \
+	  build/plots.model_tt/spec/selftest_model/tt build/plots.model_ss/spec/selftest_model/ss build/plots.model_ff/spec/selftest_model/ff
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_sd.gds doc/layout_sd.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_ico.gds doc/layout_ico.png
 

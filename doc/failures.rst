@@ -236,3 +236,30 @@ Symptom: in a clean clone, ``signoff extract signoff/serstep.toml serstep_sd`` f
 Cause: once a cell has an ``extracted`` key, signoff takes the named file as the cell's extraction.
 
 Fix: the merged target extracts through signoff/serstep_sd.toml, whose netlist is the same as the whole-circuit configuration's extraction was before the key was set.
+
+Model crashed Icarus when it read its parameters
+-------------------------------------------------
+
+Symptom: vvp ended with a segmentation fault before time zero had passed, with no message, as soon as the bench called the model's parameter loader.
+
+Cause: Icarus 13 crashes on an automatic task that passes a module-level array element to another automatic task's output argument, here the reader of one parameter line.
+
+Fix: the line reader is a function that returns the value, and the loader assigns it.
+
+Model ran for 40 seconds a sequence
+-----------------------------------
+
+Symptom: one run of the whole sequence in the model took 40 s of Icarus time, so 40 seeds would have cost half an hour.
+
+Cause: the ICO phase advances every nanosecond, and each step worked out the array current, the sample-and-difference output and the ICO frequency afresh through loops over the segments.
+
+Fix: the frequency is worked out only when a control or the held current changes, and each step reads it. The sequence takes 1.8 s with the same counts.
+
+Gate phase log began with a closing gate
+----------------------------------------
+
+Symptom: the model's counts-per-LSB figure failed with "gate closes before it opens" on the first line of the phase log.
+
+Cause: the sequencer's gate enable goes from unknown to low at the first clock after reset, which is a falling edge in Verilog.
+
+Fix: the bench logs a closing gate only after it has logged an opening one.

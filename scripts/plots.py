@@ -1,6 +1,8 @@
 """Datasheet plots from signoff sim run folders.
 
-python3 scripts/plots.py DAC_SWEEP_RUN ICO_STARTUP_RUN writes doc/dnl_inl.png and doc/ico_startup.png.
+python3 scripts/plots.py DAC_SWEEP_RUN ICO_STARTUP_RUN MODEL_SEED_RUN MODEL_RUN... writes doc/dnl_inl.png,
+doc/ico_startup.png, doc/selftest_model.png (from the selftest_model run of one seed), and doc/trim.png and
+doc/ico_gain.png (from nominal selftest_model runs, one a corner).
 """
 
 import sys
@@ -13,7 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from serstep import edges, linearity  # noqa: E402
+from serstep import edges, linearity, trim  # noqa: E402
+from selftest_report import main as selftest_plot  # noqa: E402
 
 
 def label(run):
@@ -51,13 +54,61 @@ def ico_startup(run, output):
     figure.savefig(output, dpi=90)
 
 
+def read_parameters(path):
+    parameters = {}
+    for line in path.read_text().splitlines():
+        name, value = line.split()
+        parameters[name] = float(value)
+    return parameters
+
+
+def trim_curves(runs, output):
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    for run in runs:
+        rows = [line.split() for line in (run / "full_scale.txt").read_text().splitlines()[1:]]
+        axis.plot([int(code) for code, _ in rows], [float(value) for _, value in rows], marker=".",
+                  linewidth=0.8, label=label(run))
+    axis.axhline(255, color="gray", linewidth=0.6)
+    axis.axvline(trim.RESET_CODE, color="gray", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("full scale (uA)")
+    axis.set_title("serstep full scale against trim code, model array from the schematic", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def ico_gain(runs, output):
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    for run in runs:
+        parameters = read_parameters(run / "selftest.params")
+        points = sorted((parameters[name], parameters[name.replace("current", "frequency").replace("_ua", "_mhz")])
+                        for name in parameters if name.startswith("ico_current"))
+        axis.plot([current for current, _ in points], [frequency for _, frequency in points], marker="o",
+                  linewidth=0.8, label=label(run))
+        axis.plot(parameters["standing_ua"], 0, "|", color=axis.lines[-1].get_color(), markersize=12)
+    axis.set_xlabel("ICO input current (uA); ticks at the standing current")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("serstep ICO frequency against input current, extracted", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 5:
         print(__doc__, file=sys.stderr)
         return 2
     doc = Path(__file__).resolve().parent.parent / "doc"
     dnl_inl(Path(argv[1]), doc / "dnl_inl.png")
     ico_startup(Path(argv[2]), doc / "ico_startup.png")
+    if selftest_plot([argv[0], argv[3], str(doc / "selftest_model.png")]) != 0:
+        return 1
+    runs = [Path(run) for run in argv[4:]]
+    trim_curves(runs, doc / "trim.png")
+    ico_gain(runs, doc / "ico_gain.png")
     return 0
 
 
