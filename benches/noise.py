@@ -147,7 +147,8 @@ xref vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en vbp vbc serstep_ref
 cvbp vbp 0 60f
 cvbc vbc 0 60f
 
-* array, its other side into a load like the output stage's
+* array straight into the memory input, its other side into a load like the output stage's;
+* S0 is left out, since a switch in series with a current source adds no noise current
 rlow low 0 1k
 rhigh vdd high 1k
 xarray vdd 0 vbp vbc {controls(code)} iop ion serstep_array
