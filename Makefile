@@ -34,7 +34,7 @@ check: setup test signoff
 # the whole self-test on the real-number model at tt, one mismatch seed
 MODEL_RUN := build/signoff/serstep.sim.selftest_model/spec/selftest_model/tt_sample_1
 model: setup build
-	@signoff sim signoff/serstep.toml selftest_model --corner tt --samples 1 > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	@SERSTEP_MODEL_JOBS=3 signoff sim signoff/serstep.toml selftest_model --corner tt --samples 1 > build/model.log 2>&1 || { cat build/model.log; exit 1; }
 	@$(PYTHON) scripts/selftest_report.py $(MODEL_RUN) build/selftest_model.png
 
 selftest: setup build

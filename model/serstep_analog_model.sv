@@ -13,7 +13,7 @@ module serstep_analog_model (
     output logic        cko
 );
 
-  localparam int ICO_POINTS = 4;
+  localparam int ICO_POINTS = 3;
   localparam real TICK_NS = 1.0;
 
   // array: segment currents at the reset trim code, full scale against the trim legs
@@ -133,7 +133,7 @@ module serstep_analog_model (
            + pedestal_slope * (m1_ua - follow * pedestal_m1_ua);
   endfunction
 
-  // ico: cubic through the measured points
+  // ico: quadratic through the measured points
   function automatic real ico_frequency(input real current_ua);
     real sum = 0.0;
     for (int j = 0; j < ICO_POINTS; j++) begin

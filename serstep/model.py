@@ -203,7 +203,7 @@ def sd_deck(env, unit_ua=1.0, trim_code=trim.RESET_CODE):
 
 # ico alone, frequency against input current
 
-ICO_CURRENTS_UA = (2.5, 3.5, 4.5, 5.5)
+ICO_CURRENTS_UA = (3.0, 4.0, 5.0)
 ICO_START_US = 0.2
 ICO_FIRST_US = 0.6
 ICO_SETTLE_US = 0.2
@@ -332,10 +332,13 @@ def _need(figures, name, source):
     return figures[name]
 
 
-# block runs, in parallel
+# block runs
 
-def block_runs(env, folder, vdd, jobs=3):
+def block_runs(env, folder, vdd, jobs=None):
+    """Array, sample-and-difference and ICO runs, SERSTEP_MODEL_JOBS of them at once (1 by default)."""
     folder = Path(folder)
+    if jobs is None:
+        jobs = int(os.environ.get("SERSTEP_MODEL_JOBS", "1"))
     sd_text, sd_cycles = sd_deck(env)
     ico_text, ico_windows = ico_deck(env)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

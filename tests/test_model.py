@@ -62,9 +62,9 @@ def square_wave(tmp_path, frequencies_mhz, start_us):
 
 
 def test_ico_parameters_known_answer(tmp_path):
-    frequencies = [9.0, 12.5, 16.0, 19.0]
+    frequencies = [9.0, 12.5, 16.0]
     windows = square_wave(tmp_path, frequencies, model.ICO_START_US + 0.1)
-    figures = {f"current{k}": (3 + k) * 1e-6 for k in range(4)}
+    figures = {f"current{k}": (3 + k) * 1e-6 for k in range(3)}
     parameters = model.ico_parameters(tmp_path, windows, figures, 0.9)
     for k, frequency in enumerate(frequencies):
         assert parameters[f"ico_frequency{k}_mhz"] == pytest.approx(frequency, rel=2e-3)
@@ -74,8 +74,8 @@ def test_ico_parameters_known_answer(tmp_path):
 
 
 def test_ico_parameters_currents_must_rise(tmp_path):
-    windows = square_wave(tmp_path, [9.0, 12.5, 16.0, 19.0], model.ICO_START_US + 0.1)
-    figures = {f"current{k}": (6 - k) * 1e-6 for k in range(4)}
+    windows = square_wave(tmp_path, [9.0, 12.5, 16.0], model.ICO_START_US + 0.1)
+    figures = {f"current{k}": (6 - k) * 1e-6 for k in range(3)}
     with pytest.raises(model.ModelError, match="do not rise"):
         model.ico_parameters(tmp_path, windows, figures, 0.9)
 
