@@ -5,10 +5,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from serstep import linearity, model, reconstruction, trim  # noqa: E402
+from serstep.planted import PlantError, read_pattern  # noqa: E402
 from serstep.edges import EdgeError  # noqa: E402
 from serstep.spice import SpiceError, environment  # noqa: E402
 
 TARGET_UA = 255.0
+PATTERN = os.environ.get("SERSTEP_THERMO_PATTERN", "tests/cases/thermo_planted.txt")
 
 
 def main():
@@ -36,6 +38,16 @@ def main():
     swept = linearity.dnl_inl(linearity.read_curve(paths["levels"]))
     dnl_error, inl_error = reconstruction.estimate_errors(estimated, swept)
 
+    # the same array with known segment errors, so a self-test that reads every step alike fails
+    planted_file = folder / "planted.params"
+    model.write_parameters(planted_file, model.planted_parameters(array, read_pattern(Path(PATTERN).read_text())))
+    planted_paths = model.run_sequence(folder, vvp, planted_file, selftest_file, code,
+                                       f"model, planted array, corner {corner}, seed {seed}, trim code {code}",
+                                       "planted")
+    planted_estimate = reconstruction.estimate(reconstruction.read_count_file(planted_paths["counts"]))
+    planted_swept = linearity.dnl_inl(linearity.read_curve(planted_paths["levels"]))
+    planted_errors = reconstruction.estimate_errors(planted_estimate, planted_swept)
+
     for step, value in log:
         print(f"trim search code {step:2d}: model full scale {value:.3f} uA")
     print(f"trim_code = {code}")
@@ -51,12 +63,15 @@ def main():
     print(f"selftest_inl_peak_lsb = {abs(linearity.peak(estimated[1])):.4f}")
     print(f"dnl_error_lsb = {dnl_error:.4f}")
     print(f"inl_error_lsb = {inl_error:.4f}")
+    print(f"planted_swept_dnl_peak_lsb = {abs(linearity.peak(planted_swept[0])):.4f}")
+    print(f"planted_dnl_error_lsb = {planted_errors[0]:.4f}")
+    print(f"planted_inl_error_lsb = {planted_errors[1]:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (model.ModelError, SpiceError, EdgeError, reconstruction.ReconstructionError,
-            linearity.CurveError, trim.TrimError, OSError, KeyError, ValueError) as error:
+            linearity.CurveError, trim.TrimError, PlantError, OSError, KeyError, ValueError) as error:
         print(f"selftest_model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -41,12 +41,12 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - A count file cut inside its last number still parses.
      - serious
      - Final line ``end 20`` and a newline. Tests cut a good file at every byte.
-     - not covered yet: the count file and its reader are part of the model work, listed in signoff/pending.
+     - tests/test_reconstruction.py cuts two good count files at every byte, and every cut fails; the model bench reads its own count file through the same reader.
    * - R7
      - A stopped ICO gives a well-formed all-zero file that passes a one-sided check.
      - serious
      - Status line with bist_error and the smallest gate count. Every gate is checked against 8 counts, and reconstruction refuses bad input.
-     - logic bench (stopped ICO sets bist_error, status register holds the smallest gate count); the reconstruction checks are part of the model work, listed in signoff/pending.
+     - logic bench (stopped ICO sets bist_error, status register holds the smallest gate count); tests/test_reconstruction.py refuses an all-zero file, a set bist_error, a non-finite count and a mean step outside 4 to 40 counts a cycle.
    * - R8
      - Quantisation margin at the slow corner with counts per LSB worked from f/I.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - Reconstruction budget missing, since errors add up along the code.
      - minor
      - Budget of 0.13 and 0.22 LSB at 0.035 LSB a measurement.
-     - not covered yet: selftest_dnl and selftest_inl rows are pending with the model.
+     - selftest_dnl and selftest_inl rows, 40 seeds at tt on the model (@@R9@@).
    * - R10
      - CPU time of CI.
      - minor
@@ -83,7 +83,7 @@ A second review of the plan and the specification, also by reading alone, added 
      - A self-test that reports the same count for every step still meets the thermometer step row and the model rows, because with no planted errors all normalised steps are equal and the array's own DNL and INL lie inside the model limits.
      - serious
      - Fixed cases with known unequal segment errors of 0.5 to 1 LSB in both directions, run through the DC and the self-test path on the same array and held to the same limits.
-     - thermo_step_error row on the planted array of L2 below. The model bench on the same array is part of the model, still listed in signoff/pending.
+     - thermo_step_error row on the planted array of L2 below, and the project rows selftest_planted_dnl and selftest_planted_inl, which run the model's whole sequence on each seed's model array with the same planted errors added.
    * - S2
      - A bist_start held high until bist_done restarts the self-test at once, so done lasts one clock and the results are overwritten while they are read.
      - serious

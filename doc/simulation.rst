@@ -117,3 +117,10 @@ DC sweep
 --------
 
 Under ngbehavior=hsa, which the kit and signoff set, ngspice solves every point of a DC sweep from its initial guess instead of from the point before, and the direct Newton attempt fails at nearly every code of the DAC sweep, which then falls back to gmin stepping. The sweep sets ``noopiter`` to skip the attempt and KLU as its solver. At tt on the schematic, that took the deck from 34 s to 23 s of CPU time, with the output levels unchanged within 4 nV and the currents within 2 pA (ngspice run directly on the deck, 256 codes, against the deck without the options). A sweep in which the codes ramp smoothly (0.1 code a point) does not help, since every point still starts cold, and a transient sweep is not an option, because the bias lines take far longer than a DC point to settle after each code (at 40 ns a code the per-unit spread read 0.26 % against 0.002 %).
+
+Model block runs
+----------------
+
+The model bench keeps its three block runs short, because it runs once for each of 40 seeds. The sample-and-difference run gives each cycle a 1 us settle and a 1 us averaging window in each phase, in place of the sequencer's 4 us gates, since the memory settles within 76 ns and drifts by less than 0.001 LSB over the whole hold (sd_settle). The ICO run holds each of its three input currents for 0.2 us before a 1.2 us window, which keeps at least three edges in a window at the slowest point of the planted ICO fault, and takes the frequency from interpolated edge times at the 0.75 ns step above. The array is solved in one ngspice session with ``noopiter`` and KLU, 27 operating points in all, because the trim legs sum into the master mirror, so full scale at code 0 and at one code for each leg gives every code.
+
+The ICO model is a quadratic through the three measured points. Against a cubic through four points, with the same block runs at tt, counts per LSB moved from 12.135 to 12.172, against 12.169 from the transistor deck (model_agree, extracted blocks, commit c05c477 and the one before it). In the model, the frequency is worked out again only when a control or the held current changes, and the ring's phase advances on a 1 ns step, with each edge placed inside its step. A control that changes inside a step takes effect at the step's end, which moves the phase by at most the frequency change times 1 ns (about 0.003 of a cycle for a one-LSB step), far below the counter's quantisation.

@@ -431,3 +431,13 @@ def counts_per_lsb(gates, cycles, levels, base=0, step=1):
     if not abs(step_lsb) > 0.1:
         raise ModelError(f"b0 step of {step_lsb:g} LSB is too small to scale")
     return (net(step) - net(base)) / step_lsb
+
+
+def planted_parameters(array, errors):
+    """Array parameters with thermometer segment errors, in LSB of the mean unit, added to the segments."""
+    names = [f"{name}_ua" for name in SEGMENT_NAMES]
+    unit = sum(array[name] for name in names) / 255
+    planted = dict(array)
+    for segment, error in errors.items():
+        planted[f"t{segment}_ua"] += error * unit
+    return planted

@@ -129,3 +129,14 @@ def test_counts_per_lsb_too_few_gates_fails():
 def test_write_parameters_refuses_nan(tmp_path):
     with pytest.raises(model.ModelError, match="gain"):
         model.write_parameters(tmp_path / "p.txt", {"gain": math.nan})
+
+
+def test_planted_parameters_known_answer():
+    array = {f"{name}_ua": (16.0 if name.startswith("t") else 2.0 ** int(name[1:])) * 1.02
+             for name in model.SEGMENT_NAMES}
+    array["zero_ua"] = 0.001
+    planted = model.planted_parameters(array, {0: 1.0, 14: -0.5})
+    assert planted["t0_ua"] == pytest.approx(17.0 * 1.02)
+    assert planted["t14_ua"] == pytest.approx(15.5 * 1.02)
+    assert planted["t7_ua"] == array["t7_ua"]
+    assert planted["zero_ua"] == array["zero_ua"]

@@ -108,14 +108,15 @@ The project needs the sign-off command `signoff`, which runs the benches at the 
 
 ## Use
 
-Two commands do all the set-up on a fresh machine.
+Three commands do all the set-up on a fresh machine. The first builds the drawn blocks, then runs the whole self-test sequence on the real-number model at tt for one mismatch seed in about 15 s, prints the 20 counts and the reconstructed DNL and INL against the ones swept directly on the same model array, and writes their plot to build/selftest_model.png.
 
 ```
-make selftest    # whole circuit at tt: base, b0 and t7 through the logic, prints the baseline and the step counts
+make model       # whole self-test on the model at tt: counts, self-test DNL and INL against the swept ones, plot
+make selftest    # whole circuit on transistors at tt: base, b0 and t7 through the logic (about 4 minutes)
 make check       # installs, builds, runs the tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` calls `make check`. One bench at one corner runs with `signoff sim signoff/serstep.toml BENCH --corner tt`. `make layout` builds the GDS of the drawn blocks, `make crossings` runs each block's shortest bench at the crossings of doc/crossings.rst (outside CI), and `make plots` redraws the datasheet plots.
+`.ci/run` calls `make check`. One bench at one corner runs with `signoff sim signoff/serstep.toml BENCH --corner tt`. `make layout` builds the GDS of the drawn blocks, `make crossings` runs each block's shortest bench at the crossings of doc/crossings.rst (outside CI), and `make plots` redraws the datasheet plots. The model, its equations and the block runs behind its parameters are described in doc/datasheet.md.
 
 ## Benches
 
@@ -134,11 +135,14 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 | sd_mismatch | deck, a -3 LSB step (code 7 to 4) through one cycle, ICO edges in the up gate | sd_mismatch_counts | 20 (ss) | 1.1 min |
 | powerdown | deck, self-test blocks on their own supply with STEN low | powerdown | 1 | 13 s |
 | logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset | 1 | under 1 min |
-| flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate | flow_violations, flow_setup, flow_hold | 1 | a few minutes |
+| flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow corner at -40 C and 100 C and the fast corner, with a 5 % derate, each corner's slack checked | flow_violations, flow_setup, flow_hold | 1 | 11 min |
+| selftest_model | command `benches/selftest_model.py`, block runs for the model's parameters, trim search on the model array, the whole sequence in Icarus on the model, reconstruction against a direct sweep of the same model array | selftest_dnl, selftest_inl, selftest_dnl_tight | 40 (tt) | 20 s |
+| model_agree | command `benches/model_agree.py`, the ico_gain deck on transistors beside the model's block runs and sequence at the reset trim code | model_agreement | 3 | 3.2 min (tt) |
+| noise | command `benches/noise.py`, estimate from .noise of one measurement's repeatability | noise_repeatability, selftest_repeatability (project stretch rows) | 3 | 30 s |
 | sd_alone | deck in signoff/serstep_sd.toml, the extracted block alone, input stepped from 15 units by 0.5 to 1.5 LSB | sd_step_error | 3 | 30 s |
 | ico_alone | deck in signoff/serstep_ico.toml, the extracted ICO alone, 4 uA and 5 uA through a cascode mirror | ico_counts_per_lsb | 3 | 50 s |
 
-The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer bench runs `SERSTEP_JOBS` simulations at once (1 by default, 2 under `make check`, which gives signoff five cores so that no more than eight simulations run together) and reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default).
+The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer bench runs `SERSTEP_JOBS` simulations at once (1 by default, 2 under `make check`, which gives signoff five cores so that no more than eight simulations run together) and reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default). The model bench runs its three block runs one after another, or `SERSTEP_MODEL_JOBS` at once (`make model` sets 3).
 
 ## Repository
 
@@ -147,10 +151,11 @@ The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by defau
 | cells/ | SPICE subcircuits, one block a file |
 | layout/ | layout scripts of the drawn blocks (Magic, kit device generators) |
 | rtl/, tb/ | logic and its Icarus benches |
+| model/ | real-number model of the analog blocks and the bench that runs the logic on it |
 | benches/ | ngspice decks, bench scripts and bench parts |
-| serstep/ | Python measurements: linearity, trim search, edge counting, step errors, the planted array copy |
+| serstep/ | Python measurements: linearity, trim search, edge counting, step errors, the planted array copy, the count-file reader and reconstruction, the model's block runs, ngspice runs |
 | tests/ | pytest cases (tests/cases/) and planted faults (tests/faults/) |
 | flow/ | OpenROAD flow configuration and script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossings, transient settings, plots and layout pictures |
-| scripts/ | set-up, plots, layout pictures, crossings and the transient-settings study |
+| scripts/ | set-up, plots, the self-test report, layout pictures, crossings and the transient-settings study |
