@@ -31,10 +31,10 @@ signoff: build
 
 check: setup test signoff
 
-# the whole self-test on the real-number model at tt, one mismatch seed
+# the whole self-test on the real-number model at tt, two mismatch seeds, reported for the first
 MODEL_RUN := build/signoff/serstep.sim.selftest_model/spec/selftest_model/tt_sample_1
 model: setup build
-	@SERSTEP_MODEL_JOBS=3 signoff sim signoff/serstep.toml selftest_model --corner tt --samples 1 > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	@SERSTEP_MODEL_JOBS=3 signoff sim -j 2 signoff/serstep.toml selftest_model --corner tt --samples 2 > build/model.log 2>&1 || { cat build/model.log; exit 1; }
 	@$(PYTHON) scripts/selftest_report.py $(MODEL_RUN) build/selftest_model.png
 
 selftest: setup build
@@ -45,7 +45,7 @@ PLOT_RUNS := build/signoff/serstep.sim
 plots: setup build
 	signoff sim signoff/serstep.toml dac_sweep --corner tt --samples 2
 	signoff sim signoff/serstep.toml ico_startup --corner tt
-	signoff sim signoff/serstep.toml selftest_model --corner tt --samples 1 --out build/plots.selftest_model
+	signoff sim signoff/serstep.toml selftest_model --corner tt --samples 2 --out build/plots.selftest_model
 	for corner in tt ss ff; do signoff sim signoff/serstep.toml selftest_model --corner $$corner --samples 0 \
 	  --out build/plots.model_$$corner || exit 1; done
 	$(PYTHON) scripts/plots.py $(PLOT_RUNS).dac_sweep/spec/dac_sweep/tt_sample_1 $(PLOT_RUNS).ico_startup/spec/ico_startup/tt \

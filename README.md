@@ -108,7 +108,7 @@ The project needs the sign-off command `signoff`, which runs the benches at the 
 
 ## Use
 
-Three commands do all the set-up on a fresh machine. The first builds the drawn blocks, then runs the whole self-test sequence on the real-number model at tt for one mismatch seed in about 15 s, prints the 20 counts and the reconstructed DNL and INL against the ones swept directly on the same model array, and writes their plot to build/selftest_model.png.
+Three commands do all the set-up on a fresh machine. The first builds the drawn blocks, then runs the whole self-test sequence on the real-number model at tt for two mismatch seeds in about 30 s and reports the first, prints the 20 counts and the reconstructed DNL and INL against the ones swept directly on the same model array, and writes their plot to build/selftest_model.png.
 
 ```
 make model       # whole self-test on the model at tt: counts, self-test DNL and INL against the swept ones, plot
