@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from serstep.edges import EdgeError, load_waveform, rising_edges  # noqa: E402
+from serstep.spice import FIGURE, SpiceError, run_deck  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -289,18 +289,13 @@ wrdata ico_tran.txt v(cko) v(xico.o1p) v(xico.o1m)
 
 # running
 
-FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
 def simulate(name, text, directory):
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise BenchError(f"{log}: ngspice exited with {status}")
+    try:
+        log = run_deck(name, text, directory)
+    except SpiceError as error:
+        raise BenchError(str(error))
     figures = {}
     for line in log.read_text(errors="replace").splitlines():
         if line.lstrip().startswith("Error") or "simulation(s) aborted" in line:

@@ -47,13 +47,19 @@ module serstep_analog_model (
     return value;
   endfunction
 
-  task automatic load_array(input string path);
+  function automatic integer open_parameters(input string path);
     integer file;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("model: cannot open %s", path);
       $fatal(1);
     end
+    return file;
+  endfunction
+
+  task automatic load_array(input string path);
+    integer file;
+    file = open_parameters(path);
     zero_ua = read_parameter(file, "zero_ua");
     for (int k = 0; k < 15; k++) thermo_ua[k] = read_parameter(file, $sformatf("t%0d_ua", k));
     for (int k = 0; k < 4; k++) binary_ua[k] = read_parameter(file, $sformatf("b%0d_ua", k));
@@ -64,11 +70,7 @@ module serstep_analog_model (
 
   task automatic load_selftest(input string path);
     integer file;
-    file = $fopen(path, "r");
-    if (file == 0) begin
-      $display("model: cannot open %s", path);
-      $fatal(1);
-    end
+    file = open_parameters(path);
     standing_ua = read_parameter(file, "standing_ua");
     gain = read_parameter(file, "gain");
     pedestal_ua = read_parameter(file, "pedestal_ua");

@@ -63,17 +63,23 @@ module serstep_model_bench;
   always @(negedge logic_core.gate)
     if (phase_file != 0 && gate_opened) $fdisplay(phase_file, "close %.3f %.6f", $realtime, analog.phase);
 
-  function automatic int signed_count(input logic [9:0] value);
-    return value[9] ? int'(value) - 1024 : int'(value);
-  endfunction
-
-  task automatic write_counts(input string path, input string source, input int cycles);
+  function automatic integer open_output(input string path);
     integer file;
     file = $fopen(path, "w");
     if (file == 0) begin
       $display("model bench: cannot write %s", path);
       $fatal(1);
     end
+    return file;
+  endfunction
+
+  function automatic int signed_count(input logic [9:0] value);
+    return value[9] ? int'(value) - 1024 : int'(value);
+  endfunction
+
+  task automatic write_counts(input string path, input string source, input int cycles);
+    integer file;
+    file = open_output(path);
     $fdisplay(file, "# serstep self-test counts");
     $fdisplay(file, "# %0s", source);
     $fdisplay(file, "cycles %0d", cycles);
@@ -91,11 +97,7 @@ module serstep_model_bench;
 
   task automatic write_levels(input string path);
     integer file;
-    file = $fopen(path, "w");
-    if (file == 0) begin
-      $display("model bench: cannot write %s", path);
-      $fatal(1);
-    end
+    file = open_output(path);
     $fdisplay(file, "code level_ua");
     for (int c = 0; c < 256; c++) begin
       @(negedge clk);
@@ -108,11 +110,7 @@ module serstep_model_bench;
 
   task automatic write_full_scale(input string path);
     integer file;
-    file = $fopen(path, "w");
-    if (file == 0) begin
-      $display("model bench: cannot write %s", path);
-      $fatal(1);
-    end
+    file = open_output(path);
     $fdisplay(file, "trim full_scale_ua");
     for (int c = 0; c < 32; c++) $fdisplay(file, "%0d %.6f", c, analog.array_current('1, '1, 5'(c)));
     $fclose(file);

@@ -32,8 +32,8 @@ def figures_in(log):
     return figures
 
 
-def simulate(name, text, directory):
-    """Batch run of one deck in directory; returns the 'name = number' figures of its log."""
+def run_deck(name, text, directory):
+    """Batch run of one deck in directory; returns the path of its log."""
     directory = Path(directory)
     path = directory / f"{name}.sp"
     path.write_text(text)
@@ -43,7 +43,12 @@ def simulate(name, text, directory):
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise SpiceError(f"{log}: ngspice exited with {status}")
-    return figures_in(log)
+    return log
+
+
+def simulate(name, text, directory):
+    """Batch run of one deck; returns the 'name = number' figures of its log, the last of each name."""
+    return figures_in(run_deck(name, text, directory))
 
 
 def need(figures, name, source):
