@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading and arithmetic alone. Each f
      - Reconstruction budget missing, since errors add up along the code.
      - minor
      - Budget of 0.13 and 0.22 LSB at 0.035 LSB a measurement.
-     - selftest_dnl and selftest_inl rows, 40 seeds at tt on the model (@@R9@@).
+     - selftest_dnl and selftest_inl rows, 40 seeds at tt on the model (run I: 0.133 and 0.233 LSB, against the budget of 0.13 and 0.22).
    * - R10
      - CPU time of CI.
      - minor

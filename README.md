@@ -25,7 +25,7 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from run G, `.ci/run` with an empty HOME in a clean clone of commit 4b61c36, which ran `signoff run` on signoff/serstep.toml (SIGNOFF OPEN, the three model rows pending), signoff/serstep_sd.toml (SIGNOFF PASS) and signoff/serstep_ico.toml (SIGNOFF PASS). The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
+Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it and are from `signoff sim signoff/serstep.toml selftest_model --corner tt` at commit b1feba1, whose model and block runs are those of run I. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -40,11 +40,18 @@ Every figure below comes from run G, `.ci/run` with an empty HOME in a clean clo
 | ICO start-up from STEN | at most 1000 ns | 376 ns (ff), 310 to 376 ns | tt, ss, ff | extracted |
 | Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 4), 0.026 to 0.133 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.233 LSB (seed 3), 0.047 to 0.233 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 4) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.141 LSB (seed 9) and 0.241 LSB (seed 27) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.024 % (tt, 12.172 against 12.169), 0.235 % (ss, 11.196 against 11.222), 0.103 % (ff, 13.669 against 13.683) | tt, ss, ff | model and extracted |
 | Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
 | Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
 | Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00086 LSB (tt) | tt, ss, ff | extracted |
 | Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 9 counts (seed 8), 9 to 21 | ss, 20 seeds | extracted |
 | Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0100 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
+| Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
 | Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00046 LSB | tt, ss, ff | extracted |
 | ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
 | DRC and LVS of the drawn blocks | no error, match | no error, match (44 and 55 devices) | | extracted |
@@ -52,13 +59,11 @@ Every figure below comes from run G, `.ci/run` with an empty HOME in a clean clo
 | Logic bench failures | 0 | 0 | Icarus | |
 | Unknown outputs after reset | 0 | 0 | Icarus | |
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
-| Setup and hold slack, 5 % derate | at least 0 | 5.455 ns and 0.125 ns | ss_n40C_1v60 and ff_n40C_1v95 | |
-| Self-test DNL and INL estimate error, model | 0.25 and 0.35 LSB | not built | tt, 40 seeds | pending |
-| Model against transistors, counts per LSB | within 3 % | not built | tt, ss, ff | pending |
+| Setup and hold slack, 5 % derate | at least 0 | setup 5.455 ns (ss_n40C_1v60), hold 0.125 ns (ff_n40C_1v95); at ss_100C_1v60 6.382 and 0.293 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
 
-The planted faults were caught in run G: binary_segment_short (b3 netlisted with seven units) by unit_spread at 12.15 %, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
+The planted faults were caught in run I: binary_segment_short (b3 netlisted with seven units) by unit_spread, count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. In a separate `signoff sim` of the patched copy at commit c05c477, the ICO fault put 5 of the 40 seeds over the INL limit (worst 0.447 LSB) and 4 over the DNL limit. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
 
-Run G took 2438 s of wall time and 239 CPU-minutes on 8 cores (run E, before the merged netlists and the DC sweep options, took 3877 s and 383 CPU-minutes), which is over the project's budget of 150 CPU-minutes and 30 minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run I ended SIGNOFF PASS on all three configurations. It took 3516 s of wall time and 290 CPU-minutes on 8 cores (run G, before the model benches, 2438 s and 239 CPU-minutes), which is over the project's budget of 150 CPU-minutes and 30 minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
@@ -136,7 +141,7 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 | powerdown | deck, self-test blocks on their own supply with STEN low | powerdown | 1 | 13 s |
 | logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset | 1 | under 1 min |
 | flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow corner at -40 C and 100 C and the fast corner, with a 5 % derate, each corner's slack checked | flow_violations, flow_setup, flow_hold | 1 | 11 min |
-| selftest_model | command `benches/selftest_model.py`, block runs for the model's parameters, trim search on the model array, the whole sequence in Icarus on the model, reconstruction against a direct sweep of the same model array | selftest_dnl, selftest_inl, selftest_dnl_tight | 40 (tt) | 20 s |
+| selftest_model | command `benches/selftest_model.py`, block runs for the model's parameters, trim search on the model array, the whole sequence in Icarus on the model and on the same array with the planted errors, reconstruction against a direct sweep of each | selftest_dnl, selftest_inl, selftest_dnl_tight, selftest_planted_dnl, selftest_planted_inl | 40 (tt) | 20 s |
 | model_agree | command `benches/model_agree.py`, the ico_gain deck on transistors beside the model's block runs and sequence at the reset trim code | model_agreement | 3 | 3.2 min (tt) |
 | noise | command `benches/noise.py`, estimate from .noise of one measurement's repeatability | noise_repeatability, selftest_repeatability (project stretch rows) | 3 | 30 s |
 | sd_alone | deck in signoff/serstep_sd.toml, the extracted block alone, input stepped from 15 units by 0.5 to 1.5 LSB | sd_step_error | 3 | 30 s |

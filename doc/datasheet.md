@@ -36,11 +36,45 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it and are from `signoff sim signoff/serstep.toml selftest_model --corner tt` at commit b1feba1, whose model and block runs are those of run I. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
+
+| Row | Limit | Figure, worst case | Corners | Source |
+|---|---|---|---|---|
+| DNL, after gain and offset removal | within 0.5 LSB | 0.227 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | schematic |
+| INL, after gain and offset removal | within 0.7 LSB | 0.251 LSB (ss, seed 16) | tt, ss, ff, 20 seeds each | schematic |
+| Full-scale error after trim | within 3 % | -0.47 to +0.49 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | schematic |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.22 (ss), 12.17 (tt), 13.68 (ff) | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 376 ns (ff), 310 to 376 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
+| Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 4), 0.026 to 0.133 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.233 LSB (seed 3), 0.047 to 0.233 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 4) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.141 LSB (seed 9) and 0.241 LSB (seed 27) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.024 % (tt, 12.172 against 12.169), 0.235 % (ss, 11.196 against 11.222), 0.103 % (ff, 13.669 against 13.683) | tt, ss, ff | model and extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00086 LSB (tt) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 9 counts (seed 8), 9 to 21 | ss, 20 seeds | extracted |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0100 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
+| Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00046 LSB | tt, ss, ff | extracted |
+| ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
+| DRC and LVS of the drawn blocks | no error, match | no error, match (44 and 55 devices) | | extracted |
+| Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
+| Logic bench failures | 0 | 0 | Icarus | |
+| Unknown outputs after reset | 0 | 0 | Icarus | |
+| Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
+| Setup and hold slack, 5 % derate | at least 0 | setup 5.455 ns (ss_n40C_1v60), hold 0.125 ns (ff_n40C_1v95); at ss_100C_1v60 6.382 and 0.293 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
 
 ## Self-test
 
-The self-test makes 20 measurements of one step each. For every measurement, S1 closes with code A and M1 stores its current while the counter counts the ICO down for a 4 us gate. S1 then opens, S2 closes one clock later, the code steps to B one clock after that, and after a 1 us settle the counter counts up for 4 us while only the difference B - A flows through M2 into the ICO. Two such cycles make one production measurement, so the result is twice the step in counts. The sequence waits 2 us after STEN rises before the first cycle and takes 428.5 us at 10 MHz (model run).
+The self-test makes 20 measurements of one step each. For every measurement, S1 closes with code A and M1 stores its current while the counter counts the ICO down for a 4 us gate. S1 then opens, S2 closes one clock later, the code steps to B one clock after that, and after a 1 us settle the counter counts up for 4 us while only the difference B - A flows through M2 into the ICO. Two such cycles make one production measurement, so the result is twice the step in counts. The sequence waits 2 us after STEN rises before the first cycle and takes about 428.5 us at 10 MHz (model runs at tt, where the read after each gate waits for the returned enable).
 
 | Result | Name | Code A | Code B | Bias on | M1 current (units) |
 |---|---|---|---|---|---|
@@ -107,35 +141,44 @@ The trim scales the unit as 0.845 + 0.01 x TRIM (TRIM from 0 to 31), so full sca
 
 ![full scale against trim code](trim.png)
 
-@@TRIM_CAPTION@@
+Full scale of the model array against the trim code at each corner's own temperature (tt 27 C, ss -40 C, ff 85 C), no mismatch, from the selftest_model bench's block runs on the schematic reference, array and output stage. The gray lines mark 255 uA and the reset code. Drawn by `make plots` at commit 4708ebf, whose circuits and model are those of run I.
 
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the self-test's repeatability is an estimate from .noise (the noise bench, benches/noise.py). It adds the noise held on C1 when S1 opens (kT/C with M1's own channel noise, the array's and the reference's), the current noise reaching the ICO during the gates weighted by the up-less-down gate window, and the ring's own white jitter over a gate (a stage's output noise over its slew rate at each transition). Flicker upconversion in the ring, the converter's jitter at the gate edges and the reference current's own noise are not covered, and the operating points of the analysis hold M1's gate and the first ring stage's inputs with bench sources. Only the thermometer measurement is modelled.
 
-@@NOISE@@
+| Term, LSB rms a measurement | tt | ss | ff |
+|---|---|---|---|
+| held on C1 (kT/C, M1, array, reference, S1) | 0.0097 | 0.0094 | 0.0103 |
+| current noise in the gates | 0.0028 | 0.0034 | 0.0028 |
+| ring jitter over the gates | 0.0002 | 0.0002 | 0.0003 |
+| noise, root-sum-square | 0.0101 | 0.0100 | 0.0107 |
+| counter quantisation, eight gate edges | 0.0335 | 0.0359 | 0.0301 |
+| repeatability, noise and quantisation | 0.0350 | 0.0373 | 0.0319 |
+
+The figures are estimates from .noise (run I, sample-and-difference circuit and ICO extracted). The noise stays about a third of the quantisation at every corner, so the counter sets the self-test's repeatability. The model carries no noise term, and its estimate errors come from quantisation and the circuit terms above.
 
 ## Power
 
-@@POWER@@
+The test-mode supply current is 0.376 mA at tt, 0.372 mA at ss and 0.390 mA at ff (run I, chain bench, extracted blocks), against 1.3 mA at tt. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run I).
 
 ## Main curves
 
 ![DNL and INL](dnl_inl.png)
 
-@@DNL_CAPTION@@
+DNL and INL of one mismatch sample (tt, seed 1), from the dac_sweep bench on the schematic, drawn by `make plots` at commit 4708ebf (the circuits of run I).
 
 ![self-test estimate against the swept DAC](selftest_model.png)
 
-@@SELFTEST_CAPTION@@
+Self-test estimate from the model's count file against the DNL and INL swept directly on the same model array, one mismatch sample (tt, seed 1), from the selftest_model bench (model, parameters from the extracted sample-and-difference circuit and ICO and the schematic array), drawn by `make plots` at commit 4708ebf. `make model` writes the same plot to build/.
 
 ![ICO frequency against current](ico_gain.png)
 
-@@ICO_CAPTION@@
+ICO frequency against input current at each corner, no mismatch, from the ICO block run of the selftest_model bench (ICO extracted, 0.75 ns step). The ticks on the axis mark the standing current of the sample-and-difference circuit, about 4 uA, and each measured step adds about one LSB to it. Drawn by `make plots` at commit 4708ebf.
 
 ![ICO start-up](ico_startup.png)
 
-@@STARTUP_CAPTION@@
+ICO period after STEN rises, from the ico_startup bench at tt with the ICO and the sample-and-difference circuit extracted, drawn by `make plots` at commit 4708ebf (the circuits of run I).
 
 Every plot is generated by `scripts/plots.py` from the run folders that `make plots` leaves.
 
