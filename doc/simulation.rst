@@ -123,4 +123,4 @@ Model block runs
 
 The model bench keeps its three block runs short, because it runs once for each of 40 seeds. The sample-and-difference run gives each cycle a 1 us settle and a 1 us averaging window in each phase, in place of the sequencer's 4 us gates, since the memory settles within 76 ns and drifts by less than 0.001 LSB over the whole hold (sd_settle). The ICO run holds each of its three input currents for 0.2 us before a 1.2 us window, which keeps at least three edges in a window at the slowest point of the planted ICO fault, and takes the frequency from interpolated edge times at the 0.75 ns step above. The array is solved in one ngspice session with ``noopiter`` and KLU, 27 operating points in all, because the trim legs sum into the master mirror, so full scale at code 0 and at one code for each leg gives every code.
 
-The ICO model is a quadratic through the three measured points. Against a cubic through four points, with the same block runs at tt, counts per LSB moved from 12.135 to 12.172, against 12.169 from the transistor deck (model_agree, extracted blocks, commit c05c477 and the one before it). In the model, the frequency is worked out again only when a control or the held current changes, and the ring's phase advances on a 1 ns step, with each edge placed inside its step. A control that changes inside a step takes effect at the step's end, which moves the phase by at most the frequency change times 1 ns (about 0.003 of a cycle for a one-LSB step), far below the counter's quantisation.
+The ICO model is a quadratic through the three measured points. Against a cubic through four points, with the same block runs at tt, counts per LSB moved from 12.135 to 12.172, against 12.169 from the transistor deck (model_agree at tt, extracted blocks; the cubic from a run made while the model was written, with 0.8 us ICO windows, the quadratic from run I). In the model, the frequency is worked out again only when a control or the held current changes, and the ring's phase advances on a 1 ns step, with each edge placed inside its step. A control that changes inside a step takes effect at the step's end, which moves the phase by at most the frequency change times 1 ns (about 0.003 of a cycle for a one-LSB step), far below the counter's quantisation.

@@ -25,7 +25,7 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it and are from `signoff sim signoff/serstep.toml selftest_model --corner tt` at commit b1feba1, whose model and block runs are those of run I. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
+Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it. Their figures are from run J, the same on a clean clone of commit 36dbc3c, which gave every other figure as run I did and ended SIGNOFF PASS on all three configurations as well. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clo
 
 The planted faults were caught in run I: binary_segment_short (b3 netlisted with seven units) by unit_spread, count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. In a separate `signoff sim` of the patched copy at commit c05c477, the ICO fault put 5 of the 40 seeds over the INL limit (worst 0.447 LSB) and 4 over the DNL limit. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
 
-Run I ended SIGNOFF PASS on all three configurations. It took 3516 s of wall time and 290 CPU-minutes on 8 cores (run G, before the model benches, 2438 s and 239 CPU-minutes), which is over the project's budget of 150 CPU-minutes and 30 minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Runs I and J ended SIGNOFF PASS on all three configurations. Run I took 3516 s of wall time and 290 CPU-minutes on 8 cores, and run J, with the planted-array model rows, 4311 s and 320 CPU-minutes (run G, before the model benches, 2438 s and 239 CPU-minutes), which is over the project's budget of 150 CPU-minutes and 30 minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 

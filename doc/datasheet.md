@@ -36,7 +36,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 
 ## Results
 
-Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it and are from `signoff sim signoff/serstep.toml selftest_model --corner tt` at commit b1feba1, whose model and block runs are those of run I. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
+Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it. Their figures are from run J, the same on a clean clone of commit 36dbc3c, which gave every other figure as run I did and ended SIGNOFF PASS on all three configurations as well. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
