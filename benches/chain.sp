@@ -9,18 +9,18 @@ Serstep whole circuit, self-test measurements base, b0 and t7 with one cycle eac
 
 * first run: base and b0, measurements 0 to 1
 * second run: t7, measurement 12
-vstart start_source 0 pwl(0 0 1u 0 {1u+tedge} {vccd} 1.5u {vccd} {1.5u+tedge} 0 28u 0 {28u+tedge} {vccd} 28.5u {vccd} {28.5u+tedge} 0)
+vstart start_source 0 pwl(0 0 1u 0 {1u+tedge} {vccd} 1.5u {vccd} {1.5u+tedge} 0 30u 0 {30u+tedge} {vccd} 30.5u {vccd} {30.5u+tedge} 0)
 rstart start_source bist_start 100
 rcycles vccd cycles 1k
-vfirst2 first2_source 0 pwl(0 0 27.5u 0 {27.5u+tedge} {vccd})
+vfirst2 first2_source 0 pwl(0 0 29.5u 0 {29.5u+tedge} {vccd})
 rfirst2 first2_source first2 1k
-vfirst3 first3_source 0 pwl(0 0 27.5u 0 {27.5u+tedge} {vccd})
+vfirst3 first3_source 0 pwl(0 0 29.5u 0 {29.5u+tedge} {vccd})
 rfirst3 first3_source first3 1k
-vlast0 last0_source 0 pwl(0 {vccd} 27.5u {vccd} {27.5u+tedge} 0)
+vlast0 last0_source 0 pwl(0 {vccd} 29.5u {vccd} {29.5u+tedge} 0)
 rlast0 last0_source last0 1k
-vlast2 last2_source 0 pwl(0 0 27.5u 0 {27.5u+tedge} {vccd})
+vlast2 last2_source 0 pwl(0 0 29.5u 0 {29.5u+tedge} {vccd})
 rlast2 last2_source last2 1k
-vlast3 last3_source 0 pwl(0 0 27.5u 0 {27.5u+tedge} {vccd})
+vlast3 last3_source 0 pwl(0 0 29.5u 0 {29.5u+tedge} {vccd})
 rlast3 last3_source last3 1k
 rfirst0 first0 0 1k
 rfirst1 first1 0 1k
@@ -29,11 +29,11 @@ rlast1 last1 0 1k
 rlast4 last4 0 1k
 
 * result select: 0 and 1 after the first run, 12 after the second
-vsel0 sel0_source 0 pwl(0 0 26.75u 0 {26.75u+tedge} {vccd} 27.25u {vccd} {27.25u+tedge} 0)
+vsel0 sel0_source 0 pwl(0 0 28.75u 0 {28.75u+tedge} {vccd} 29.25u {vccd} {29.25u+tedge} 0)
 rsel0 sel0_source sel0 1k
-vsel2 sel2_source 0 pwl(0 0 27.25u 0 {27.25u+tedge} {vccd})
+vsel2 sel2_source 0 pwl(0 0 29.25u 0 {29.25u+tedge} {vccd})
 rsel2 sel2_source sel2 1k
-vsel3 sel3_source 0 pwl(0 0 27.25u 0 {27.25u+tedge} {vccd})
+vsel3 sel3_source 0 pwl(0 0 29.25u 0 {29.25u+tedge} {vccd})
 rsel3 sel3_source sel3 1k
 rsel1 sel1 0 1k
 rsel4 sel4 0 1k
@@ -42,14 +42,14 @@ rsel4 sel4 0 1k
 set num_threads=1
 set xtrtol=7
 save result done error busy i(vdd) v(tm) v(sten)
-tran 1n 42.5u
-meas tran done1 find v(done) at=26.6u
-meas tran done2 find v(done) at=42.3u
-meas tran base_counts find v(result) at=26.7u
-meas tran b0_counts find v(result) at=27.2u
-meas tran t7_counts find v(result) at=42.4u
-meas tran error1 find v(error) at=26.7u
-meas tran error2 find v(error) at=42.4u
+tran 1n 46.5u
+meas tran done1 find v(done) at=28.6u
+meas tran done2 find v(done) at=46.3u
+meas tran base_counts find v(result) at=28.7u
+meas tran b0_counts find v(result) at=29.2u
+meas tran t7_counts find v(result) at=46.4u
+meas tran error1 find v(error) at=28.7u
+meas tran error2 find v(error) at=46.4u
 meas tran idd avg i(vdd) from=4u to=24u
 if done1 lt half or done2 lt half
   echo "chain: self-test not done before the read"

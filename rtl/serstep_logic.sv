@@ -30,6 +30,7 @@ module serstep_logic (
   localparam int SETTLE_CLOCKS = 10;
   localparam int GATE_CLOCKS = 40;
   localparam int READ_TIMEOUT_CLOCKS = 20;
+  localparam int EXIT_CLOCKS = 20;
   localparam logic [9:0] MIN_GATE_COUNT = 10'd8;
 
   typedef enum logic [3:0] {
@@ -43,7 +44,7 @@ module serstep_logic (
     ST_SETTLE_B,
     ST_GATE_UP,
     ST_READ_LAST,
-    ST_FINISH
+    ST_EXIT
   } state_t;
 
   // measurement table
@@ -310,9 +311,16 @@ module serstep_logic (
               count_last <= '0;
               count_down <= 1'b1;
               second_cycle <= 1'b0;
+              // the bias sources turn off and the user code returns on one clock, so the
+              // output stage never has to sink the array's current through iin
               if (index == last_index) begin
                 sten <= 1'b0;
-                state <= ST_FINISH;
+                tm <= 1'b0;
+                s2 <= 1'b0;
+                {be1, be0} <= 2'b00;
+                {t_sel, b_sel} <= {thermometer(code[7:4]), code[3:0]};
+                timer <= 6'(EXIT_CLOCKS - 1);
+                state <= ST_EXIT;
               end else begin
                 index <= index + 5'd1;
                 state <= ST_NEXT;
@@ -321,14 +329,14 @@ module serstep_logic (
           end
         end
 
-        ST_FINISH: begin
-          tm <= 1'b0;
-          s2 <= 1'b0;
-          {be1, be0} <= 2'b00;
+        // done waits for vbp and vbc to recover from the bias sources turning off
+        ST_EXIT: begin
           {t_sel, b_sel} <= {thermometer(code[7:4]), code[3:0]};
-          bist_busy <= 1'b0;
-          bist_done <= 1'b1;
-          state <= ST_IDLE;
+          if (timer == 0) begin
+            bist_busy <= 1'b0;
+            bist_done <= 1'b1;
+            state <= ST_IDLE;
+          end
         end
 
         default: state <= ST_IDLE;

@@ -6,6 +6,7 @@ module serstep_logic_tb;
   localparam real GATE_US = 4.0;
   localparam int MEASUREMENTS = 20;
   localparam int RUN_CLOCK_LIMIT = 6000;
+  localparam int EXIT_CLOCKS = 20;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -118,6 +119,12 @@ module serstep_logic_tb;
     endcase
   endfunction
 
+  function automatic logic [18:0] user_pattern(input logic [7:0] value);
+    logic [14:0] t;
+    for (int i = 0; i < 15; i++) t[i] = (value[7:4] > i);
+    return {t, value[3:0]};
+  endfunction
+
   function automatic real step_ua(input int index);
     logic [18:0] a = pattern_a(index);
     logic [18:0] b = pattern_b(index);
@@ -141,6 +148,9 @@ module serstep_logic_tb;
   bit  s1_fell_last_clock = 0;
   bit  s2_rose_last_clock = 0;
   bit  previous_busy = 0;
+  bit  previous_done = 0;
+  int  exit_clocks = -1;
+  int  exits = 0;
   logic [18:0] previous_pattern = '0;
 
   always @(posedge clk) begin
@@ -165,13 +175,13 @@ module serstep_logic_tb;
     if (dut.gate && !previous_gate && sten_to_first_gate < 0) sten_to_first_gate = clocks_since_sten;
 
     if (s2 && !previous_s2) check(s1_fell_last_clock, "s2 did not close one clock after s1 opened");
-    if (previous_s1 && !s1) begin
+    if (previous_s1 && !s1 && rst_n) begin
       check(s1_clocks == (first_cycle ? 70 : 50),
             $sformatf("s1 closed for %0d clocks, not %0d", s1_clocks, first_cycle ? 70 : 50));
       check(previous_gate && !dut.gate, "s1 did not open with the down gate");
     end
     if (previous_s2 && !s2) check(s1 || !tm, "s2 opened without s1 closing or test mode ending");
-    if (previous_gate && !dut.gate) check(gate_clocks == 40, $sformatf("gate open for %0d clocks, not 40", gate_clocks));
+    if (previous_gate && !dut.gate && rst_n) check(gate_clocks == 40, $sformatf("gate open for %0d clocks, not 40", gate_clocks));
     if (dut.gate && !previous_gate && s1) check(s1_clocks == (first_cycle ? 30 : 10), "down gate did not follow its settle");
     if (dut.gate && !previous_gate && s2) check(clocks_since_step >= 9, "up gate opened before the 10 clock settle");
     if (dut.gate && !(s1 || s2)) check(0, "gate open with both switches open");
@@ -191,9 +201,30 @@ module serstep_logic_tb;
     if (s1) check(pattern == pattern_a(measurement), $sformatf("wrong code A in measurement %0d", measurement));
     if (s1 || s2) check({be1, be0} == bias_enable(measurement), $sformatf("wrong bias in measurement %0d", measurement));
 
-    if (previous_sten && !sten) check(tm, "tm fell before sten");
-    if (previous_tm && !tm) check(!sten && !previous_sten, "tm fell with sten high");
-    if (previous_busy && !bist_busy) check(bist_done && !tm, "busy fell before tm or without done");
+    // exit: sten, tm, s2 and the bias fall and the user code returns on one clock, done follows
+    if (previous_tm && !tm) check(!sten, "tm fell with sten high");
+    if (previous_sten && !sten) check(previous_tm && !tm, "sten and tm did not fall together");
+    if (previous_sten && !sten && bist_busy) begin
+      check(!s1 && !s2 && !be0 && !be1, "s2 or a bias enable left on at the exit");
+      check(pattern == user_pattern(code), "user code did not return with tm");
+      check(!bist_done, "done rose before the exit wait");
+      exit_clocks = 0;
+      exits++;
+    end else if (exit_clocks >= 0) begin
+      exit_clocks++;
+    end
+    if (exit_clocks >= 0 && bist_busy) begin
+      check(!tm && !sten && !s1 && !s2 && !be0 && !be1, "analog controls on during the exit wait");
+      check(pattern == user_pattern(code), "user code not on the array during the exit wait");
+    end
+    if (bist_done && !previous_done && previous_busy) begin
+      check(exit_clocks == EXIT_CLOCKS, $sformatf("done rose %0d clocks after the exit, not %0d", exit_clocks, EXIT_CLOCKS));
+      exit_clocks = -1;
+    end
+    if (!rst_n) exit_clocks = -1;
+    if (tm) check(pattern == pattern_a(measurement) || pattern == pattern_b(measurement) || !bist_busy,
+                  "user code on the array in test mode");
+    if (previous_busy && !bist_busy && rst_n) check(bist_done && !tm, "busy fell before tm or without done");
 
     s1_fell_last_clock = previous_s1 && !s1;
     s2_rose_last_clock = s2 && !previous_s2;
@@ -206,6 +237,7 @@ module serstep_logic_tb;
     previous_tm = tm;
     previous_sten = sten;
     previous_busy = bist_busy;
+    previous_done = bist_done;
     previous_pattern = pattern;
   end
 
@@ -275,6 +307,7 @@ module serstep_logic_tb;
     real smallest_gate = 1.0e9;
     bit  error_bit;
     int  min_count;
+    int  exits_before;
 
     save_results();
     start_run(first, last, one_cycle);
@@ -291,7 +324,9 @@ module serstep_logic_tb;
       bist_start = 1'b0;
     end
 
+    exits_before = exits;
     wait_done(clocks);
+    check(exits == exits_before + 1, {name, ": no exit seen before done"});
     @(negedge clk);
     check(!tm && !sten && !s1 && !s2 && !be0 && !be1, {name, ": analog controls left on"});
     if (expect_error !== 1'bx)
@@ -425,6 +460,47 @@ module serstep_logic_tb;
     end
     bist_start = 1'b0;
     run_and_check("start after reset", 4, 5, 1'b1, 1'b0, 1'b0);
+
+    // the user code follows its pin during the exit wait
+    fork
+      run_and_check("code change during the exit", 18, 19, 1'b1, 1'b0, 1'b0);
+      begin
+        int waited = 0;
+        while (!(bist_busy === 1'b1 && tm === 1'b0) && waited < RUN_CLOCK_LIMIT) begin
+          @(posedge clk);
+          waited++;
+        end
+        check(waited < RUN_CLOCK_LIMIT, "no exit wait seen");
+        for (int i = 0; i < 12; i++) begin
+          @(negedge clk);
+          code = 8'(37 * i + 11);
+        end
+      end
+    join
+    check(t_sel == user_pattern(code) >> 4 && b_sel == code[3:0], "decoder not restored after a code change in the exit");
+
+    // reset in mid-sequence drops every analog control at once, and the code returns three clocks after release
+    code = 8'd255;
+    start_run(1, 3, 1'b1);
+    repeat (5) @(negedge clk);
+    bist_start = 1'b0;
+    for (int i = 0; i < RUN_CLOCK_LIMIT && !(s2 === 1'b1 && be0 === 1'b1 && dut.gate === 1'b1); i++) @(negedge clk);
+    check(s2 && be0 && dut.gate, "no up gate with the bias on before the reset");
+    repeat (7) @(negedge clk);
+    rst_n = 1'b0;
+    #1;
+    check(!tm && !sten && !s1 && !s2 && !be0 && !be1 && !bist_busy && !bist_done, "reset left a control on");
+    check(t_sel == '0 && b_sel == '0, "reset left a segment on");
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #1;
+    check(t_sel == '0 && b_sel == '0, "code returned before the reset synchroniser released");
+    @(posedge clk);
+    #1;
+    check(t_sel == 15'h7fff && b_sel == 4'hf, "code did not return on the third clock after reset");
+    check(!tm && !sten && !bist_busy && !bist_done, "test mode after reset");
+    run_and_check("start after a reset in mid-sequence", 0, 1, 1'b1, 1'b0, 1'b0);
 
     // registers 21 to 31 read zero
     for (int i = 21; i < 32; i++) begin
