@@ -1,3 +1,6 @@
+# the environment that scripts/setup.sh makes where python refuses system-wide installs
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
