@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from serstep.decks import common_lines, core_line, pwl  # noqa: E402
 from serstep.edges import EdgeError, load_waveform, rising_edges  # noqa: E402
 from serstep.planted import PlantError, planted_array, planted_core, read_pattern  # noqa: E402
 from serstep.spice import SpiceError, environment, need, simulate  # noqa: E402
@@ -26,7 +27,6 @@ GATE_US = 4.0
 CLOCK_US = 0.1
 READ_US = 0.3
 MEASUREMENT_US = 2 * (SETTLE_US + GATE_US) + 2 * CLOCK_US + READ_US
-EDGE_NS = 0.2
 STEP_NS = 0.75
 
 
@@ -75,41 +75,10 @@ def schedule(indices):
     return gates, s1, s2, thermo, binary, stop
 
 
-def pwl(name, node, points):
-    text = ["0 0"]
-    level = 0
-    for time_us, new in points:
-        if new != level:
-            text.append(f"{time_us:.4f}u {{{level}*vdd}}")
-            text.append(f"{time_us + EDGE_NS * 1e-3:.5f}u {{{new}*vdd}}")
-            level = new
-    return [f"v{name} {node}_source 0 pwl({' '.join(text)})", f"r{name} {node}_source {node} 1k"]
-
-
-def common_lines(env):
-    return [
-        f".include {env['HEADER']}",
-        f".include {env['NETLIST']}",
-        f".include {env['PLANTED']}",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "rref vdd iref 100meg",
-        "ven en_source 0 {vdd}",
-        "ren en_source en 1k",
-        "rtrimlow trimlow 0 1k",
-        "rtrimhigh vdd trimhigh 1k",
-    ]
-
-
-def core_line(controls, core="serstep_core_planted"):
-    return ("xcore vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en "
-            + " ".join(controls) + f" outp outn cko {core}")
-
-
 def selftest_deck(env, name, indices, core):
     gates, s1, s2, thermo, binary, stop = schedule(indices)
     lines = [f"Serstep self-test measurements {indices[0]} to {indices[-1]}, one cycle each"]
-    lines += common_lines(env)
+    lines += common_lines(env, env["PLANTED"])
     for k in range(SEGMENTS):
         lines += pwl(f"t{k}", f"t{k}", thermo[k])
     for k in range(4):
@@ -131,13 +100,13 @@ def dc_deck(env):
     # code 15, then each thermometer segment alone, normal mode, into the load
     controls = [f"t{k}" for k in range(SEGMENTS)] + [f"b{k}" for k in range(4)]
     lines = ["Serstep thermometer steps, DC into the load"]
-    lines += common_lines(env)
+    lines += common_lines(env, env["PLANTED"])
     lines.append("rtest test 0 1k")
     for name in controls:
         high = "{vdd}" if name.startswith("b") else "0"
         lines.append(f"v{name} {name}_source 0 {high}")
         lines.append(f"r{name} {name}_source {name} 1k")
-    lines.append(core_line(controls + ["test"] * 6))
+    lines.append(core_line(controls + ["test"] * 6, "serstep_core_planted"))
     lines += [".csparam vdd_level={vdd}", ".control", "set num_threads=1",
               "op", "let level = v(outp)", 'echo "level_base = $&level"']
     for bit in range(4):

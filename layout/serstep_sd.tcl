@@ -183,7 +183,8 @@ set ccend [expr {8 * $column}]
 rail vss -100 $ccend $n2 0
 
 # s1 and its dummy beside the memory gate, s2 at the far end, away from g1
-# the lanes of s1 and its dummy set their gate-to-g1 wiring couplings equal, so the charge steps still cancel
+# the gate-to-g1 wiring of the dummy extracts at 0.60 ff against 0.46 ff for s1, so the edges leave about
+# 0.25 fc on g1 at each opening (0.02 lsb), which the baseline removes with the injection
 set x [expr {$ccend + 200}]
 foreach {name type w l terms lanes} {
     xs1 nfet_01v8_lvt 1 0.5 {iin s1 g1} {0 320 -160}
