@@ -28,7 +28,7 @@ xcasrep vbc vbc vbctop vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=
 
 * leg gates
 * each leg gate is switched between the diode and vss, so no switch sits in a current path
-xpassbase gbase enbuf iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassbase gbase enbuf iref vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ wide, because the base and cascode-bias gates charge through it after en and trim changes, slowest at ss
 xoffbase gbase enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpass0 g0 on0 iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff0 g0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
