@@ -146,3 +146,97 @@ A review of the first transistor cut, which read the landed circuits and benches
      - minor
      - The row now runs on the planted array, and the results table gives its figure from that run.
      - README and datasheet results tables.
+
+A review of the signed-off design, which read the netlists, logic, benches and layouts and ran short single-corner simulations of the mode changes and of normal operation, added nine cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Self-test exit. STEN fell one clock before TM and bist_done rose with TM, so the bias sources' drains opened and kicked VBP by 6.3 mV and VBC by 45 mV, and at ss OUTP read -8.6 LSB 50 ns after bist_done with code 255.
+     - serious
+     - STEN, TM, S2 and the bias enables fall and the user code returns on one clock, and bist_done rises 20 clocks later (EXIT_CLOCKS in the logic).
+     - test_exit row at every corner, exit and reset cases, on the RTL's own exit timing; the logic bench checks that every control falls on the exit clock, that the user code follows its pin through the exit wait and that bist_done rises exactly 20 clocks later.
+   * - N2
+     - Glitch at the major carry. Every segment had a minimum driver, so a thermometer switch turned about 0.5 ns after the binary ones and its pair broke before it made.
+     - minor
+     - Each segment's driver has one finger for each switch finger after its input stage, and each switch gate is pulled up only by the other gate going low, so the gates cross low (0.05 to 0.23 V) and the pair makes before it breaks.
+     - glitch stretch row at every corner, 127 to 128 and back, 2 pF beside each load.
+   * - N3
+     - Wake-up from EN and the settle after a trim change had no row.
+     - minor
+     - wake_up and trim_settle rows. The base leg's pass gate is widened from 0.42 to 4.2 um, because the base and cascode-bias gates charged through it and set a 0.9 us time constant at ss.
+     - wake_up and trim_settle rows at every corner; the trim rows at every corner hold the DC trim.
+   * - N4
+     - Only the full-scale current is trimmed, so the full-scale voltage follows the load's corner.
+     - minor
+     - The datasheet gives the full-scale voltage at each corner.
+     - the wake bench prints fs_voltage_v at every corner; datasheet, normal mode.
+   * - N5
+     - The S1 dummy's extracted coupling to the hold node is 0.596 fF against 0.459 fF for S1, while the layout comment called them equal.
+     - minor
+     - The comment gives the extracted couplings; the residue of about 0.25 fC an opening (0.02 LSB) is removed by the baseline.
+     - sd_alone and thermo_step_error rows.
+   * - N6
+     - The self-test exercises only the IOP path through S0, so a stuck ION switch, OUTN, SL or a load fault passes.
+     - minor
+     - The datasheet states what the self-test covers.
+     - datasheet, normal mode.
+   * - N7
+     - OUTP is disconnected during the self-test, and the code is registered on clk, neither stated.
+     - minor
+     - Datasheet entries.
+     - datasheet, normal mode.
+   * - N8
+     - On a Python that refuses system-wide installs (PEP 668) the set-up's pip install failed.
+     - minor
+     - scripts/setup.sh makes .venv there, and the Makefile puts it first on PATH for every target, so signoff's python3 commands use it too.
+     - ``make model`` on a clean clone with an empty HOME and the system's own Python 3.13 first on PATH.
+   * - N9
+     - The CI time was taken while other simulations shared the machine.
+     - minor
+     - CI is timed with nothing else running.
+     - ci_cpu in signoff/pending, or its removal, from that run.
+
+A review of the plan's section on the drawn macro, normal mode and the modes, by reading and arithmetic, added five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Closing SL and raising bist_done on one clock left OUTP at 0 V at the edge, and holding TM high with the user code on the array left IIN to sink the array's current through the small power-down device.
+     - serious
+     - TM falls with the code's return, and bist_done rises 20 clocks later.
+     - logic bench (TM never high with the user code on the array, TM and STEN fall together); test_exit row.
+   * - P2
+     - A reset in mid-sequence drops TM and STEN together through the same kick and raises no bist_done, so a row triggered by bist_done never sees it.
+     - medium
+     - The test_exit bench also measures OUTP 2 us after a reset asserted in mid-sequence, and the datasheet states the recovery.
+     - test_exit row, reset case, at every corner; the logic bench's mid-sequence reset, with the code back on the third clock after release.
+   * - P3
+     - Every gradient of the first draft was separable, which any Latin square cancels exactly, so the gradient bench could not choose a square.
+     - medium
+     - Saddle and hot-spot cases with a row of 0.05 LSB on the worst.
+     - not yet covered; the drawn array is listed in signoff/pending.
+   * - P4
+     - The 10-bit mode makes 37 measurements, which 5-bit range and select ports cannot reach.
+     - serious for the mode
+     - 6-bit ports, ``end 37``, counts from the segment parameters.
+     - not yet covered; the 10-bit version is listed in signoff/pending.
+   * - P5
+     - A 10-bit LSB in a 4 us gate gives about 3 counts.
+     - serious for the mode
+     - 16 us gates and a 12-bit counter.
+     - not yet covered; the 10-bit version is listed in signoff/pending.
