@@ -263,3 +263,66 @@ Symptom: the model's counts-per-LSB figure failed with "gate closes before it op
 Cause: the sequencer's gate enable goes from unknown to low at the first clock after reset, which is a falling edge in Verilog.
 
 Fix: the bench logs a closing gate only after it has logged an opening one.
+
+Output several LSB off when bist_done rose
+------------------------------------------
+
+Symptom: with code 255 at the end of the self-test, OUTP read -8.6 LSB 50 ns after bist_done at ss, -40 C, 1.62 V, and -0.53 LSB after 500 ns.
+
+Cause: STEN fell one clock before TM and bist_done rose with TM. Opening the drains of the self-test bias sources drops their sources into triode, which kicks VBP by 6.3 mV and VBC by 45 mV, and the output was still recovering from that kick when done was reported.
+
+Fix: STEN, TM, S2 and the bias enables fall and the user code returns on one clock, and bist_done rises 20 clocks (2 us) later. The kick is unchanged, but at bist_done OUTP is within 0.02 LSB. The test_exit row holds it at every corner.
+
+Whole-circuit bench read done too early
+---------------------------------------
+
+Symptom: after the exit wait was added, an Icarus run of the logic with the chain bench's stimulus put the second run's bist_done at 42.95 us, after the bench's read at 42.3 us, and the first run's 50 ns before its read.
+
+Cause: the chain bench's read times had been set for done rising on the exit clock, with a few hundred nanoseconds to spare.
+
+Fix: the second run starts 2 us later and every read moves with it, so each read follows done by at least 1.3 us. The bench runs 4 us longer, with the ICO stopped for most of it.
+
+Logic bench hung on a wrong exit
+--------------------------------
+
+Symptom: run against the logic of the old exit, the new logic bench never finished.
+
+Cause: a scenario waited for bist_busy high with TM low, which the old exit never produced, and the wait had no bound.
+
+Fix: the bench's own waits in the new scenarios count clocks up to the run limit and report a failure when they run out. The old exit now gives 98 failures.
+
+Slow base-leg gate at ss
+------------------------
+
+Symptom: at ss the wake-up from EN took 6.0 us and a trim change 4.2 us, against 2.6 and 1.2 us at tt, with one time constant of about 0.9 us on every bias node.
+
+Cause: the gates of the base leg and the cascode-bias leg charge from IREF through the pass gate that EN closes, a minimum device with little overdrive at 1.62 V and -40 C and its source near 0.65 V.
+
+Fix: the pass gate is 4.2 um wide. Wake-up at ss is 2.6 us and a trim change 1.1 to 1.2 us, and the trim figures did not move.
+
+DAC sweep stalled with the new switch drivers
+---------------------------------------------
+
+Symptom: with each switch gate driven by a skewed inverter of its own from the segment's driver chain, the 256-code sweep at tt ran for over 12 CPU-minutes in gmin and source stepping, against 15 s before.
+
+Cause: during gmin stepping both gates of a pair could sit high together, which leaves the cascode drain with no path, so no code converged directly.
+
+Fix: each gate's pull-up is driven by the other gate, so both gates can never be high together. The sweep takes 23 s at tt.
+
+Carry glitch grew with slow pull-ups
+------------------------------------
+
+Symptom: switch gates with long-L pull-ups gave 4 to 21 pV s at the carry, more than the minimum drivers.
+
+Cause: the long overlap with both switches on let the cascode drain dip by 150 to 250 mV, and its recovery moved charge into the outputs.
+
+Fix: the overlap is bounded by the cross-coupling, and gp's pull-up is the slower of the two to even out the two directions. A thermometer code pin carries about 13 fF, because an input stage of one finger for each switch finger (26 fF) delayed its buffer edge by about 100 ps against the binary pins at ss.
+
+Glitch area moved with the time step
+------------------------------------
+
+Symptom: the carry glitch area changed by up to 10 % with the largest time step.
+
+Cause: under the default relative tolerance the solver's time points follow the large code edges and leave the small excursion coarsely sampled.
+
+Fix: the code-step bench runs at reltol 1e-4 with a 0.5 ns largest step, within 1 % of a 0.05 ns reference at ss.
