@@ -79,7 +79,9 @@ set num_threads=1
 save v(outp) i(vmeasp)
 * under the kit's hspice compatibility ngspice solves every sweep point from its initial guess,
 * where the direct newton attempt always fails, so go straight to gmin stepping
-option noopiter klu
+* the tighter reltol keeps a point from stopping early on vbp, whose large gate load makes the
+* newton steps small long before the error is, which read up to 0.7 lsb off at ss
+option noopiter klu reltol=1e-4
 dc vcode 0 255 1
 let iout = i(vmeasp)
 set wr_singlescale

@@ -43,21 +43,10 @@ xswp iop gp mid vdd sky130_fd_pr__pfet_01v8_lvt w={2*n} l=0.35 nf={n} ad={0.58*n
 xswn ion gn mid vdd sky130_fd_pr__pfet_01v8_lvt w={2*n} l=0.35 nf={n} ad={0.58*n} as={0.58*n} pd={4.58*n} ps={4.58*n}
 
 * driver
-* one finger for each switch finger after the input stage, so every segment switches at the same time
-xinv1n selb sel vss vss sky130_fd_pr__nfet_01v8 w={0.42*ceil(n/2)} l=0.15 nf={ceil(n/2)} ad={0.12*ceil(n/2)} as={0.12*ceil(n/2)} pd={1.42*ceil(n/2)} ps={1.42*ceil(n/2)}  $ one finger for two switch fingers, about 13 ff on a thermometer code pin
-xinv1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*ceil(n/2)} l=0.15 nf={ceil(n/2)} ad={0.24*ceil(n/2)} as={0.24*ceil(n/2)} pd={2.26*ceil(n/2)} ps={2.26*ceil(n/2)}
-xinv2n selbuf selb vss vss sky130_fd_pr__nfet_01v8 w={0.42*n} l=0.15 nf={n} ad={0.12*n} as={0.12*n} pd={1.42*n} ps={1.42*n}
-xinv2p selbuf selb vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*n} l=0.15 nf={n} ad={0.24*n} as={0.24*n} pd={2.26*n} ps={2.26*n}
-
-* switch gates
-* each gate is pulled up only by the other one going low, so the gates cross low, both switches are
-* on for a moment at every change and mid never loses its path. The cross-coupling also keeps both
-* gates from sitting high together during gmin stepping, without which the dac sweep falls back to
-* source stepping at most codes.
-xgpn gp selbuf vss vss sky130_fd_pr__nfet_01v8 w={0.84*n} l=0.15 nf={n} ad={0.24*n} as={0.24*n} pd={2.26*n} ps={2.26*n}  $ overrides the pull-up while gn is still low
-xgpp gp gn vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*n} l=0.3 nf={n} ad={0.12*n} as={0.12*n} pd={1.42*n} ps={1.42*n}  $ slower than gn's pull-up because selb leads selbuf by one stage, which evens out the two directions of the carry glitch
-xgnn gn selb vss vss sky130_fd_pr__nfet_01v8 w={0.84*n} l=0.15 nf={n} ad={0.24*n} as={0.24*n} pd={2.26*n} ps={2.26*n}
-xgnp gn gp vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*n} l=0.15 nf={n} ad={0.24*n} as={0.24*n} pd={2.26*n} ps={2.26*n}
+xinv1n gp sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv1p gp sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv2n gn gp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv2p gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wire
 csrc src vss {1e-15*n}

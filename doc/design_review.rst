@@ -166,7 +166,7 @@ A review of the signed-off design, which read the netlists, logic, benches and l
    * - N2
      - Glitch at the major carry. Every segment had a minimum driver, so a thermometer switch turned about 0.5 ns after the binary ones and its pair broke before it made.
      - minor
-     - Each segment's driver has one finger for each switch finger after its input stage, and each switch gate is pulled up only by the other gate going low, so the gates cross low (0.05 to 0.23 V) and the pair makes before it breaks.
+     - Not adopted. A driver scaled with the switch, with cross-coupled gate stages so that the gates cross low, cut the glitch at ss from 2.3 to 0.21 pV s with 2 pF beside each load, but made the DC sweep at ss about six times slower, so the minimum drivers stay and the stretch row holds the glitch.
      - glitch stretch row at every corner, 127 to 128 and back, 2 pF beside each load.
    * - N3
      - Wake-up from EN and the settle after a trim change had no row.

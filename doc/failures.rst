@@ -300,23 +300,23 @@ Cause: the gates of the base leg and the cascode-bias leg charge from IREF throu
 
 Fix: the pass gate is 4.2 um wide. Wake-up at ss is 2.6 us and a trim change 1.1 to 1.2 us, and the trim figures did not move.
 
-DAC sweep stalled with the new switch drivers
----------------------------------------------
+Cross-coupled switch drivers broke the DAC sweep at ss
+-------------------------------------------------------
 
-Symptom: with each switch gate driven by a skewed inverter of its own from the segment's driver chain, the 256-code sweep at tt ran for over 12 CPU-minutes in gmin and source stepping, against 15 s before.
+Symptom: with each segment's driver scaled with its switch and the switch gates cross-coupled so that they cross low, the carry glitch fell from 2.3 to 0.21 pV s at ss, but the DNL row failed at ss with mismatch (0.71 LSB, 10 of 20 seeds over 0.5 LSB), and each ss sweep took about 3 minutes of CPU against 31 s.
 
-Cause: during gmin stepping both gates of a pair could sit high together, which leaves the cascode drain with no path, so no code converged directly.
+Cause: the failing codes were single levels off by up to 0.7 LSB, and an operating point at the same code gave the same wrong level. Newton's steps on VBP, which carries the gates of the whole array, became smaller than the default relative tolerance long before its error did, so the point stopped early. The cross-coupled gate pairs made every point at ss need many more iterations, which raised both the cost and the chance of stopping early. A first version, in which each gate had a skewed inverter of its own, stalled the sweep altogether, since both gates of a pair could sit high together during gmin stepping and leave the cascode drain with no path.
 
-Fix: each gate's pull-up is driven by the other gate, so both gates can never be high together. The sweep takes 23 s at tt.
+Fix: the sweep runs at reltol 1e-4, which gives the right level at every code for the same CPU time with the minimum drivers, and the minimum drivers stay. The cross-coupled driver is not used, because its sweep at reltol 1e-4 took 248 s a seed at ss, and the glitch it removes is a stretch row that the minimum drivers meet at 2 pF.
 
 Carry glitch grew with slow pull-ups
 ------------------------------------
 
-Symptom: switch gates with long-L pull-ups gave 4 to 21 pV s at the carry, more than the minimum drivers.
+Symptom: in the cross-coupled driver, switch gates with long-L pull-ups gave 4 to 21 pV s at the carry, more than the minimum drivers.
 
 Cause: the long overlap with both switches on let the cascode drain dip by 150 to 250 mV, and its recovery moved charge into the outputs.
 
-Fix: the overlap is bounded by the cross-coupling, and gp's pull-up is the slower of the two to even out the two directions. A thermometer code pin carries about 13 fF, because an input stage of one finger for each switch finger (26 fF) delayed its buffer edge by about 100 ps against the binary pins at ss.
+Fix: the overlap was bounded by the cross-coupling. A thermometer code pin of that driver carried about 13 fF, because an input stage of one finger for each switch finger (26 fF) delayed its buffer edge by about 100 ps against the binary pins at ss.
 
 Glitch area moved with the time step
 ------------------------------------
