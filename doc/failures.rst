@@ -271,7 +271,7 @@ Symptom: with code 255 at the end of the self-test, OUTP read -8.6 LSB 50 ns aft
 
 Cause: STEN fell one clock before TM and bist_done rose with TM. Opening the drains of the self-test bias sources drops their sources into triode, which kicks VBP by 6.3 mV and VBC by 45 mV, and the output was still recovering from that kick when done was reported.
 
-Fix: STEN, TM, S2 and the bias enables fall and the user code returns on one clock, and bist_done rises 20 clocks (2 us) later. The kick is unchanged, but at bist_done OUTP is within 0.02 LSB. The test_exit row holds it at every corner.
+Fix: STEN, TM, S2 and the bias enables fall and the user code returns on one clock, and bist_done rises 20 clocks (2 us) later. The kick is unchanged, but at bist_done OUTP is within 0.002 LSB in run K. The test_exit row holds it at every corner.
 
 Whole-circuit bench read done too early
 ---------------------------------------

@@ -124,3 +124,12 @@ Model block runs
 The model bench keeps its three block runs short, because it runs once for each of 40 seeds. The sample-and-difference run gives each cycle a 1 us settle and a 1 us averaging window in each phase, in place of the sequencer's 4 us gates, since the memory settles within 76 ns and drifts by less than 0.001 LSB over the whole hold (sd_settle). The ICO run holds each of its three input currents for 0.2 us before a 1.2 us window, which keeps at least three edges in a window at the slowest point of the planted ICO fault, and takes the frequency from interpolated edge times at the 0.75 ns step above. The array is solved in one ngspice session with ``noopiter`` and KLU, 27 operating points in all, because the trim legs sum into the master mirror, so full scale at code 0 and at one code for each leg gives every code.
 
 The ICO model is a quadratic through the three measured points. Against a cubic through four points, with the same block runs at tt, counts per LSB moved from 12.135 to 12.172, against 12.169 from the transistor deck (model_agree at tt, extracted blocks; the cubic from a run made while the model was written, with 0.8 us ICO windows, the quadratic from run I). In the model, the frequency is worked out again only when a control or the held current changes, and the ring's phase advances on a 1 ns step, with each edge placed inside its step. A control that changes inside a step takes effect at the step's end, which moves the phase by at most the frequency change times 1 ns (about 0.003 of a cycle for a one-LSB step), far below the counter's quantisation.
+
+Normal-mode benches
+-------------------
+
+The normal-mode benches count no ICO edges, so each takes the step its own waveform needs. The code-step bench runs at reltol 1e-4 with a largest step of 0.5 ns, because under the default tolerance the glitch area moved by up to 10 % with the time points. At ss its glitch area is within 1 % of a 0.05 ns reference (2.319 against 2.301 pV s). The wake bench takes a largest step of 10 ns over its 61 us, and a 2 ns step moved its three figures by under 0.3 % at ss. The exit bench takes 2 ns, which follows the bias recovery and the output pole of about 4 ns. At ss it gave the same exit and reset errors, to the printed digit, as a 0.2 ns reference at a seventh of the CPU time. Its sequence before the exit keeps S1 closed for 30 clocks and the up gate for 5, which changed the exit figure by 0.0001 LSB against the full 70 and 44 clocks, since the bias goes on settling for about 5 us after the test mode begins.
+
+These figures come from single ``signoff sim`` runs of the benches at ss while the circuits were brought up, and the study decks stay outside the repository.
+
+The DAC sweep runs at reltol 1e-4. Under the default tolerance a sweep point can stop early on VBP, which carries the gates of the whole array, and a level read up to 0.7 LSB off at ss with one version of the switch drivers. The tighter tolerance cost nothing measurable with the minimum drivers (31 s a seed at ss either way).

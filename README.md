@@ -25,7 +25,7 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clone of commit c05c477, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml. The two planted-array model rows came in after it. Their figures are from run J, the same on a clean clone of commit 36dbc3c, which gave every other figure as run I did and ended SIGNOFF PASS on all three configurations as well. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
+Every figure below comes from run K, `.ci/run` with an empty HOME in a clean clone of commit bd767b2 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml and ended SIGNOFF PASS on all three. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -34,36 +34,41 @@ Every figure below comes from run I, `.ci/run` with an empty HOME in a clean clo
 | Full-scale error after trim | within 3 % | -0.47 to +0.49 % | tt, ss, ff at -40, 27, 85 C | schematic |
 | Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
 | Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
-| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | schematic |
-| Counts per LSB in a 4 us gate | 8 to 20 | 11.22 (ss), 12.17 (tt), 13.68 (ff) | tt, ss, ff | extracted |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0040 LSB (ss) | tt, ss, ff, load and memory input | schematic |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.19 (tt), 13.69 (ff) | tt, ss, ff | extracted |
 | Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
-| ICO start-up from STEN | at most 1000 ns | 376 ns (ff), 310 to 376 ns | tt, ss, ff | extracted |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 376 to 408 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 12, ss 12 and 13, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
 | Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 4), 0.026 to 0.133 | tt, 40 seeds | model |
 | Self-test INL estimate against the swept INL | within 0.35 LSB | 0.233 LSB (seed 3), 0.047 to 0.233 | tt, 40 seeds | model |
 | Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 4) | tt, 40 seeds | model |
-| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.141 LSB (seed 9) and 0.241 LSB (seed 27) | tt, 40 seeds | model |
-| Model against transistors, counts per LSB | within 3 % | 0.024 % (tt, 12.172 against 12.169), 0.235 % (ss, 11.196 against 11.222), 0.103 % (ff, 13.669 against 13.683) | tt, ss, ff | model and extracted |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.141 LSB (seed 9) and 0.239 LSB (seed 24) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.13 % (tt), 0.25 % (ss), 0.13 % (ff) | tt, ss, ff | model and extracted |
 | Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
 | Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
 | Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00086 LSB (tt) | tt, ss, ff | extracted |
 | Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 9 counts (seed 8), 9 to 21 | ss, 20 seeds | extracted |
 | Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
-| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0100 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
+| Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 45.4 ns (ss), 28.0 to 45.4 ns | tt, ss, ff | schematic, self-test blocks extracted |
+| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | 2.32 pV s (ss), 0.69 to 2.32 on the rising carry | tt, ss, ff | schematic, self-test blocks extracted |
+| Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.56 us (ss), 2.53 to 2.56 us | tt, ss, ff | schematic, self-test blocks extracted |
+| Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.22 us (ss), 1.08 to 1.22 us | tt, ss, ff | schematic, self-test blocks extracted |
+| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0016 LSB (ff, reset), 0.0002 to 0.0016 | tt, ss, ff | schematic, self-test blocks extracted |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0100 (tt), 0.0097 (ss), 0.0106 (ff) | tt, ss, ff | extracted, estimate |
 | Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
-| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00046 LSB | tt, ss, ff | extracted |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00054 LSB | tt, ss, ff | extracted |
 | ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
-| DRC and LVS of the drawn blocks | no error, match | no error, match (44 and 55 devices) | | extracted |
+| DRC and LVS of the drawn blocks | no error, match | no error, match | | extracted |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
 | Logic bench failures | 0 | 0 | Icarus | |
 | Unknown outputs after reset | 0 | 0 | Icarus | |
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
-| Setup and hold slack, 5 % derate | at least 0 | setup 5.455 ns (ss_n40C_1v60), hold 0.125 ns (ff_n40C_1v95); at ss_100C_1v60 6.382 and 0.293 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
+| Setup and hold slack, 5 % derate | at least 0 | setup 4.872 ns (ss_n40C_1v60), hold 0.127 ns (ff_n40C_1v95); at ss_100C_1v60 5.675 and 0.299 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
 
-The planted faults were caught in run I: binary_segment_short (b3 netlisted with seven units) by unit_spread, count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. In a separate `signoff sim` of the patched copy at commit c05c477, the ICO fault put 5 of the 40 seeds over the INL limit (worst 0.447 LSB) and 4 over the DNL limit. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
+The planted faults were caught in run K: binary_segment_short (b3 netlisted with seven units) by unit_spread, count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. In a separate `signoff sim` of the patched copy at commit c05c477 (run I's circuits), the ICO fault put 5 of the 40 seeds over the INL limit (worst 0.447 LSB) and 4 over the DNL limit. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
 
-Runs I and J ended SIGNOFF PASS on all three configurations. Run I took 3516 s of wall time and 290 CPU-minutes on 8 cores, and run J, with the planted-array model rows, 4311 s and 320 CPU-minutes (run G, before the model benches, 2438 s and 239 CPU-minutes), which is over the project's budget of 150 CPU-minutes and 30 minutes. The open items, that budget among them, are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run K took 1624 s of wall time and 113.6 CPU-minutes (111.6 user, 2.0 system) on 8 cores with nothing else running, within the project's budget of 150 CPU-minutes and 30 minutes. On a 2-core machine the same CPU time needs at least 57 minutes, inside CI's limit of 120. The earlier runs I and J (290 and 320 CPU-minutes) were taken while other simulations shared the machine. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
@@ -105,7 +110,7 @@ serstep_sd and serstep_ico are drawn by Magic scripts with the kit's device gene
 | 4 | b3 | 7 | 8 | IB0 |
 | 5 to 19 | t0 to t14 | 15 | segment Ti alone | none |
 
-S1 closes with TM and STEN and M1 settles for 2 us before the first cycle. In each cycle the counter counts down for 40 clocks with S1 closed, S1 opens, S2 closes one clock later, the code steps one clock after that, and after a 10-clock settle the counter counts up for 40 clocks. S2 stays closed until S1 closes again, so the DAC output always has a sink. The counter is read only after the gate enable has come back from the CKO domain, and a missing return within 2 us or a gate under 8 counts sets bist_error.
+S1 closes with TM and STEN and M1 settles for 2 us before the first cycle. In each cycle the counter counts down for 40 clocks with S1 closed, S1 opens, S2 closes one clock later, the code steps one clock after that, and after a 10-clock settle the counter counts up for 40 clocks. S2 stays closed until S1 closes again, so the DAC output always has a sink. After the last read STEN, TM, S2 and the bias enables fall and the user code returns on one clock, and bist_done rises 20 clocks later, once VBP and VBC have recovered from the bias sources turning off. A reset clears every analog control and segment at once, and the user code returns on the third clock after rst_n rises. The counter is read only after the gate enable has come back from the CKO domain, and a missing return within 2 us or a gate under 8 counts sets bist_error.
 
 ## Tools
 
@@ -113,13 +118,14 @@ The project needs the sign-off command `signoff`, which runs the benches at the 
 
 ## Use
 
-Three commands do all the set-up on a fresh machine. The first builds the drawn blocks, then runs the whole self-test sequence on the real-number model at tt for two mismatch seeds in about 30 s and reports the first, prints the 20 counts and the reconstructed DNL and INL against the ones swept directly on the same model array, and writes their plot to build/selftest_model.png.
+Two commands do all the work on a fresh machine, and each runs the set-up first. `make model` builds the drawn blocks, runs the whole self-test sequence on the real-number model at tt for two mismatch seeds in about 30 s and reports the first, prints the 20 counts and the reconstructed DNL and INL against the ones swept directly on the same model array, and writes their plot to build/selftest_model.png. `make check` runs the tests and the whole sign-off.
 
 ```
 make model       # whole self-test on the model at tt: counts, self-test DNL and INL against the swept ones, plot
-make selftest    # whole circuit on transistors at tt: base, b0 and t7 through the logic (about 4 minutes)
 make check       # installs, builds, runs the tests and signoff run on every configuration in signoff/
 ```
+
+The set-up installs the Python packages of requirements.txt. Where Python refuses system-wide installs (PEP 668), it makes a virtual environment in .venv, which the Makefile puts first on PATH for every target, so the benches that signoff starts use it too. `make selftest` runs the whole circuit on transistors at tt, base, b0 and t7 through the logic (about 4 minutes of one core).
 
 `.ci/run` calls `make check`. One bench at one corner runs with `signoff sim signoff/serstep.toml BENCH --corner tt`. `make layout` builds the GDS of the drawn blocks, `make crossings` runs each block's shortest bench at the crossings of doc/crossings.rst (outside CI), and `make plots` redraws the datasheet plots. The model, its equations and the block runs behind its parameters are described in doc/datasheet.md.
 
@@ -132,13 +138,16 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 | dac_sweep | deck, DC at all 256 codes into the load, DNL and INL by `benches/dac_sweep_post.py` | dnl, inl, unit_spread | 63 (3 corners, nominal and 20 seeds) | 23 s (tt) |
 | trim | command `benches/trim.py`, successive-approximation search at 27 C through `serstep.trim` with the reference at 10, 8.8 and 11.2 uA, then full scale at the row's temperature | fs_error, fs_error_offref, fs_pretrim | 9 | 10 s |
 | compliance | deck, full scale into the load and one segment into the memory input, against 0 V | compliance | 3 | 4 s |
-| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current | 3 | 8.6 min (tt) |
+| chain | deck, whole circuit with the logic in d_cosim and kit buffers, measurements 0 and 1, then 12, one cycle each | function_typ, function, test_current | 3 | 4.4 min (tt) |
 | ico_gain | deck, core with bench controls, base and b0, counts from interpolated ICO edges by `serstep.edges` | counts_per_lsb | 3 | 2.8 min (tt) |
 | thermo_steps | command `benches/thermo_steps.py`, base and t0 to t14 on the planted array copy, one cycle each, in four runs of four measurements, each on a copy that merges the segments the run never switches, against DC steps | thermo_step_error | 3 | 18 min (tt) |
 | ico_startup | deck, STEN rising to a period within 1 % of its final value | ico_startup | 3 | 1 min |
 | sd_settle | deck, M1 taking a 3 LSB step when S1 closes, then the whole hold | sd_settle, sd_overshoot, sd_droop | 3 | 1.3 min (tt) |
 | sd_mismatch | deck, a -3 LSB step (code 7 to 4) through one cycle, ICO edges in the up gate | sd_mismatch_counts | 20 (ss) | 1.1 min |
 | powerdown | deck, self-test blocks on their own supply with STEN low | powerdown | 1 | 13 s |
+| code_steps | deck, normal mode with the code pins through kit buffers and 2 pF beside each load: code 0 to 255 and back, then 127 to 128 and back, settling time and glitch area by `benches/code_steps_post.py` | settling, glitch (stretch) | 3 | 19 s |
+| wake | deck, normal mode at code 255 with 2 pF beside each load: EN rising from the off state, then the trim code 16 to 15 and back, settle times by `benches/wake_post.py` | wake_up, trim_settle | 3 | 19 s |
+| test_exit | command `benches/test_exit.py`, core driven with the sequencer's timing and the exit wait read from the RTL: the last measurement and its exit at code 255, then a one-clock reset during a b0 up gate | test_exit | 3 | 33 s |
 | logic | command `benches/logic.sh`, Icarus self-checking bench and reset test | logic_bench, logic_reset | 1 | under 1 min |
 | flow | command `flow/run.sh`, stock OpenROAD flow on sky130hd at the slow corner at -40 C and 100 C and the fast corner, with a 5 % derate, each corner's slack checked | flow_violations, flow_setup, flow_hold | 1 | 11 min |
 | selftest_model | command `benches/selftest_model.py`, block runs for the model's parameters, trim search on the model array, the whole sequence in Icarus on the model and on the same array with the planted errors, reconstruction against a direct sweep of each | selftest_dnl, selftest_inl, selftest_dnl_tight, selftest_planted_dnl, selftest_planted_inl | 40 (tt) | 20 s |
