@@ -197,7 +197,7 @@ A review of the signed-off design, which read the netlists, logic, benches and l
      - On a Python that refuses system-wide installs (PEP 668) the set-up's pip install failed.
      - minor
      - scripts/setup.sh makes .venv there, and the Makefile puts it first on PATH for every target, so signoff's python3 commands use it too.
-     - ``make model`` on a clean clone of commit 0b3a7d0 with an empty HOME and the system's own Python 3.13 (marked externally managed) first on PATH: the set-up made .venv, installed requirements.txt there, and the model bench ran in 33 s.
+     - ``make model`` on a clean clone of commit e6ca440 with an empty HOME and the system's own Python 3.13 (marked externally managed) first on PATH: the set-up made .venv, installed requirements.txt there, and the model bench ran in 33 s.
    * - N9
      - The CI time was taken while other simulations shared the machine.
      - minor
