@@ -54,6 +54,9 @@ plots: setup build
 	$(PYTHON) scripts/plots.py $(PLOT_RUNS).dac_sweep/spec/dac_sweep/tt_sample_1 $(PLOT_RUNS).ico_startup/spec/ico_startup/tt \
 	  build/plots.selftest_model/spec/selftest_model/tt_sample_1 \
 	  build/plots.model_tt/spec/selftest_model/tt build/plots.model_ss/spec/selftest_model/ss build/plots.model_ff/spec/selftest_model/ff
+	signoff sim signoff/serstep.toml test_exit --corner tt,ss,ff
+	$(PYTHON) scripts/plots.py exit $(PLOT_RUNS).test_exit/spec/test_exit/tt $(PLOT_RUNS).test_exit/spec/test_exit/ss \
+	  $(PLOT_RUNS).test_exit/spec/test_exit/ff
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_sd.gds doc/layout_sd.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_ico.gds doc/layout_ico.png
 

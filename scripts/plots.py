@@ -3,6 +3,7 @@
 python3 scripts/plots.py DAC_SWEEP_RUN ICO_STARTUP_RUN MODEL_SEED_RUN MODEL_RUN... writes doc/dnl_inl.png,
 doc/ico_startup.png, doc/selftest_model.png (from the selftest_model run of one seed), and doc/trim.png and
 doc/ico_gain.png (from nominal selftest_model runs, one a corner).
+python3 scripts/plots.py exit TEST_EXIT_RUN... writes doc/test_exit.png from test_exit runs, one a corner.
 """
 
 import sys
@@ -15,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from serstep import edges, linearity, trim  # noqa: E402
+from serstep import edges, linearity, settling, trim  # noqa: E402
 from selftest_report import main as selftest_plot  # noqa: E402
 
 
@@ -97,7 +98,38 @@ def ico_gain(runs, output):
     figure.savefig(output, dpi=90)
 
 
+def exit_recovery(runs, output):
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "benches" / "test_exit.py"
+    spec = importlib.util.spec_from_file_location("test_exit", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    exit_clocks = bench.localparam((path.parent.parent / "rtl" / "serstep_logic.sv").read_text(), "EXIT_CLOCKS")
+    _, exit_ns, done_ns = bench.exit_schedule(exit_clocks)
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for run in runs:
+        time, (outp, _, _) = settling.load_columns(run / "exit.txt", 3)
+        final = settling.level_at(time, outp, 0.0)
+        after = time >= exit_ns * 1e-9
+        error = abs(outp[after] - final) / (final / 255)
+        axis.semilogy((time[after] - exit_ns * 1e-9) * 1e6, error, linewidth=0.8, label=label(run))
+    axis.axvline((done_ns - exit_ns) * 1e-3, color="gray", linewidth=0.8)
+    axis.axhline(0.5, color="gray", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("time after the exit clock (us); bist_done at the gray line")
+    axis.set_ylabel("OUTP error (LSB)")
+    axis.set_ylim(1e-4, 300)
+    axis.set_title("serstep self-test exit at code 255, 2 pF beside each load", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main(argv):
+    if len(argv) >= 3 and argv[1] == "exit":
+        exit_recovery([Path(run) for run in argv[2:]], Path(__file__).resolve().parent.parent / "doc" / "test_exit.png")
+        return 0
     if len(argv) < 5:
         print(__doc__, file=sys.stderr)
         return 2
