@@ -217,7 +217,7 @@ Self-test estimate from the model's count file against the DNL and INL swept dir
 
 ![ICO frequency against current](ico_gain.png)
 
-ICO frequency against input current at each corner, no mismatch, from the ICO block run of the selftest_model bench (ICO extracted, 0.75 ns step). The ticks on the axis mark the standing current of the sample-and-difference circuit, about 4 uA, and each measured step adds about one LSB to it. Drawn by `make plots` at commit 4708ebf.
+ICO frequency against input current at each corner, no mismatch, from the ICO block run of the selftest_model bench (ICO extracted, 0.75 ns step). The ticks on the axis mark the standing current of the sample-and-difference circuit, about 4 uA, and each measured step adds about one LSB to it. Drawn by `make plots` on the circuits of run K (commit bd767b2).
 
 ![ICO start-up](ico_startup.png)
 
