@@ -184,7 +184,7 @@ The trim scales the unit as 0.845 + 0.01 x TRIM (TRIM from 0 to 31), so full sca
 
 ![full scale against trim code](trim.png)
 
-Full scale of the model array against the trim code at each corner's own temperature (tt 27 C, ss -40 C, ff 85 C), no mismatch, from the selftest_model bench's block runs on the schematic reference, array and output stage. The gray lines mark 255 uA and the reset code. Drawn by `make plots` at commit 4708ebf, whose circuits and model are those of run I.
+Full scale of the model array against the trim code at each corner's own temperature (tt 27 C, ss -40 C, ff 85 C), no mismatch, from the selftest_model bench's block runs on the schematic reference, array and output stage. The gray lines mark 255 uA and the reset code. Drawn by `make plots` on the circuits and model of run K (commit bd767b2).
 
 ## Noise
 
