@@ -59,6 +59,7 @@ plots: setup build
 	  $(PLOT_RUNS).test_exit/spec/test_exit/ff
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_sd.gds doc/layout_sd.png
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_ico.gds doc/layout_ico.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/serstep_array.gds doc/layout_array.png --width 500 --height 1100
 
 clean:
 	rm -rf build

@@ -326,3 +326,48 @@ Symptom: the carry glitch area changed by up to 10 % with the largest time step.
 Cause: under the default relative tolerance the solver's time points follow the large code edges and leave the small excursion coarsely sampled.
 
 Fix: the code-step bench runs at reltol 1e-4 with a 0.5 ns largest step, within 1 % of a 0.05 ns reference at ss.
+
+Array units beyond the latch-up distance
+----------------------------------------
+
+Symptom: the first drawn array failed Magic's full rules at 420 places with LU.3 (p-diffusion more than 15 um from an n-tap), while Magic's interactive check and the KLayout deck passed.
+
+Cause: the only n-taps were the ring around the dummies, up to 85 um from the middle rows.
+
+Fix: a tap strip runs in the gap between every two rows, joined to the ring, so no unit is more than one row pitch (9.5 um) from a tap.
+
+Shared lanes of the array edge left apart
+-----------------------------------------
+
+Symptom: the first LVS of the array found vss split into three nets, one of them the untied substrate of every driver NMOS.
+
+Cause: each shared net of the edge runs on its own metal4 lanes, one for each source column and body rail, and the vss lanes met nothing but their own devices. The vdd lanes were joined only because they rise into the tap ring.
+
+Fix: a metal3 strap below the last slice joins the lanes of every shared net.
+
+Finger merge refused magic's areas
+----------------------------------
+
+Symptom: scripts/merge_fingers.py stopped on the array's extraction with "'3.45782k' is not a plain number".
+
+Cause: magic writes large areas and perimeters with a scale suffix. The array's dummy carries the whole vdd diffusion (ps of 3458 um).
+
+Fix: the script reads the SPICE scale suffixes, and a test holds a merged device with a suffixed perimeter.
+
+Staggered gate contacts of short fingers
+----------------------------------------
+
+Symptom: with the driver pull-downs drawn as 4-finger NMOS at L = 0.15 um, LVS found the drivers' gates on vss.
+
+Cause: at that length the kit generator puts the gate contacts of alternate fingers at the bottom, where the layout script's source bar runs.
+
+Fix: the pull-downs are single fingers side by side, which LVS merges into the schematic's multi-finger device.
+
+Carry glitch grew on the drawn array
+------------------------------------
+
+Symptom: on the extracted array with the minimum drivers, the carry glitch read 15.5 pV s at ss (one signoff sim run of code_steps), against 2.32 pV s on the schematic, with OUTP dipping about 1 LSB for 2 ns at 128 to 127.
+
+Cause: each switch gate carries 15 to 19 fF of wire, part of it coupling between gp and gn, whatever the segment's size. The minimum drivers lost most of their speed to it, the binary segments lost their lead over the 16-finger thermometer switch, and the segment leaving IOP left before the ones arriving had come. In study runs at ss on copies of the extracted netlist, removing the gate wires' capacitance to every net but IOP and ION brought the glitch to about 3 and 0.1 pV s, and removing their couplings to IOP and ION alone changed it by under 0.4 pV s.
+
+Fix: every driver is sized with its switch gate and wire (pull-down widths 15, 8.7, 5.7, 4.2 and 3.36 um for the thermometer segments and b3 to b0), and its pull-down is eight times the width of its pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. The IOP lane also moved off the switch gates. The glitch is now 4.2 (tt), 4.4 (ss) and 5.8 pV s (ff) in one signoff sim run at each corner, so the stretch row is missed at ff. The remaining charge at ff comes from a tail of about 2 uA over 2 ns after the gates have switched. The inverters are in series, so gp and gn can never both be high in a DC solution, the failure that stalled the sweep of the earlier skewed driver.

@@ -106,10 +106,15 @@ ngspice runs with ngbehavior=hsa, in which one device of nf fingers carries the 
 
 The figures come from the extracted layouts at tt unless the table says ff (circuits of commit 13ca379), made by ``signoff sim signoff/serstep.toml sd_settle --corner tt`` and ``signoff sim signoff/serstep.toml ico_gain --corner tt`` (and ``--corner ff``) with and without the ``extracted`` key, and the CPU seconds (user and system) from ``/usr/bin/time`` on the shared 8-core machine. The merged netlist saves 21 % of the CPU time of sd_settle and 22 to 25 % of that of ico_gain. The droop differs by 2.4 % because it is a drift of about 4 uV on a memory gate at 0.518 V, far below ngspice's default tolerance (reltol 1e-3), so it moves with the time points that the solver takes. Run from the same decks with reltol 1e-6, vntol 0.1 nV and abstol 1e-14, the two netlists give 0.000856361 and 0.000856355 LSB.
 
+Merged extraction of the array
+------------------------------
+
+The drawn array extracts as 1263 MOS devices, one for every unit, dummy, finger and single-finger pull-down, and 856 wiring capacitors. The same ``merged`` target extracts it through signoff/serstep_array.toml, with ``-D extraction=`` so that the configuration's own ``extracted`` key is emptied for that run, and merges it into build/extracted/merged/serstep_array.spice: one source, cascode, switch pair and driver a segment, the dummies on the row poly as one device, and the 36 dummies of the top and bottom rows, every terminal on vdd, dropped. That leaves 153 devices, as many as the schematic, with all of Magic's capacitors. signoff/serstep.toml and the array's own DC sweep simulate the merged file, so the whole-circuit benches cost what they did on the schematic. With capacitance-only extraction and one device a segment, the DC solution is the schematic's, so the DC rows check the drawn array's wiring and devices and the gradient bench alone judges the placement.
+
 Segments that a run never switches
 ----------------------------------
 
-Each run of the thermometer bench switches four thermometer segments and the binary ones. The bench's copy of the array for that run (serstep.planted) merges the unplanted segments that the run holds off into one segment of their summed fingers, with the constant part of their mid-node wire capacitance kept for each. Those segments sit at the same node voltages and carry no mismatch in the nominal bench, so the merge leaves the circuit unchanged apart from their drivers, which never switch and become one inverter pair. The planted segments keep their own instances. The DC steps come from the whole copy, unmerged.
+Each run of the thermometer bench switches four thermometer segments and the binary ones. The bench's copy of the array for that run (serstep.planted) merges the unplanted segments that the run holds off into one segment of their summed fingers. On the extracted array it renames the nodes of those segments to the first one's and merges the devices that become parallel, and their wiring capacitors stay on the renamed nodes. Those segments sit at the same node voltages and carry no mismatch in the nominal bench, so the merge leaves the circuit unchanged apart from their drivers, which never switch and become one inverter pair. The planted segments keep their own instances. The DC steps come from the whole copy, unmerged.
 
 On the second run (t3 to t6, eight segments merged) at tt, simulated for 13.5 us on the extracted blocks by ngspice directly from the bench's own decks, the merge cut the CPU time from 159 s to 138 s. Both gates of the first measurement counted 58 and 70 edges in either netlist, and the edge times agreed within 0.4 ns.
 

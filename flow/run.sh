@@ -55,7 +55,16 @@ def slack(check):
         sys.exit(f"{prefix} is {metrics[prefix]}, its corners' worst {worst}")
     return worst
 
+def metric(key):
+    if key not in metrics:
+        sys.exit(f"no metric {key} in {logs}")
+    return float(metrics[key])
+
 print(f"route_violations = {int(metrics['detailedroute__route__drc_errors'])}")
 print(f"setup_slack_ns = {slack('setup'):.3f}")
 print(f"hold_slack_ns = {slack('hold'):.3f}")
+
+# standard cells without the fillers, and the die they were placed on
+print(f"cell_area_um2 = {metric('finish__design__instance__area__stdcell'):.0f}")
+print(f"die_area_um2 = {metric('finish__design__die__area'):.0f}")
 PYTHON

@@ -19,8 +19,9 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $< $@
 	test -s $@
 
-# serstep_sd is simulated from its extraction with parallel fingers merged, which cuts its device count from 124 to 34
-MERGED := build/extracted/merged/serstep_sd.spice
+# serstep_sd and serstep_array are simulated from their extractions with parallel fingers merged,
+# which cuts the device counts from 124 to 34 and from 1165 to 153
+MERGED := build/extracted/merged/serstep_sd.spice build/extracted/merged/serstep_array.spice
 
 .PHONY: merged
 
@@ -29,7 +30,10 @@ merged: $(MERGED)
 build: merged
 
 # extracted through the block's own configuration, because signoff/serstep.toml names the
-# merged file as its extraction and would read that back, or fail before it exists
-$(MERGED): build/gds/serstep_sd.gds cells/serstep_sd.spice scripts/merge_fingers.py
-	signoff extract signoff/serstep_sd.toml serstep_sd
-	$(PYTHON) scripts/merge_fingers.py build/extracted/serstep_sd.spice $@
+# merged file as its extraction and would read that back, or fail before it exists; the array's
+# configuration names it too, so its extraction is emptied for this run
+EXTRACT_FLAGS_serstep_array := -D extraction=
+
+build/extracted/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py
+	signoff extract $(EXTRACT_FLAGS_$*) signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@

@@ -9,7 +9,10 @@ UNITS = 16
 _LINE = re.compile(r"^t(\d+)\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 _SOURCE_WIDTH = "w={4*n}"
-_MID_WIRE = "{2e-15+0.5e-15*n}"
+_SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
+_SIZES = ("w", "l", "ad", "as", "pd", "ps")
+# magic writes large areas and perimeters with a scale suffix (ps=3.45782k)
+_SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class PlantError(ValueError):
@@ -53,57 +56,64 @@ def subcircuit(netlist, name):
 
 
 def planted_array(netlist, errors, suffix="planted", static=()):
-    """serstep_array_<suffix>: the array with each listed segment's source finger width scaled.
+    """serstep_array_<suffix>: the array with each listed segment's unit source width scaled.
 
-    A segment of 16 units with an error of e LSB gets source fingers (16 + e) / 16 wide,
-    so its current moves by about e units. The DC bench measures the real step on the same copy.
+    A segment of 16 units with an error of e LSB gets a source (16 + e) / 16 wide, so its
+    current moves by about e units. The DC bench measures the real step on the same copy.
 
     Unplanted segments in static, whose control a run never changes, become one segment of
-    their summed fingers. They sit at the same node voltages, so the merge is exact in the
-    nominal bench; only their drivers, which never switch, become one inverter pair.
+    their summed devices. They sit at the same node voltages, so the merge is exact in the
+    nominal bench. Only their drivers differ, and those never switch.
+
+    The array can be the schematic, whose segments are instances of serstep_array_segment,
+    or the flat extracted netlist with its parallel fingers merged.
     """
+    if not set(static) <= set(range(SEGMENTS)):
+        raise PlantError(f"static segments {sorted(static)} are not all thermometer segments")
+    merged = sorted(set(static) - set(errors))
+    if len(merged) < 2:
+        merged = []
+
     array = subcircuit(netlist, "serstep_array")
+    array_name = f"serstep_array_{suffix}"
+    if re.search(r"\sserstep_array_segment\b", array, re.IGNORECASE):
+        text = _schematic_copy(netlist, array, errors, suffix, merged, array_name)
+    else:
+        text = _extracted_copy(array, errors, merged, array_name)
+    return text, array_name
+
+
+def _schematic_copy(netlist, array, errors, suffix, merged, array_name):
     segment = subcircuit(netlist, "serstep_array_segment")
     sources = [line for line in segment.splitlines() if line.startswith("xsrc ")]
     if len(sources) != 1 or _SOURCE_WIDTH not in sources[0]:
         raise PlantError(f"the segment has no single source line xsrc with {_SOURCE_WIDTH}")
 
-    array_name = f"serstep_array_{suffix}"
     segment_name = f"serstep_array_segment_{suffix}"
-    segment = re.sub(r"^(\.subckt\s+)serstep_array_segment(\s.*?)\s*$",
-                     rf"\g<1>{segment_name}\g<2> scale=1", segment.splitlines()[0], flags=re.IGNORECASE) \
-        + "\n" + "\n".join(segment.splitlines()[1:])
-    segment = segment.replace(sources[0], sources[0].replace(_SOURCE_WIDTH, "w={4*n*scale}"))
-    if _MID_WIRE not in segment:
-        raise PlantError(f"the segment has no mid node wire {_MID_WIRE}")
-    segment = segment.replace(_MID_WIRE, "{2e-15*merged+0.5e-15*n}")
-    segment, count = re.subn(r" scale=1\n", " scale=1 merged=1\n", segment, count=1)
+    header, *body = segment.splitlines()
+    header, count = re.subn(r"^(\.subckt\s+)serstep_array_segment(\s.*?)\s*$",
+                            rf"\g<1>{segment_name}\g<2> scale=1", header, flags=re.IGNORECASE)
     if count != 1:
-        raise PlantError("the segment copy has no scale parameter on its .subckt line")
-    if not set(static) <= set(range(SEGMENTS)):
-        raise PlantError(f"static segments {sorted(static)} are not all thermometer segments")
-
-    merged = sorted(set(static) - set(errors))
-    if len(merged) < 2:
-        merged = []
+        raise PlantError(f"unexpected segment line {header!r}")
+    segment = "\n".join([header] + body)
+    segment = segment.replace(sources[0], sources[0].replace(_SOURCE_WIDTH, "w={4*n*scale}"))
 
     lines = []
     found = set()
-    merged_nodes = None
+    static_written = False
     for line in array.splitlines():
-        match = re.match(r"^(xseg(\d+)\s.*\s)serstep_array_segment(\s+n=16)\s*$", line)
+        match = re.match(r"^(xseg(\d+)\s.*\s)serstep_array_segment(\s+n=16((?:\s+\w+=\S+)*))\s*$", line)
         if line.lower().startswith(".subckt"):
             line = re.sub(r"serstep_array\b", array_name, line, count=1)
         elif match:
             index = int(match.group(2))
             found.add(index)
             if index in merged:
-                if merged_nodes is None:
-                    merged_nodes = match.group(1).split()[1:]
-                    names = " ".join(f"t{k}" for k in merged)
-                    lines.append(f"* {names} never switch in this run")
-                    lines.append(f"xsegstatic {' '.join(merged_nodes)} {segment_name} "
-                                 f"n={UNITS * len(merged)} scale=1 merged={len(merged)}")
+                if not static_written:
+                    nodes = " ".join(match.group(1).split()[1:])
+                    lines.append(f"* {' '.join(f't{k}' for k in merged)} never switch in this run")
+                    lines.append(f"xsegstatic {nodes} {segment_name} n={UNITS * len(merged)}{match.group(4)} scale=1")
+                    static_written = True
                 continue
             scale = (UNITS + errors.get(index, 0.0)) / UNITS
             line = f"{match.group(1)}{segment_name}{match.group(3)} scale={scale:.6f}"
@@ -112,7 +122,160 @@ def planted_array(netlist, errors, suffix="planted", static=()):
         lines.append(line)
     if found != set(range(SEGMENTS)):
         raise PlantError(f"the array has thermometer segments {sorted(found)}, not t0 to t{SEGMENTS - 1}")
-    return "\n".join(lines) + "\n\n" + segment + "\n", array_name
+    return "\n".join(lines) + "\n\n" + segment + "\n"
+
+
+def _extracted_copy(array, errors, merged, array_name):
+    header, *body, end = _joined(array.splitlines())
+    header = re.sub(r"^(\.subckt\s+)serstep_array\b", rf"\g<1>{array_name}", header, flags=re.IGNORECASE)
+    end = f".ends {array_name}" if len(end.split()) > 1 else end
+
+    sources = {k: [] for k in range(SEGMENTS)}
+    for number, line in enumerate(body):
+        index = _unit_source(line)
+        if index is not None:
+            sources[index].append(number)
+    missing = [f"t{k}" for k, found in sources.items() if not found]
+    if missing:
+        raise PlantError(f"the extracted array has no unit source line for {', '.join(missing)}")
+    for index, error in sorted(errors.items()):
+        if len(sources[index]) != 1:
+            raise PlantError(f"segment t{index} has {len(sources[index])} unit source lines, not one")
+        number = sources[index][0]
+        body[number] = _scaled_width(body[number], (UNITS + error) / UNITS)
+
+    if merged:
+        names = " ".join(f"t{k}" for k in merged)
+        body = [f"* {names} never switch in this run"] + _join_segments(body, merged)
+    return "\n".join([header] + body + [end]) + "\n"
+
+
+def _joined(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip())
+    return joined
+
+
+def _unit_source(line):
+    # thermometer index k of 'x<name> xseg<k>_src vbp vdd vdd sky130_fd_pr__pfet_01v8 ...', either way round
+    tokens = line.split()
+    if len(tokens) < 6 or tokens[0][0] not in "xX" or tokens[5] != _SOURCE_MODEL or tokens[2] != "vbp":
+        return None
+    ends = {tokens[1], tokens[3]}
+    if "vdd" not in ends or len(ends) != 2:
+        return None
+    match = re.fullmatch(r"xseg(\d+)_src", (ends - {"vdd"}).pop())
+    if not match or int(match.group(1)) >= SEGMENTS:
+        return None
+    return int(match.group(1))
+
+
+def _scaled_width(line, scale):
+    tokens = line.split()
+    widths = [number for number, token in enumerate(tokens) if token.lower().startswith("w=")]
+    if len(widths) != 1:
+        raise PlantError(f"no single w on the source line {line!r}")
+    width = _number(tokens[widths[0]][2:], line)
+    tokens[widths[0]] = f"w={width * scale:.8g}"
+    return " ".join(tokens)
+
+
+def _join_segments(body, merged):
+    """Element lines with the later segments' nodes renamed to the first's, parallel MOS lines merged."""
+    first, later = merged[0], set(merged[1:])
+
+    def renamed(node):
+        match = re.fullmatch(r"xseg(\d+)_(\S+)", node)
+        if match and int(match.group(1)) in later:
+            return f"xseg{first}_{match.group(2)}"
+        match = re.fullmatch(r"t(\d+)", node)
+        if match and int(match.group(1)) in later:
+            return f"t{first}"
+        return node
+
+    output = []
+    groups = {}
+    for line in body:
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            output.append(line)
+            continue
+        tokens = tokens[:1] + [token if "=" in token else renamed(token) for token in tokens[1:]]
+        line = " ".join(tokens)
+        if tokens[0][0] in "xX" and len(tokens) >= 6 and "fet" in tokens[5].lower():
+            device = _mos(tokens, line)
+            key = _parallel_key(device)
+            if key not in groups:
+                groups[key] = []
+                output.append(key)
+            groups[key].append(device)
+        else:
+            output.append(line)
+    return [_mos_line(groups[item]) if isinstance(item, tuple) else item for item in output]
+
+
+def _number(text, where):
+    lowered = text.lower()
+    scale = 1.0
+    for suffix, factor in _SCALES.items():
+        if lowered.endswith(suffix):
+            lowered = lowered[:-len(suffix)]
+            scale = factor
+            break
+    try:
+        value = float(lowered) * scale
+    except ValueError:
+        raise PlantError(f"'{text}' is not a number in {where!r}") from None
+    if not math.isfinite(value):
+        raise PlantError(f"'{text}' is not a finite number in {where!r}")
+    return value
+
+
+def _mos(tokens, line):
+    device = dict(zip(("name", "drain", "gate", "source", "bulk", "model"), tokens), line=line, nf=1)
+    for item in tokens[6:]:
+        key, equals, value = item.partition("=")
+        key = key.lower()
+        if not equals or key not in _SIZES + ("nf",):
+            raise PlantError(f"can't merge a MOS line with '{item}': {line!r}")
+        device[key] = _number(value, line)
+    missing = [key for key in _SIZES if key not in device]
+    if missing:
+        raise PlantError(f"MOS line without {', '.join(missing)}: {line!r}")
+    if device["nf"] < 1 or device["nf"] != int(device["nf"]):
+        raise PlantError(f"nf is not a whole number: {line!r}")
+    device["nf"] = int(device["nf"])
+    return device
+
+
+def _parallel_key(device):
+    width = round(device["w"] / device["nf"], 6)
+    ends = frozenset((device["drain"], device["source"]))
+    return (device["model"], device["gate"], device["bulk"], round(device["l"], 6), width, ends)
+
+
+def _mos_line(devices):
+    # as in scripts/merge_fingers.py, a turned finger gives its source side to the drain
+    first = devices[0]
+    if len(devices) == 1:
+        return first["line"]
+    sums = dict.fromkeys(("nf", "w", "ad", "as", "pd", "ps"), 0)
+    for device in devices:
+        turned = device["drain"] != first["drain"]
+        sums["nf"] += device["nf"]
+        sums["w"] += device["w"]
+        sums["ad"] += device["as"] if turned else device["ad"]
+        sums["as"] += device["ad"] if turned else device["as"]
+        sums["pd"] += device["ps"] if turned else device["pd"]
+        sums["ps"] += device["pd"] if turned else device["ps"]
+    nodes = " ".join(first[key] for key in ("drain", "gate", "source", "bulk"))
+    areas = " ".join(f"{key}={sums[key]:.8g}" for key in ("ad", "as", "pd", "ps"))
+    return (f"{first['name']} {nodes} {first['model']} w={sums['w']:.8g} l={first['l']:.8g} "
+            f"nf={sums['nf']} {areas}")
 
 
 def planted_core(core, array_name, suffix="planted"):

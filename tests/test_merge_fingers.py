@@ -79,7 +79,24 @@ def test_capacitors_and_ports_kept(merged):
     assert text[-1] == ".ends cell"
 
 
+def test_scale_suffixes_read(tmp_path):
+    target = tmp_path / "merged.spice"
+    result = run(CASES / "merge_suffix.spice", target)
+    assert result.returncode == 0, result.stderr
+    found = devices(target)
+    assert list(found) == ["X1"]
+    device = found["X1"]
+    assert device["nf"] == 3
+    assert device["w"] == pytest.approx(12.0, rel=1e-6)
+
+    # X2 is turned round, so its drain side joins the source sum
+    assert device["as"] == pytest.approx(465.13681 + 1.16 + 1.16, rel=1e-6)
+    assert device["ps"] == pytest.approx(3457.82 + 8.58 + 8.58, rel=1e-6)
+    assert device["ad"] == pytest.approx(1.16 * 3, rel=1e-6)
+
+
 @pytest.mark.parametrize("case, message", [
+    ("merge_bad_suffix.spice", "is not a number"),
     ("merge_garbled.spice", "can't read"),
     ("merge_truncated.spice", "can't read"),
     ("merge_no_ps.spice", "has no ps"),
