@@ -20,8 +20,8 @@ build: logic layout
 test: build logic-synth
 	$(PYTHON) -m pytest -q tests
 
-# at most eight simulations at once: five signoff runs, of which the thermometer bench may hold three with two each
-SIGNOFF_JOBS ?= 5
+# six signoff runs, of which each thermometer or gradient run holds two simulations, so at most nine run at once
+SIGNOFF_JOBS ?= 6
 export SERSTEP_JOBS ?= 2
 
 # signoff exits 0 on SIGNOFF OPEN too, so the verdict line is checked as well

@@ -166,8 +166,8 @@ A review of the signed-off design, which read the netlists, logic, benches and l
    * - N2
      - Glitch at the major carry. Every segment had a minimum driver, so a thermometer switch turned about 0.5 ns after the binary ones and its pair broke before it made.
      - minor
-     - Not adopted. A driver scaled with the switch, with cross-coupled gate stages so that the gates cross low, cut the glitch at ss from 2.3 to 0.21 pV s with 2 pF beside each load, but made the DC sweep at ss about six times slower, so the minimum drivers stay and the stretch row holds the glitch.
-     - glitch stretch row at every corner, 127 to 128 and back, 2 pF beside each load.
+     - Adopted on the drawn array. A first driver with cross-coupled gate stages made the DC sweep at ss about six times slower and was dropped. On the drawn array, whose gate wires made the glitch 15.5 pV s at ss with minimum drivers, each driver is now two inverters in series sized with the switch gate and its wire, with a pull-down eight times the pull-up, so both gates cross low and the sweep converges as before.
+     - glitch stretch row at every corner, 127 to 128 and back, 2 pF beside each load, on the extracted array: GLITCH_FIGURES (run M). The miss at ff stands in signoff/pending.
    * - N3
      - Wake-up from EN and the settle after a trim change had no row.
      - minor
@@ -228,8 +228,8 @@ A review of the plan's section on the drawn macro, normal mode and the modes, by
    * - P3
      - Every gradient of the first draft was separable, which any Latin square cancels exactly, so the gradient bench could not choose a square.
      - medium
-     - Saddle and hot-spot cases with a row of 0.05 LSB on the worst.
-     - not yet covered; the drawn array is listed in signoff/pending.
+     - Saddle and hot-spot cases with a row of 0.05 LSB on the worst, and the square chosen by them.
+     - gradient_inl row at tt on the drawn placement: GRADIENT_FIGURES (run M). The DC rows on the merged extraction check the array's wiring and devices.
    * - P4
      - The 10-bit mode makes 37 measurements, which 5-bit range and select ports cannot reach.
      - serious for the mode

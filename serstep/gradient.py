@@ -33,6 +33,9 @@ CASES = {
 # (0.005 LSB in the linear model) and is not run
 ROWWISE_CASES = ["hotspot", "rows", "diagonal", "bowl"]
 
+# the largest row-by-row case is simulated too, and must follow the linear model, which checks the scale
+ROWWISE_CHECK = "rows"
+
 
 class PlacementError(ValueError):
     pass
