@@ -167,7 +167,7 @@ A review of the signed-off design, which read the netlists, logic, benches and l
      - Glitch at the major carry. Every segment had a minimum driver, so a thermometer switch turned about 0.5 ns after the binary ones and its pair broke before it made.
      - minor
      - Adopted on the drawn array. A first driver with cross-coupled gate stages made the DC sweep at ss about six times slower and was dropped. On the drawn array, whose gate wires made the glitch 15.5 pV s at ss with minimum drivers, each driver is now two inverters in series sized with the switch gate and its wire, with a pull-down eight times the pull-up, so both gates cross low and the sweep converges as before.
-     - glitch stretch row at every corner, 127 to 128 and back, 2 pF beside each load, on the extracted array: GLITCH_FIGURES (run M). The miss at ff stands in signoff/pending.
+     - glitch stretch row at every corner, 127 to 128 and back, 2 pF beside each load, on the extracted array: 1.24 and 4.04 pV s at tt, 2.14 and 3.94 at ss, 1.22 and 5.72 at ff (run N). The miss at ff stands in signoff/pending.
    * - N3
      - Wake-up from EN and the settle after a trim change had no row.
      - minor
@@ -229,7 +229,7 @@ A review of the plan's section on the drawn macro, normal mode and the modes, by
      - Every gradient of the first draft was separable, which any Latin square cancels exactly, so the gradient bench could not choose a square.
      - medium
      - Saddle and hot-spot cases with a row of 0.05 LSB on the worst, and the square chosen by them.
-     - gradient_inl row at tt on the drawn placement: GRADIENT_FIGURES (run M). The DC rows on the merged extraction check the array's wiring and devices.
+     - gradient_inl row at tt on the drawn placement: 0.0037 LSB at worst (saddle and hot spot), against 0.14 to 0.34 LSB for a row-by-row placement in the cases where that is not zero (run N). The DC rows on the merged extraction check the array's wiring and devices.
    * - P4
      - The 10-bit mode makes 37 measurements, which 5-bit range and select ports cannot reach.
      - serious for the mode

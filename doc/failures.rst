@@ -370,7 +370,7 @@ Symptom: on the extracted array with the minimum drivers, the carry glitch read 
 
 Cause: each switch gate carries 15 to 19 fF of wire, part of it coupling between gp and gn, whatever the segment's size. The minimum drivers lost most of their speed to it, the binary segments lost their lead over the 16-finger thermometer switch, and the segment leaving IOP left before the ones arriving had come. In study runs at ss on copies of the extracted netlist, removing the gate wires' capacitance to every net but IOP and ION brought the glitch to about 3 and 0.1 pV s, and removing their couplings to IOP and ION alone changed it by under 0.4 pV s.
 
-Fix: every driver is sized with its switch gate and wire (pull-down widths 15, 8.7, 5.7, 4.2 and 3.36 um for the thermometer segments and b3 to b0), and its pull-down is eight times the width of its pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. The IOP lane also moved off the switch gates. The glitch is now 4.2 (tt), 4.4 (ss) and 5.8 pV s (ff) in one signoff sim run at each corner, so the stretch row is missed at ff. The remaining charge at ff comes from a tail of about 2 uA over 2 ns after the gates have switched. The inverters are in series, so gp and gn can never both be high in a DC solution, the failure that stalled the sweep of the earlier skewed driver.
+Fix: every driver is sized with its switch gate and wire (pull-down widths 15, 8.7, 5.7, 4.2 and 3.36 um for the thermometer segments and b3 to b0), and its pull-down is eight times the width of its pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. The IOP lane also moved off the switch gates. The glitch is now 4.0 (tt), 3.9 (ss) and 5.7 pV s (ff) in run N, so the stretch row is missed at ff. The remaining charge at ff comes from a tail of about 2 uA over 2 ns after the gates have switched. The inverters are in series, so gp and gn can never both be high in a DC solution, the failure that stalled the sweep of the earlier skewed driver.
 
 Up-gate count of a -3 LSB step short at one seed
 ------------------------------------------------

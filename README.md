@@ -25,40 +25,42 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from run K, `.ci/run` with an empty HOME in a clean clone of commit bd767b2 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml and ended SIGNOFF PASS on all three. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
+Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clone of commit 54f6267 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The three drawn blocks (the array, the sample-and-difference circuit and the ICO) are simulated from their extracted layouts (capacitance only) wherever they appear, the array and the sample-and-difference circuit with their parallel fingers merged, and the reference and the output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
-| DNL, after gain and offset removal | within 0.5 LSB | 0.227 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | schematic |
-| INL, after gain and offset removal | within 0.7 LSB | 0.251 LSB (ss, seed 16) | tt, ss, ff, 20 seeds each | schematic |
-| Full-scale error after trim | within 3 % | -0.47 to +0.49 % | tt, ss, ff at -40, 27, 85 C | schematic |
-| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
-| Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
-| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0040 LSB (ss) | tt, ss, ff, load and memory input | schematic |
-| Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.19 (tt), 13.69 (ff) | tt, ss, ff | extracted |
-| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
+| DNL, after gain and offset removal | within 0.5 LSB | 0.147 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | extracted |
+| INL, after gain and offset removal | within 0.7 LSB | 0.197 LSB (ss, seed 7) | tt, ss, ff, 20 seeds each | extracted |
+| DNL of the drawn array alone, its own configuration | within 0.5 LSB | 0.0000 LSB at every corner (no mismatch) | tt, ss, ff | extracted |
+| Full-scale error after trim | within 3 % | -0.47 to +0.50 % | tt, ss, ff at -40, 27, 85 C | extracted |
+| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.59 % | tt, ss, ff at -40, 27, 85 C | extracted |
+| Full-scale error before trim (reported) | none | +0.43 (ss) to +0.68 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | extracted |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | extracted |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.17 (tt), 13.69 (ff) | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.089 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
 | ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 376 to 408 ns | tt, ss, ff | extracted |
 | Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 12, ss 12 and 13, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
-| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 4), 0.026 to 0.133 | tt, 40 seeds | model |
-| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.233 LSB (seed 3), 0.047 to 0.233 | tt, 40 seeds | model |
-| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 4) | tt, 40 seeds | model |
-| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.141 LSB (seed 9) and 0.239 LSB (seed 24) | tt, 40 seeds | model |
-| Model against transistors, counts per LSB | within 3 % | 0.13 % (tt), 0.25 % (ss), 0.13 % (ff) | tt, ss, ff | model and extracted |
-| Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
-| Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
-| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00086 LSB (tt) | tt, ss, ff | extracted |
-| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 9 counts (seed 8), 9 to 21 | ss, 20 seeds | extracted |
-| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
-| Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 45.4 ns (ss), 28.0 to 45.4 ns | tt, ss, ff | schematic, self-test blocks extracted |
-| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | 2.32 pV s (ss), 0.69 to 2.32 on the rising carry | tt, ss, ff | schematic, self-test blocks extracted |
-| Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.56 us (ss), 2.53 to 2.56 us | tt, ss, ff | schematic, self-test blocks extracted |
-| Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.22 us (ss), 1.08 to 1.22 us | tt, ss, ff | schematic, self-test blocks extracted |
-| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0016 LSB (ff, reset), 0.0002 to 0.0016 | tt, ss, ff | schematic, self-test blocks extracted |
-| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0100 (tt), 0.0097 (ss), 0.0106 (ff) | tt, ss, ff | extracted, estimate |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.118 LSB (seed 20), 0.032 to 0.118 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.211 LSB (seed 21), 0.060 to 0.211 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.118 LSB (seed 20) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.122 LSB and 0.183 LSB (seed 2) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.023 % (tt), 0.241 % (ss), 0.145 % (ff) | tt, ss, ff | model and extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 75 ns (ff), 57 to 75 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.0082 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00096 LSB (tt) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | **7 counts (ss, seed 1), missed**, 7 to 19 | ss, 20 seeds | extracted |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | extracted |
+| Gradient INL of the drawn placement, worst of five cases (project row) | at most 0.05 LSB | 0.0037 LSB (saddle and hot spot) | tt | schematic copy with every unit a device |
+| Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 42.7 ns (ss), 27.9 to 42.7 ns | tt, ss, ff | extracted |
+| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | **5.72 pV s (ff), missed**, 1.22 to 5.72 | tt, ss, ff | extracted |
+| Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.82 us (ss), 2.79 to 2.82 us | tt, ss, ff | extracted |
+| Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.30 us (ss), 1.16 to 1.30 us | tt, ss, ff | extracted |
+| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0006 LSB (ff, exit), 0.0001 to 0.0006 | tt, ss, ff | extracted |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0098 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
 | Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
-| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00054 LSB | tt, ss, ff | extracted |
-| ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | SD_STEP LSB | tt, ss, ff | extracted |
+| ICO alone, counts per LSB | 8 to 20 | ICO_ALONE | tt, ss, ff | extracted |
 | DRC and LVS of the drawn blocks | no error, match | no error, match | | extracted |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
 | Logic bench failures | 0 | 0 | Icarus | |
@@ -66,23 +68,35 @@ Every figure below comes from run K, `.ci/run` with an empty HOME in a clean clo
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
 | Setup and hold slack, 5 % derate | at least 0 | setup 4.872 ns (ss_n40C_1v60), hold 0.127 ns (ff_n40C_1v95); at ss_100C_1v60 5.675 and 0.299 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
 
-The planted faults were caught in run K: binary_segment_short (b3 netlisted with seven units) by unit_spread, count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, and memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS. In a separate `signoff sim` of the patched copy at commit c05c477 (run I's circuits), the ICO fault put 5 of the 40 seeds over the INL limit (worst 0.447 LSB) and 4 over the DNL limit. The least margin is in the smallest up-gate count of a -3 LSB step (9 counts against 8, seed 8 at ss). The thermometer row reads at most 0.078 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, where every row is met.
+Two rows are missed, and both stand in `signoff/pending`, so serstep ends SIGNOFF OPEN. The smallest up-gate count of a -3 LSB step reads 7 counts at one of its 20 seeds. With the drawn array in the netlist every fixed seed draws other mismatch values, and the row had held by about two counts (9 at worst with the schematic array). Study runs of that seed with larger mirror devices in the sample-and-difference circuit gave 8 to 10 counts, so the fix is a redrawn sample-and-difference circuit (doc/failures.rst). The carry glitch, a stretch row, rose from 2.3 pV s on the schematic to 15.5 pV s on the first drawn array, because the gate wires loaded the minimum drivers alike whatever the segment size. Drivers sized with each switch gate and its wire, whose gates cross low, bring it to 4.0 (tt), 3.9 (ss) and 5.7 pV s (ff). The array's own configuration and the drawn blocks' configurations end SIGNOFF PASS.
 
-Run K took 1624 s of wall time and 113.6 CPU-minutes (111.6 user, 2.0 system) on 8 cores with nothing else running, within the project's budget of 150 CPU-minutes and 30 minutes. On a 2-core machine the same CPU time needs at least 57 minutes, inside CI's limit of 120. The earlier runs I and J (290 and 320 CPU-minutes) were taken while other simulations shared the machine. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+The planted faults were caught in run N: count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS, and in the array's configuration binary_segment_short (b3 netlisted with seven units, which the drawn array no longer matches) and unit_on_neighbour_track (one t0 unit's drain via on the t1 track, so t0 loses a unit to t1) by LVS. Before the array was drawn, binary_segment_short was caught by the unit_spread row, which simulated the schematic. The thermometer row reads at most 0.089 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, which was made on the schematic array and has not been rerun on the drawn one.
+
+Run N took 1612 s of wall time and 153.1 CPU-minutes (150.8 user, 2.3 system) on 8 cores with nothing else running, over the project's budget of 150 CPU-minutes. It ran six signoff jobs of which the thermometer and gradient benches held two simulations each, so up to nine ran on eight cores. CI_TIME_O The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | serstep_ref | cells/serstep_ref.spice | self-cascoded NMOS mirror on IREF with a base leg of 84.5 % and trim legs of 1 to 16 %, 40-unit PMOS master built as a copy of the array's source and cascode (VBP), replica cascode bias referred to VDD (VBC), power-down on EN |
-| serstep_array | cells/serstep_array.spice | 15 + 4 segments, each a source of n fingers, a low-threshold cascode, a low-threshold differential switch pair and a local driver |
+| serstep_array | cells/serstep_array.spice, layout/serstep_array.tcl | 15 + 4 segments, each a source of n fingers, a low-threshold cascode, a low-threshold differential switch pair and a driver sized with its switch; the 256 units drawn as a 16 by 16 Latin square with a ring of dummies, the segment circuits in slices below it |
 | serstep_out | cells/serstep_out.spice | 2 kOhm res_high_po loads, SL (IOP to OUTP) and S0 (IOP to IIN) with make-before-break from one TM pin |
 | serstep_sd | cells/serstep_sd.spice, layout/serstep_sd.tcl | M1 with cascode, C1 (cap_mim_m3_1, four plates, 2.1 pF) and S1; M2 with cascode through S2; output mirror M3; M1, M2 and M3 as two units each in a common centroid with dummies; bias sources IB0, IB1, IB2 and ISUB (no cascode) |
 | serstep_ico | cells/serstep_ico.spice, layout/serstep_ico.tcl | PMOS input diode, four-stage differential ring with symmetric loads and replica bias, differential-to-CMOS converter; the four stages drawn alike at a 10 um pitch |
 | serstep_core | cells/serstep_core.spice | analog top of the five blocks |
 | serstep_logic | rtl/serstep_logic.sv, rtl/serstep_counter.sv | thermometer decoder, self-test sequencer, 10-bit up/down counter in the CKO domain, 20 result registers and a status register |
 
-serstep_sd and serstep_ico are drawn by Magic scripts with the kit's device generators and wired at explicit coordinates. `make layout` builds their GDS into build/gds/. Every whole-circuit bench simulates them from their extracted netlists (capacitance only), serstep_sd with its parallel fingers merged into multi-finger devices as doc/simulation.rst describes, and each has its own analog configuration (signoff/serstep_sd.toml, signoff/serstep_ico.toml) with DRC, LVS and a bench on the block alone. The other blocks stay schematics with estimated wire loads.
+serstep_array, serstep_sd and serstep_ico are drawn by Magic scripts with the kit's device generators and wired at explicit coordinates. `make layout` builds their GDS into build/gds/, and the array's script also writes its placement table to build/serstep_array_placement.csv. Every whole-circuit bench simulates them from their extracted netlists (capacitance only), the array and serstep_sd with their parallel fingers merged into multi-finger devices as doc/simulation.rst describes, and each has its own analog configuration (signoff/serstep_array.toml, signoff/serstep_sd.toml, signoff/serstep_ico.toml) with DRC, LVS and a bench on the block alone. The reference and the output stage stay schematics with estimated wire loads.
+
+| Block | Area | Source |
+|---|---|---|
+| serstep_array | 113 x 433 um, 49,039 um2 | drawn, signoff's area figure, run N |
+| serstep_ref, serstep_out | not drawn | |
+| serstep_sd | 184 x 117 um, 21,502 um2 | drawn, run N |
+| serstep_ico | 97 x 31 um, 3,002 um2 | drawn, run N |
+| serstep_logic | 17,895 um2 of cells on a 44,102 um2 die | flow bench, run N |
+
+The self-test (serstep_sd, serstep_ico and the logic's cells) takes 42,399 um2, 86 % of the drawn array. Ting, Chang and Huang ("A Design of Linearity Built-in Self-Test for Current-Steering DAC", section 3.5) report 2.4 % of the active area of their 10-bit DAC. Here the 8-bit array is small while the self-test keeps a 2.1 pF hold capacitor, a common-centroid memory and a sequencer with 20 result registers in standard cells, and the reference and output stage, which are not drawn yet, are not counted on the DAC side.
 
 ### Logic ports
 
@@ -131,7 +145,7 @@ The set-up installs the Python packages of requirements.txt. Where Python refuse
 
 ## Benches
 
-Every bench that counts ICO edges uses the transient settings of doc/simulation.rst. The CPU time is for one run of the bench, from single `signoff sim` runs on this project's 8-core machine while other simulations shared it, so it is a rough guide. The whole-circuit figures include the extracted sample-and-difference circuit and ICO.
+Every bench that counts ICO edges uses the transient settings of doc/simulation.rst. The CPU time is for one run of the bench, from single `signoff sim` runs on this project's 8-core machine while other simulations shared it, so it is a rough guide. The whole-circuit figures include the extracted array, sample-and-difference circuit and ICO.
 
 | Bench | Kind | Rows | Runs in CI | CPU a run |
 |---|---|---|---|---|
@@ -153,10 +167,12 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 | selftest_model | command `benches/selftest_model.py`, block runs for the model's parameters, trim search on the model array, the whole sequence in Icarus on the model and on the same array with the planted errors, reconstruction against a direct sweep of each | selftest_dnl, selftest_inl, selftest_dnl_tight, selftest_planted_dnl, selftest_planted_inl | 40 (tt) | 20 s |
 | model_agree | command `benches/model_agree.py`, the ico_gain deck on transistors beside the model's block runs and sequence at the reset trim code | model_agreement | 3 | 3.2 min (tt) |
 | noise | command `benches/noise.py`, estimate from .noise of one measurement's repeatability | noise_repeatability, selftest_repeatability (project stretch rows) | 3 | 30 s |
+| gradient | command `benches/gradient.py`, a copy of the array schematic with every unit a device of its own and its gate shifted by a gradient at its place in the drawn table: the full scale against a common shift for the scale, then 256-code sweeps of five cases on the drawn placement and of the largest row-by-row case, the other row-by-row cases from the linear model | gradient_inl | 1 (tt) | 5.5 min |
+| array_alone | the dac_sweep deck in signoff/serstep_array.toml, the merged extraction of the drawn array with the reference at its reset trim and the output stage with its loads | array_dnl | 3 | 20 s |
 | sd_alone | deck in signoff/serstep_sd.toml, the extracted block alone, input stepped from 15 units by 0.5 to 1.5 LSB | sd_step_error | 3 | 30 s |
 | ico_alone | deck in signoff/serstep_ico.toml, the extracted ICO alone, 4 uA and 5 uA through a cascode mirror | ico_counts_per_lsb | 3 | 50 s |
 
-The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer bench runs `SERSTEP_JOBS` simulations at once (1 by default, 2 under `make check`, which gives signoff five cores so that no more than eight simulations run together) and reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default). The model bench runs its three block runs one after another, or `SERSTEP_MODEL_JOBS` at once (`make model` sets 3).
+The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer and gradient benches run `SERSTEP_JOBS` simulations at once (1 by default and under `make check`, which gives signoff six jobs), and the thermometer bench reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default). The gradient bench reads its placement table from the file named by `SERSTEP_PLACEMENT` (build/serstep_array_placement.csv by default). The model bench runs its three block runs one after another, or `SERSTEP_MODEL_JOBS` at once (`make model` sets 3).
 
 ## Repository
 

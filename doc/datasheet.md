@@ -1,6 +1,6 @@
 # Serstep datasheet
 
-Serstep is an 8-bit segmented current-steering DAC macro on SKY130 with a 5-bit full-scale trim and an on-chip self-test that measures every segment step through a switched-current sample-and-difference circuit, a current-controlled ring oscillator (ICO) and an up/down counter. Fifteen thermometer segments of 16 units and four binary segments of 1, 2, 4 and 8 units give 255 uA full scale (1 uA a unit) into a 2 kOhm res_high_po load on each side. The sample-and-difference circuit and the ICO are drawn, and every whole-circuit figure simulates them from their extracted layouts. The reference, the array and the output stage are schematics with estimated wire loads.
+Serstep is an 8-bit segmented current-steering DAC macro on SKY130 with a 5-bit full-scale trim and an on-chip self-test that measures every segment step through a switched-current sample-and-difference circuit, a current-controlled ring oscillator (ICO) and an up/down counter. Fifteen thermometer segments of 16 units and four binary segments of 1, 2, 4 and 8 units give 255 uA full scale (1 uA a unit) into a 2 kOhm res_high_po load on each side. The array, the sample-and-difference circuit and the ICO are drawn, and every whole-circuit figure simulates them from their extracted layouts. The reference and the output stage are schematics with estimated wire loads.
 
 ## Pins
 
@@ -36,40 +36,42 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 
 ## Results
 
-Every figure below comes from run K, `.ci/run` with an empty HOME in a clean clone of commit bd767b2 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_sd.toml and signoff/serstep_ico.toml and ended SIGNOFF PASS on all three. The sample-and-difference circuit (its parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference, array and output stage from their schematics with estimated wire loads. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
+Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clone of commit 54f6267 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The array, the sample-and-difference circuit (both with their parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference and output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst, made on the schematic array. The two missed rows stand in signoff/pending, and doc/failures.rst gives their analysis.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
-| DNL, after gain and offset removal | within 0.5 LSB | 0.227 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | schematic |
-| INL, after gain and offset removal | within 0.7 LSB | 0.251 LSB (ss, seed 16) | tt, ss, ff, 20 seeds each | schematic |
-| Full-scale error after trim | within 3 % | -0.47 to +0.49 % | tt, ss, ff at -40, 27, 85 C | schematic |
-| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.60 % | tt, ss, ff at -40, 27, 85 C | schematic |
-| Full-scale error before trim (reported) | none | +0.42 (ss) to +0.69 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | schematic |
-| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0040 LSB (ss) | tt, ss, ff, load and memory input | schematic |
-| Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.19 (tt), 13.69 (ff) | tt, ss, ff | extracted |
-| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.048 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
+| DNL, after gain and offset removal | within 0.5 LSB | 0.147 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | extracted |
+| INL, after gain and offset removal | within 0.7 LSB | 0.197 LSB (ss, seed 7) | tt, ss, ff, 20 seeds each | extracted |
+| DNL of the drawn array alone, its own configuration | within 0.5 LSB | 0.0000 LSB at every corner (no mismatch) | tt, ss, ff | extracted |
+| Full-scale error after trim | within 3 % | -0.47 to +0.50 % | tt, ss, ff at -40, 27, 85 C | extracted |
+| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.59 % | tt, ss, ff at -40, 27, 85 C | extracted |
+| Full-scale error before trim (reported) | none | +0.43 (ss) to +0.68 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | extracted |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | extracted |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.17 (tt), 13.69 (ff) | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.089 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
 | ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 376 to 408 ns | tt, ss, ff | extracted |
 | Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 12, ss 12 and 13, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
-| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 4), 0.026 to 0.133 | tt, 40 seeds | model |
-| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.233 LSB (seed 3), 0.047 to 0.233 | tt, 40 seeds | model |
-| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 4) | tt, 40 seeds | model |
-| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.141 LSB (seed 9) and 0.239 LSB (seed 24) | tt, 40 seeds | model |
-| Model against transistors, counts per LSB | within 3 % | 0.13 % (tt), 0.25 % (ss), 0.13 % (ff) | tt, ss, ff | model and extracted |
-| Memory settling after S1 closes (project row) | at most 1000 ns | 76 ns (ff), 55 to 76 ns | tt, ss, ff | extracted |
-| Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
-| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00086 LSB (tt) | tt, ss, ff | extracted |
-| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 9 counts (seed 8), 9 to 21 | ss, 20 seeds | extracted |
-| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | schematic |
-| Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 45.4 ns (ss), 28.0 to 45.4 ns | tt, ss, ff | schematic, self-test blocks extracted |
-| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | 2.32 pV s (ss), 0.69 to 2.32 on the rising carry | tt, ss, ff | schematic, self-test blocks extracted |
-| Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.56 us (ss), 2.53 to 2.56 us | tt, ss, ff | schematic, self-test blocks extracted |
-| Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.22 us (ss), 1.08 to 1.22 us | tt, ss, ff | schematic, self-test blocks extracted |
-| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0016 LSB (ff, reset), 0.0002 to 0.0016 | tt, ss, ff | schematic, self-test blocks extracted |
-| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0100 (tt), 0.0097 (ss), 0.0106 (ff) | tt, ss, ff | extracted, estimate |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.118 LSB (seed 20), 0.032 to 0.118 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.211 LSB (seed 21), 0.060 to 0.211 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.118 LSB (seed 20) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.122 LSB and 0.183 LSB (seed 2) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.023 % (tt), 0.241 % (ss), 0.145 % (ff) | tt, ss, ff | model and extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 75 ns (ff), 57 to 75 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.0082 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00096 LSB (tt) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | **7 counts (ss, seed 1), missed**, 7 to 19 | ss, 20 seeds | extracted |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | extracted |
+| Gradient INL of the drawn placement, worst of five cases (project row) | at most 0.05 LSB | 0.0037 LSB (saddle and hot spot) | tt | schematic copy with every unit a device |
+| Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 42.7 ns (ss), 27.9 to 42.7 ns | tt, ss, ff | extracted |
+| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | **5.72 pV s (ff), missed**, 1.22 to 5.72 | tt, ss, ff | extracted |
+| Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.82 us (ss), 2.79 to 2.82 us | tt, ss, ff | extracted |
+| Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.30 us (ss), 1.16 to 1.30 us | tt, ss, ff | extracted |
+| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0006 LSB (ff, exit), 0.0001 to 0.0006 | tt, ss, ff | extracted |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0098 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
 | Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
-| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00054 LSB | tt, ss, ff | extracted |
-| ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | SD_STEP LSB | tt, ss, ff | extracted |
+| ICO alone, counts per LSB | 8 to 20 | ICO_ALONE | tt, ss, ff | extracted |
 | DRC and LVS of the drawn blocks | no error, match | no error, match | | extracted |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
 | Logic bench failures | 0 | 0 | Icarus | |
@@ -83,11 +85,11 @@ In normal mode (bist_busy low) the logic decodes code[7:0] into the 15 thermomet
 
 | Row | Case | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| settling | code 0 to 255 and back, OUTP within 0.5 LSB of its final value | at most 100 ns | 39.8 and 31.7 ns | 45.4 and 35.2 ns | 41.5 and 28.0 ns | schematic, self-test blocks extracted, code pins through kit buffers |
-| glitch (stretch) | area of OUTP's departure from a clean step, 127 to 128 and back | at most 5 pV s | 1.06 and 0.002 pV s | 2.32 and 0.002 pV s | 0.69 and 0.003 pV s | schematic, self-test blocks extracted, code pins through kit buffers |
-| wake_up | EN rising to full scale within 0.5 LSB of its final value | at most 10 us | 2.54 us | 2.56 us | 2.53 us | schematic, self-test blocks extracted |
-| trim_settle | trim code 16 to 15 and back, full scale within 0.5 LSB | at most 10 us | 1.09 and 1.12 us | 1.08 and 1.22 us | 1.14 and 1.17 us | schematic, self-test blocks extracted |
-| test_exit | OUTP against its final value at the rising edge of bist_done, and 2 us after a reset in mid-sequence, code 255 | within 0.5 LSB | 0.0004 and 0.0007 LSB | 0.0002 and 0.0002 LSB | 0.0011 and 0.0016 LSB | schematic, self-test blocks extracted |
+| settling | code 0 to 255 and back, OUTP within 0.5 LSB of its final value | at most 100 ns | 38.6 and 31.0 ns | 42.7 and 34.2 ns | 40.7 and 27.9 ns | extracted, code pins through kit buffers |
+| glitch (stretch) | area of OUTP's departure from a clean step, 127 to 128 and back | at most 5 pV s | 1.24 and 4.04 pV s | 2.14 and 3.94 pV s | 1.22 and 5.72 pV s (missed) | extracted, code pins through kit buffers |
+| wake_up | EN rising to full scale within 0.5 LSB of its final value | at most 10 us | 2.80 us | 2.82 us | 2.79 us | extracted |
+| trim_settle | trim code 16 to 15 and back, full scale within 0.5 LSB | at most 10 us | 1.18 and 1.21 us | 1.16 and 1.30 us | 1.23 and 1.26 us | extracted |
+| test_exit | OUTP against its final value at the rising edge of bist_done, and 2 us after a reset in mid-sequence, code 255 | within 0.5 LSB | 0.0003 and 0.0001 LSB | 0.0005 and 0.0001 LSB | 0.0006 and 0.0003 LSB | extracted |
 
 The full-scale voltage is not trimmed. The trim sets the full-scale current, and the voltage follows the res_high_po load's corner:
 
@@ -97,19 +99,19 @@ The full-scale voltage is not trimmed. The trim sets the full-scale current, and
 | ss | 0.563 V | +10.4 % |
 | ff | 0.456 V | -10.6 % |
 
-The figures come from run K, `.ci/run` with an empty HOME on a clean clone of commit bd767b2 with nothing else running, with the sample-and-difference circuit and the ICO extracted and the reference, array and output stage from their schematics with estimated wire loads. The code-step bench drives the code pins through the kit's sky130_fd_sc_hd__buf_2 on VCCD, and the wake and exit benches drive every control from a source through 1 kOhm with 0.2 ns edges. Almost all of the glitch is in the rising carry (127 to 128). Its peak is 0.91 LSB below code 127 at ss, and the external 2 pF keeps most of its charge inside the band between the two levels. In the wake bench's waveforms a trim change first dips full scale by 34 to 43 LSB for about 0.2 us, because the leg that turns off stops at once while the gates of the legs that turn on still charge from IREF.
+The figures come from run N, `.ci/run` with an empty HOME on a clean clone of commit 54f6267 with nothing else running, with the array, the sample-and-difference circuit and the ICO extracted and the reference and output stage from their schematics. The code-step bench drives the code pins through the kit's sky130_fd_sc_hd__buf_2 on VCCD, and the wake and exit benches drive every control from a source through 1 kOhm with 0.2 ns edges. Most of the glitch is now in the falling carry (128 to 127), where OUTP undershoots the new level by about 1 LSB and recovers with the output's own time constant (2 kOhm and the 2 pF). Each segment's driver is two inverters in series, sized with its switch gate and that gate's wire, with a pull-down eight times the pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. On the first drawn array, with the minimum drivers of the schematic, the glitch read 15.5 pV s at ss. In the wake bench's waveforms a trim change first dips full scale by 34 to 43 LSB for about 0.2 us, because the leg that turns off stops at once while the gates of the legs that turn on still charge from IREF. Wake-up reads about 0.25 us longer than on the schematic. The 33 dummies on the unit rows' gate poly add about 9 pF to the 70 pF of unit gates on VBP.
 
 ### Self-test entry and exit
 
 While the self-test runs, TM holds SL open and S0 closed, so the array's IOP current flows into the memory input and OUTP sits at 0 V on its load. OUTN stays on the array's ION side and carries the complement of the test patterns, so it moves throughout the test and must not be used then. The user code has no effect until the exit.
 
-After the last measurement's final read, STEN, TM, S2 and the bias enables fall and the user code returns on one clock edge, so SL carries the output at once. bist_done rises 20 clocks (2 us) later, after VBP and VBC have recovered from the bias sources turning off, and bist_busy falls with it. At that edge OUTP is within 0.002 LSB of its final value with code 255. Read 50, 200 and 500 ns after the exit clock, the error is about 12 to 14 LSB, 6.6 to 7.5 LSB and 1.1 to 1.6 LSB over the three corners, which is why done waits 20 clocks.
+After the last measurement's final read, STEN, TM, S2 and the bias enables fall and the user code returns on one clock edge, so SL carries the output at once. bist_done rises 20 clocks (2 us) later, after VBP and VBC have recovered from the bias sources turning off, and bist_busy falls with it. At that edge OUTP is within 0.001 LSB of its final value with code 255. Read 50, 200 and 500 ns after the exit clock, the error is about 11 to 13 LSB, 6.6 to 7.4 LSB and 1.3 to 1.8 LSB over the three corners, which is why done waits 20 clocks.
 
-A reset (rst_n low) clears every analog control and every segment at once, so OUTP falls to 0 V while rst_n is low, and no bist_done follows. After rst_n rises, the user code returns on the third rising edge of clk. With a reset of one clock asserted during a measurement with both bias enables on, OUTP is within 0.002 LSB of its final value 2 us after rst_n fell. The results of an interrupted run are cleared.
+A reset (rst_n low) clears every analog control and every segment at once, so OUTP falls to 0 V while rst_n is low, and no bist_done follows. After rst_n rises, the user code returns on the third rising edge of clk. With a reset of one clock asserted during a measurement with both bias enables on, OUTP is within 0.001 LSB of its final value 2 us after rst_n fell. The results of an interrupted run are cleared.
 
 ![self-test exit](test_exit.png)
 
-OUTP's error against its final value after the exit clock at code 255, from the exit case of the test_exit bench at each corner (run K, sample-and-difference circuit and ICO extracted), drawn by scripts/plots.py from run K's folders. `make plots` redraws it. The first 50 ns are the output settling from code B of the last measurement to 255, and the tail is VBP recovering from the bias sources turning off.
+OUTP's error against its final value after the exit clock at code 255, from the exit case of the test_exit bench at each corner (array, sample-and-difference circuit and ICO extracted), drawn by `make plots` on the circuits of run N (commit 54f6267). The first 50 ns are the output settling from code B of the last measurement to 255, and the tail is VBP recovering from the bias sources turning off.
 
 ### What the self-test covers
 
@@ -184,7 +186,7 @@ The trim scales the unit as 0.845 + 0.01 x TRIM (TRIM from 0 to 31), so full sca
 
 ![full scale against trim code](trim.png)
 
-Full scale of the model array against the trim code at each corner's own temperature (tt 27 C, ss -40 C, ff 85 C), no mismatch, from the selftest_model bench's block runs on the schematic reference, array and output stage. The gray lines mark 255 uA and the reset code. Drawn by `make plots` on the circuits and model of run K (commit bd767b2).
+Full scale of the model array against the trim code at each corner's own temperature (tt 27 C, ss -40 C, ff 85 C), no mismatch, from the selftest_model bench's block runs on the schematic reference and output stage and the extracted array. The gray lines mark 255 uA and the reset code. Drawn by `make plots` on the circuits and model of run N (commit 54f6267).
 
 ## Noise
 
@@ -199,33 +201,84 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | counter quantisation, eight gate edges | 0.0335 | 0.0359 | 0.0301 |
 | repeatability, noise and quantisation | 0.0350 | 0.0373 | 0.0319 |
 
-The figures are estimates from .noise (run I, sample-and-difference circuit and ICO extracted). Run K gave the same root-sum-square noise within 0.0004 LSB (0.0100, 0.0097 and 0.0106 LSB). The noise stays about a third of the quantisation at every corner, so the counter sets the self-test's repeatability. The model carries no noise term, and its estimate errors come from quantisation and the circuit terms above.
+The figures are estimates from .noise (run I, sample-and-difference circuit and ICO extracted). Runs K and N gave the same root-sum-square noise within 0.0004 LSB (run N: 0.0101, 0.0098 and 0.0107 LSB). The noise stays about a third of the quantisation at every corner, so the counter sets the self-test's repeatability. The model carries no noise term, and its estimate errors come from quantisation and the circuit terms above.
 
 ## Power
 
-The test-mode supply current is 0.376 mA at tt, 0.372 mA at ss and 0.390 mA at ff (runs I and K, chain bench, extracted blocks), against 1.3 mA at tt. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run I).
+The test-mode supply current is 0.376 mA at tt, 0.372 mA at ss and 0.390 mA at ff (runs I and K, chain bench, extracted blocks, and 0.376 mA at tt in run N with the array extracted too), against 1.3 mA at tt. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run I).
 
 ## Main curves
 
 ![DNL and INL](dnl_inl.png)
 
-DNL and INL of one mismatch sample (tt, seed 1), from the dac_sweep bench on the schematic, drawn by `make plots` on the circuits of run K (commit bd767b2).
+DNL and INL of one mismatch sample (tt, seed 1), from the dac_sweep bench on the extracted array, drawn by `make plots` on the circuits of run N (commit 54f6267).
 
 ![self-test estimate against the swept DAC](selftest_model.png)
 
-Self-test estimate from the model's count file against the DNL and INL swept directly on the same model array, one mismatch sample (tt, seed 1), from the selftest_model bench (model, parameters from the extracted sample-and-difference circuit and ICO and the schematic array), drawn by `make plots` on the circuits of run K (commit bd767b2). `make model` writes the same plot to build/.
+Self-test estimate from the model's count file against the DNL and INL swept directly on the same model array, one mismatch sample (tt, seed 1), from the selftest_model bench (model, parameters from the extracted array, sample-and-difference circuit and ICO), drawn by `make plots` on the circuits of run N (commit 54f6267). `make model` writes the same plot to build/.
 
 ![ICO frequency against current](ico_gain.png)
 
-ICO frequency against input current at each corner, no mismatch, from the ICO block run of the selftest_model bench (ICO extracted, 0.75 ns step). The ticks on the axis mark the standing current of the sample-and-difference circuit, about 4 uA, and each measured step adds about one LSB to it. Drawn by `make plots` on the circuits of run K (commit bd767b2).
+ICO frequency against input current at each corner, no mismatch, from the ICO block run of the selftest_model bench (ICO extracted, 0.75 ns step). The ticks on the axis mark the standing current of the sample-and-difference circuit, about 4 uA, and each measured step adds about one LSB to it. Drawn by `make plots` on the circuits of run N (commit 54f6267).
 
 ![ICO start-up](ico_startup.png)
 
-ICO period after STEN rises, from the ico_startup bench at tt with the ICO and the sample-and-difference circuit extracted, drawn by `make plots` on the circuits of run K (commit bd767b2).
+ICO period after STEN rises, from the ico_startup bench at tt with the ICO and the sample-and-difference circuit extracted, drawn by `make plots` on the circuits of run N (commit 54f6267).
 
 Every plot is generated by `scripts/plots.py` from the run folders that `make plots` leaves.
 
 ## Layout
+
+![array layout](layout_array.png)
+
+serstep_array, 113 x 433 um (49,039 um2, run N). The 256 unit sources form a 16 by 16 matrix at a pitch of 5.0 by 9.5 um inside a ring of 68 dummies. Each unit is turned so that its 8 um length runs across the row, with its drain strip above and its source strip on a VDD rail that runs along the row. The gate poly runs unbroken along each row and is contacted once, at the left end, to VBP, so the dummies at the ends of the unit rows share it, while the dummy rows at the top and bottom are tied off to VDD. Sixteen metal2 tracks cross every row at a 0.5 um pitch, one for each group, and each unit's drain drops onto its group's track through a metal1 stub. Nineteen metal3 buses over the matrix collect each segment's tracks and run down and along the left side to the segment's slice. An n-tap strip between every two rows, joined to the ring, keeps every unit within one row pitch of a tap.
+
+Below the matrix each segment has a slice 12.5 um tall with its cascode, switch pair and driver in one row under a channel of its own nets, and its select input as a port at the right edge. VBC, IOP, ION, VDD and VSS run on metal4 lanes down through every slice, so IOP and ION have the same length from every segment to the bottom edge, where serstep_out will connect. The IOP lane runs left of the switches, clear of every gate, and the ION lane between them, over both gate tracks.
+
+The 15 thermometer groups and the binary group (b3 8 units, b2 4, b1 2, b0 1 and one spare unit whose drain is tied to VDD) form a Latin square, so every group has exactly one unit in every row and every column, and every group is symmetric about the centre (b0 and the spare mirror each other). Any gradient that is a sum of a function of x and a function of y then moves every thermometer segment alike, and the gain removal takes it out. The square was chosen by a search over squares of the form sigma(r) XOR tau(c), the split of the binary group and the thermometer switching order, scored in the linear model by the worst INL over the saddle, hot spots at each of the four corners, linear gradients along three directions and the bowl. Only the saddle and the hot spots tell Latin squares apart. The placement, row 15 at the top and column 0 at the left:
+
+```
+15     t7   t12   t14    t2    t0   t11    b2    t5   t13    t6   t10    t3    t8    t1    t4    t9
+14     t4    t9    t3   t10    t1    t8   t13    t6    b1    t5    t2   t14   t11    t0    t7   t12
+13     t6   t13   t11    t0    t2   t14    t9    t4   t12    t7    t1    t8    t3   t10    t5    b3
+12     t5    b3    t8    t1   t10    t3   t12    t7    t9    t4    t0   t11   t14    t2    t6   t13
+11     t1    t3    t9    t5    t4    b3   t11    t2    t8   t10    t6   t12   t13    t7    t0   t14
+10     t0   t14   t12    t6    t7   t13    t8   t10   t11    t2    t5    t9    b0    t4    t1    t3
+ 9     t8   t10    t5    t9    b3    t4    t0   t14    t1    t3   t12    t6    t7   t13   t11    t2
+ 8    t11    t2    t6   t12   t13    t7    t1    t3    t0   t14    t9    t5    t4    b2    t8   t10
+ 7    t10    t8    b2    t4    t5    t9   t14    t0    t3    t1    t7   t13   t12    t6    t2   t11
+ 6     t2   t11   t13    t7    t6   t12    t3    t1   t14    t0    t4    b3    t9    t5   t10    t8
+ 5     t3    t1    t4 spare    t9    t5    t2   t11   t10    t8   t13    t7    t6   t12   t14    t0
+ 4    t14    t0    t7   t13   t12    t6   t10    t8    t2   t11    b3    t4    t5    t9    t3    t1
+ 3    t13    t6    t2   t14   t11    t0    t4    t9    t7   t12    t3   t10    t1    t8    b3    t5
+ 2     b3    t5   t10    t3    t8    t1    t7   t12    t4    t9   t14    t2    t0   t11   t13    t6
+ 1    t12    t7    t0   t11   t14    t2    t5    b1    t6   t13    t8    t1   t10    t3    t9    t4
+ 0     t9    t4    t1    t8    t3   t10    t6   t13    t5    b2   t11    t0    t2   t14   t12    t7
+```
+
+The gradient bench shifts each unit's threshold by a gradient at its drawn position, each case moving the unit current by 1 % across the matrix, and sweeps all 256 codes at tt on a copy of the array schematic with every unit a device of its own. Row-by-row is the same matrix with segment k in row k and the binary group in row 15.
+
+| Case | Drawn placement | Row-by-row |
+|---|---|---|
+| saddle, x times y, corner to corner | 0.0037 LSB | 0.005 LSB in the linear model, not run |
+| hot spot at a corner, falling off as the square of (1 - d/D) | 0.0037 LSB | 0.158 LSB (linear model) |
+| linear across the rows | 0.0020 LSB | 0.337 LSB (simulated) |
+| linear at 45 degrees | 0.0024 LSB | 0.167 LSB (linear model) |
+| bowl, centre to corner | 0.0033 LSB | 0.137 LSB (linear model) |
+
+The figures come from run N. The simulated row-by-row case agrees with the linear model within 1 %, which checks the bench's scale of 1.30 mV of gate shift a percent. The DC rows simulate the merged extraction, one device a segment with capacitance only, whose DC solution is the schematic's whatever the placement, so they check the drawn array's wiring and devices, and the gradient row alone judges the placement.
+
+### Area
+
+| Block | Area | Source |
+|---|---|---|
+| serstep_array | 49,039 um2 | drawn, run N |
+| serstep_ref, serstep_out | not drawn | |
+| serstep_sd | 21,502 um2 | drawn, run N |
+| serstep_ico | 3,002 um2 | drawn, run N |
+| serstep_logic | 17,895 um2 of standard cells (44,102 um2 die) | stock OpenROAD flow, run N |
+
+The self-test (serstep_sd, serstep_ico and the logic's cells) takes 42,399 um2, 86 % of the drawn array. Ting, Chang and Huang ("A Design of Linearity Built-in Self-Test for Current-Steering DAC", section 3.5) report 2.4 % of the active area of their 10-bit DAC. The 8-bit array here is small, while the self-test keeps a 2.1 pF hold capacitor, a common-centroid memory and a sequencer with 20 result registers in standard cells, and the reference and output stage, which are not drawn yet, are not counted on the DAC side.
 
 ![sample-and-difference layout](layout_sd.png)
 
@@ -235,4 +288,4 @@ serstep_sd, 184 x 117 um. M1, M2 and M3 with their cascodes are two units each i
 
 serstep_ico, 3002 um2. The four stages are drawn alike at a 10 um pitch and every ring node has the same track length and risers, so the extracted ring adds 15.6 to 16.4 fF to each node.
 
-Both pictures are drawn by `scripts/layout_png.py` from the GDS that `make layout` builds, and `make plots` redraws them.
+The pictures are drawn by `scripts/layout_png.py` from the GDS that `make layout` builds, and `make plots` redraws them.
