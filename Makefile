@@ -20,10 +20,10 @@ build: logic layout
 test: build logic-synth
 	$(PYTHON) -m pytest -q tests
 
-# six signoff runs of one simulation each, beside the flow's two threads, so that no core is shared,
-# which inflates every run's CPU time
+# six signoff runs, of which each thermometer or gradient run holds two simulations; one simulation a
+# run took 4 minutes longer and no less CPU time
 SIGNOFF_JOBS ?= 6
-export SERSTEP_JOBS ?= 1
+export SERSTEP_JOBS ?= 2
 
 # signoff exits 0 on SIGNOFF OPEN too, so the verdict line is checked as well
 signoff: build

@@ -2,6 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from serstep.spice import number as spice_number  # noqa: E402
+
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
 ALLOWED = set(SIZES) | {"nf"}
 KIT_PREFIX = "sky130_fd_pr__"
@@ -11,25 +15,11 @@ class NetlistError(RuntimeError):
     pass
 
 
-# magic writes large areas and perimeters with a scale suffix (ps=3.45782k)
-SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def number(text, where):
-    lowered = text.lower()
-    scale = 1.0
-    for suffix, factor in SCALES.items():
-        if lowered.endswith(suffix):
-            lowered = lowered[:-len(suffix)]
-            scale = factor
-            break
     try:
-        value = float(lowered) * scale
+        return spice_number(text)
     except ValueError:
         raise NetlistError(f"{where}: '{text}' is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise NetlistError(f"{where}: '{text}' is not a finite number")
-    return value
 
 
 def fmt(value):

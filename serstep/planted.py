@@ -3,6 +3,8 @@
 import math
 import re
 
+from serstep.spice import number as spice_number
+
 SEGMENTS = 15
 UNITS = 16
 
@@ -12,7 +14,6 @@ _SOURCE_WIDTH = "w={4*n}"
 _SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
 _SIZES = ("w", "l", "ad", "as", "pd", "ps")
 # magic writes large areas and perimeters with a scale suffix (ps=3.45782k)
-_SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class PlantError(ValueError):
@@ -219,20 +220,10 @@ def _join_segments(body, merged):
 
 
 def _number(text, where):
-    lowered = text.lower()
-    scale = 1.0
-    for suffix, factor in _SCALES.items():
-        if lowered.endswith(suffix):
-            lowered = lowered[:-len(suffix)]
-            scale = factor
-            break
     try:
-        value = float(lowered) * scale
+        return spice_number(text)
     except ValueError:
         raise PlantError(f"'{text}' is not a number in {where!r}") from None
-    if not math.isfinite(value):
-        raise PlantError(f"'{text}' is not a finite number in {where!r}")
-    return value
 
 
 def _mos(tokens, line):

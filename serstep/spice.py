@@ -13,6 +13,25 @@ class SpiceError(RuntimeError):
     pass
 
 
+# magic writes large areas and perimeters with a scale suffix (ps=3.45782k)
+SCALES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """Value of a SPICE number with an optional scale suffix; ValueError if it is none or not finite."""
+    lowered = text.lower()
+    scale = 1.0
+    for suffix, factor in SCALES.items():
+        if lowered.endswith(suffix):
+            lowered = lowered[:-len(suffix)]
+            scale = factor
+            break
+    value = float(lowered) * scale
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ValueError(f"{text} is not finite")
+    return value
+
+
 def environment():
     try:
         return {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR")}

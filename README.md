@@ -31,7 +31,7 @@ Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clo
 |---|---|---|---|---|
 | DNL, after gain and offset removal | within 0.5 LSB | 0.147 LSB (ss, seed 9) | tt, ss, ff, 20 seeds each | extracted |
 | INL, after gain and offset removal | within 0.7 LSB | 0.197 LSB (ss, seed 7) | tt, ss, ff, 20 seeds each | extracted |
-| DNL of the drawn array alone, its own configuration | within 0.5 LSB | 0.0000 LSB at every corner (no mismatch) | tt, ss, ff | extracted |
+| DNL of the drawn array alone, its own configuration | within 0.5 LSB | 0.0138 LSB (ss), 0 to 0.0138, no mismatch | tt, ss, ff | extracted |
 | Full-scale error after trim | within 3 % | -0.47 to +0.50 % | tt, ss, ff at -40, 27, 85 C | extracted |
 | Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.49 to +0.59 % | tt, ss, ff at -40, 27, 85 C | extracted |
 | Full-scale error before trim (reported) | none | +0.43 (ss) to +0.68 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | extracted |
@@ -59,8 +59,8 @@ Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clo
 | Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0006 LSB (ff, exit), 0.0001 to 0.0006 | tt, ss, ff | extracted |
 | Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0098 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
 | Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
-| Sample-and-difference circuit alone, step error | at most 0.15 LSB | SD_STEP LSB | tt, ss, ff | extracted |
-| ICO alone, counts per LSB | 8 to 20 | ICO_ALONE | tt, ss, ff | extracted |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00054 LSB | tt, ss, ff | extracted |
+| ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
 | DRC and LVS of the drawn blocks | no error, match | no error, match | | extracted |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
 | Logic bench failures | 0 | 0 | Icarus | |
@@ -72,7 +72,7 @@ Two rows are missed, and both stand in `signoff/pending`, so serstep ends SIGNOF
 
 The planted faults were caught in run N: count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS, and in the array's configuration binary_segment_short (b3 netlisted with seven units, which the drawn array no longer matches) and unit_on_neighbour_track (one t0 unit's drain via on the t1 track, so t0 loses a unit to t1) by LVS. Before the array was drawn, binary_segment_short was caught by the unit_spread row, which simulated the schematic. The thermometer row reads at most 0.089 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, which was made on the schematic array and has not been rerun on the drawn one.
 
-Run N took 1612 s of wall time and 153.1 CPU-minutes (150.8 user, 2.3 system) on 8 cores with nothing else running, over the project's budget of 150 CPU-minutes. It ran six signoff jobs of which the thermometer and gradient benches held two simulations each, so up to nine ran on eight cores. CI_TIME_O The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run N took 1612 s of wall time and 153.1 CPU-minutes (150.8 user, 2.3 system) on 8 cores with nothing else running, inside the 30 minutes but over the project's budget of 150 CPU-minutes, so ci_cpu stands in `signoff/pending`. Run O, on commit 170196f, which differs from run N only in giving each signoff job one simulation and in the documents, took 1865 s and 160.6 CPU-minutes, so the CPU time is the work itself and not cores shared, and `make check` keeps run N's settings. Against run K (111.6 CPU-minutes) the extracted array made the whole-circuit transients 20 to 35 % slower in CI (the chain bench 12.6 in place of 9.4 minutes a corner), the gradient bench adds 5.5 CPU-minutes and the array's own configuration 2.5. On a 2-core machine 153 CPU-minutes need at least 77 minutes, inside CI's limit of 120. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
@@ -172,7 +172,7 @@ Every bench that counts ICO edges uses the transient settings of doc/simulation.
 | sd_alone | deck in signoff/serstep_sd.toml, the extracted block alone, input stepped from 15 units by 0.5 to 1.5 LSB | sd_step_error | 3 | 30 s |
 | ico_alone | deck in signoff/serstep_ico.toml, the extracted ICO alone, 4 uA and 5 uA through a cascode mirror | ico_counts_per_lsb | 3 | 50 s |
 
-The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer and gradient benches run `SERSTEP_JOBS` simulations at once (1 by default and under `make check`, which gives signoff six jobs), and the thermometer bench reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default). The gradient bench reads its placement table from the file named by `SERSTEP_PLACEMENT` (build/serstep_array_placement.csv by default). The model bench runs its three block runs one after another, or `SERSTEP_MODEL_JOBS` at once (`make model` sets 3).
+The reference current of the trim bench is set by `SERSTEP_IREF_UA` (10 by default). The thermometer and gradient benches run `SERSTEP_JOBS` simulations at once (1 by default, 2 under `make check`, which gives signoff six jobs), and the thermometer bench reads its planted segment errors from the file named by `SERSTEP_THERMO_PATTERN` (tests/cases/thermo_planted.txt by default). The gradient bench reads its placement table from the file named by `SERSTEP_PLACEMENT` (build/serstep_array_placement.csv by default). The model bench runs its three block runs one after another, or `SERSTEP_MODEL_JOBS` at once (`make model` sets 3).
 
 ## Repository
 
