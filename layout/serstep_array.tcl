@@ -7,7 +7,6 @@ drc off
 # all coordinates in magic internal units (5 nm)
 set pitchx 1000
 set pitchy 1900
-set ring_in 2100
 
 # latin square, row 0 at the bottom: every group has one unit in every row and every column and is
 # symmetric about the centre (b0 and the spare mirror each other); chosen by the saddle and corner
@@ -427,7 +426,8 @@ foreach net $segments {
 set lane_bottom [expr {$edge_bottom - 1200}]
 set taken {}
 dict for {net xs} $lanes4 {
-    foreach x [lsort -unique -integer $xs] {
+    set xs [lsort -unique -integer $xs]
+    foreach x $xs {
         foreach other $taken {
             if {abs($other - $x) < 200} { error "metal4 lane of $net at $x is too close to one at $other" }
         }
@@ -445,7 +445,6 @@ dict for {net xs} $lanes4 {
         }
         rect metal4 [expr {$x - 46}] $lane_bottom [expr {$x + 46}] [expr {$y1 + 46}]
     }
-    set xs [lsort -unique -integer $xs]
     if {[llength $xs] > 1} {
         set y [expr {$lane_bottom + 100 + 200 * [lsearch -exact $globals $net]}]
         rect metal3 [expr {[lindex $xs 0] - 50}] [expr {$y - 50}] [expr {[lindex $xs end] + 50}] [expr {$y + 50}]

@@ -34,6 +34,6 @@ build: merged
 # configuration names it too, so its extraction is emptied for this run
 EXTRACT_FLAGS_serstep_array := -D extraction=
 
-build/extracted/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py serstep/spice.py
+build/extracted/merged/%.spice: build/gds/%.gds cells/%.spice scripts/merge_fingers.py serstep/fingers.py serstep/spice.py
 	signoff extract $(EXTRACT_FLAGS_$*) signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@

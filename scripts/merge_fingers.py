@@ -4,26 +4,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from serstep.spice import number as spice_number  # noqa: E402
+from serstep.fingers import FingerError, group_key, merge, mos_line, number, parse_mos  # noqa: E402
 
-SIZES = ("w", "l", "ad", "as", "pd", "ps")
-ALLOWED = set(SIZES) | {"nf"}
 KIT_PREFIX = "sky130_fd_pr__"
 
 
 class NetlistError(RuntimeError):
     pass
-
-
-def number(text, where):
-    try:
-        return spice_number(text)
-    except ValueError:
-        raise NetlistError(f"{where}: '{text}' is not a number") from None
-
-
-def fmt(value):
-    return f"{value:.8g}"
 
 
 def is_mos(model):
@@ -46,69 +33,6 @@ def join_continuations(lines):
         else:
             joined.append((index, text))
     return joined
-
-
-def parse_mos(tokens, where):
-    if len(tokens) < 6:
-        raise NetlistError(f"{where}: a MOS line needs a name, four nodes and a model")
-    name, drain, gate, source, bulk, model = tokens[:6]
-    params = {}
-    for item in tokens[6:]:
-        key, equals, value = item.partition("=")
-        key = key.lower()
-        if not equals or not key or not value:
-            raise NetlistError(f"{where}: can't read '{item}'")
-        if key not in ALLOWED:
-            raise NetlistError(f"{where}: parameter '{key}' is not one this script merges")
-        params[key] = number(value, where)
-    missing = [key for key in SIZES if key not in params]
-    if missing:
-        raise NetlistError(f"{where}: MOS {name} has no {', '.join(missing)}")
-    fingers = params.get("nf", 1.0)
-    if fingers < 1 or fingers != int(fingers):
-        raise NetlistError(f"{where}: nf of {name} is not a whole number")
-    return {
-        "name": name,
-        "drain": drain,
-        "gate": gate,
-        "source": source,
-        "bulk": bulk,
-        "model": model,
-        "fingers": int(fingers),
-        **{key: params[key] for key in SIZES},
-    }
-
-
-def group_key(device):
-    width = round(device["w"] / device["fingers"], 6)
-    pair = frozenset((device["drain"], device["source"]))
-    return (device["model"], device["gate"], device["bulk"], round(device["l"], 6), width, pair)
-
-
-def merge(devices):
-    first = devices[0]
-    merged = dict(first)
-    for key in ("fingers", "w", "ad", "as", "pd", "ps"):
-        merged[key] = 0
-    for device in devices:
-        # areas follow the net, so a finger drawn the other way round gives its source side to the drain
-        flipped = device["drain"] != first["drain"]
-        merged["fingers"] += device["fingers"]
-        merged["w"] += device["w"]
-        merged["ad"] += device["as"] if flipped else device["ad"]
-        merged["as"] += device["ad"] if flipped else device["as"]
-        merged["pd"] += device["ps"] if flipped else device["pd"]
-        merged["ps"] += device["pd"] if flipped else device["ps"]
-    return merged
-
-
-def mos_line(device):
-    nodes = " ".join(device[key] for key in ("drain", "gate", "source", "bulk"))
-    sizes = f"w={fmt(device['w'])} l={fmt(device['l'])}"
-    if device["fingers"] > 1:
-        sizes += f" nf={device['fingers']}"
-    areas = " ".join(f"{key}={fmt(device[key])}" for key in ("ad", "as", "pd", "ps"))
-    return f"{device['name']} {nodes} {device['model']} {sizes} {areas}"
 
 
 def shorted(device):
@@ -185,7 +109,7 @@ def main():
         if not args.source.is_file():
             raise NetlistError(f"{args.source} does not exist")
         merged, counts = merge_netlist(args.source.read_text())
-    except NetlistError as error:
+    except (NetlistError, FingerError) as error:
         print(f"merge_fingers: {args.source}: {error}", file=sys.stderr)
         args.target.unlink(missing_ok=True)
         return 1

@@ -3,6 +3,7 @@
 import math
 import re
 
+from serstep import fingers
 from serstep.spice import number as spice_number
 
 SEGMENTS = 15
@@ -12,8 +13,6 @@ _LINE = re.compile(r"^t(\d+)\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 _SOURCE_WIDTH = "w={4*n}"
 _SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
-_SIZES = ("w", "l", "ad", "as", "pd", "ps")
-# magic writes large areas and perimeters with a scale suffix (ps=3.45782k)
 
 
 class PlantError(ValueError):
@@ -208,15 +207,25 @@ def _join_segments(body, merged):
         tokens = tokens[:1] + [token if "=" in token else renamed(token) for token in tokens[1:]]
         line = " ".join(tokens)
         if tokens[0][0] in "xX" and len(tokens) >= 6 and "fet" in tokens[5].lower():
-            device = _mos(tokens, line)
-            key = _parallel_key(device)
+            try:
+                device = fingers.parse_mos(tokens, line)
+            except fingers.FingerError as error:
+                raise PlantError(f"can't merge a MOS line: {error}") from None
+            key = fingers.group_key(device)
             if key not in groups:
                 groups[key] = []
                 output.append(key)
-            groups[key].append(device)
+            groups[key].append((line, device))
         else:
             output.append(line)
-    return [_mos_line(groups[item]) if isinstance(item, tuple) else item for item in output]
+    return [_merged_line(groups[item]) if isinstance(item, tuple) else item for item in output]
+
+
+def _merged_line(members):
+    # a device with nothing parallel to it keeps its own line
+    if len(members) == 1:
+        return members[0][0]
+    return fingers.mos_line(fingers.merge([device for _, device in members]))
 
 
 def _number(text, where):
@@ -224,49 +233,6 @@ def _number(text, where):
         return spice_number(text)
     except ValueError:
         raise PlantError(f"'{text}' is not a number in {where!r}") from None
-
-
-def _mos(tokens, line):
-    device = dict(zip(("name", "drain", "gate", "source", "bulk", "model"), tokens), line=line, nf=1)
-    for item in tokens[6:]:
-        key, equals, value = item.partition("=")
-        key = key.lower()
-        if not equals or key not in _SIZES + ("nf",):
-            raise PlantError(f"can't merge a MOS line with '{item}': {line!r}")
-        device[key] = _number(value, line)
-    missing = [key for key in _SIZES if key not in device]
-    if missing:
-        raise PlantError(f"MOS line without {', '.join(missing)}: {line!r}")
-    if device["nf"] < 1 or device["nf"] != int(device["nf"]):
-        raise PlantError(f"nf is not a whole number: {line!r}")
-    device["nf"] = int(device["nf"])
-    return device
-
-
-def _parallel_key(device):
-    width = round(device["w"] / device["nf"], 6)
-    ends = frozenset((device["drain"], device["source"]))
-    return (device["model"], device["gate"], device["bulk"], round(device["l"], 6), width, ends)
-
-
-def _mos_line(devices):
-    # as in scripts/merge_fingers.py, a turned finger gives its source side to the drain
-    first = devices[0]
-    if len(devices) == 1:
-        return first["line"]
-    sums = dict.fromkeys(("nf", "w", "ad", "as", "pd", "ps"), 0)
-    for device in devices:
-        turned = device["drain"] != first["drain"]
-        sums["nf"] += device["nf"]
-        sums["w"] += device["w"]
-        sums["ad"] += device["as"] if turned else device["ad"]
-        sums["as"] += device["ad"] if turned else device["as"]
-        sums["pd"] += device["ps"] if turned else device["pd"]
-        sums["ps"] += device["pd"] if turned else device["ps"]
-    nodes = " ".join(first[key] for key in ("drain", "gate", "source", "bulk"))
-    areas = " ".join(f"{key}={sums[key]:.8g}" for key in ("ad", "as", "pd", "ps"))
-    return (f"{first['name']} {nodes} {first['model']} w={sums['w']:.8g} l={first['l']:.8g} "
-            f"nf={sums['nf']} {areas}")
 
 
 def planted_core(core, array_name, suffix="planted"):
