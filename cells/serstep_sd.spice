@@ -34,7 +34,8 @@ xcboff vcasc stenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xiinoff iin stenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ iin would float up to vdd with s0 open and dump its charge into the array at test-mode entry
 
 * memory cell
-* m1, m2, m3 and their cascodes are two equal units each, for the common-centroid layout
+* m1, m2, m3 and their cascodes are two equal units each, for the common-centroid layout;
+* m2 and m3 are four times m1's area at the same w/l, since only their mismatch reaches the count
 xm1a m1d g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32  $ low vt in moderate inversion keeps iin below 0.70 v at ss, -40 c
 xm1b m1d g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 xm1ca iin vcasc m1d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
@@ -48,14 +49,14 @@ xc1d g1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * difference cell
 xs2 iin s2 dif vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2a m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32  $ w l of 90 um2 holds the m3 to m2 error of a -3 lsb step inside the ico's standing current
-xm2b m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm2a m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32  $ 360 um2 a device, w/l as m1's: halves the m3 to m2 error, which sets the count of a -3 lsb step
+xm2b m2d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
 xm2ca dif vcasc m2d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 xm2cb dif vcasc m2d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 
 * output mirror
-xm3a m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
-xm3b m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=3 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
+xm3a m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
+xm3b m3d dif vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=6 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
 xm3ca iico vcasc m3d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 xm3cb iico vcasc m3d vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=16.16 ps=32.32
 

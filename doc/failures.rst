@@ -381,4 +381,4 @@ Cause: the netlist changed, so every fixed seed draws other mismatch values, and
 
 Attempts: three study runs of sample 1 at ss, with the merged extraction of the sample-and-difference circuit edited, gave 8 counts with M2 and M3 at twice their area, 8 with M1, M2 and M3 at twice their area, and 10 (nominal 15) with M2 and M3 at four times their area. Raising the standing current would move the ICO off the four-unit bias that its own row is written for.
 
-Fix: not made. The row stands in signoff/pending with its figure, and the fix is a sample-and-difference circuit redrawn with larger mirror units.
+Fix: M2 and M3 are redrawn at four times their area with W/L unchanged, two units each of W = 30 um, L = 6 um (two 15 um fingers a unit, 360 um2 a device), so the mirror error falls by half and the difference node stays where it was. M1 is unchanged: its own error is stored and cancels. The wider columns keep the order A B C C B A, and the block's outline is unchanged. Run S gives the result (README).

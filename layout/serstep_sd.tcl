@@ -159,27 +159,30 @@ set p1 [expr {$channel + 400}]
 set p2 [expr {$p1 + 1700}]
 set p3 [expr {$p2 + 1700}]
 
-# common centroid: cascodes over their mirror devices, a b c c b a, dummies at both ends
+# common centroid: cascodes over their mirror devices, a b c c b a, dummies at both ends;
+# m2 and m3 units are 15 um fingers of 6 um, so their columns are wider and the cascode sits
+# at the same place from the column's centre as in an m1 column
 set units {dummy m1 m2 m3 m3 m2 m1 dummy}
 set drains {m1 iin m2 dif m3 iico}
 set suffix {m1 a m2 a m3 a}
-set column 1784
-for {set j 0} {$j < 8} {incr j} {
-    set unit [lindex $units $j]
-    set xm [expr {$j * $column}]
-    set xcasc [expr {$xm + 500}]
+set size {dummy {7.5 3 1784} m1 {7.5 3 1784} m2 {15 6 3284} m3 {15 6 3284}}
+set xm 0
+foreach unit $units {
+    lassign [dict get $size $unit] wf lf column
+    set xcasc [expr {$xm + ($column - 1784) / 2 + 500}]
     if {$unit eq "dummy"} {
-        mos dummym$j nfet_01v8_lvt 7.5 3 2 $xm $n2 0 {} 1 -560
-        mos dummyc$j nfet_01v8_lvt 7.5 0.5 2 $xcasc $n1 0 {} 1
-        continue
+        mos dummym$xm nfet_01v8_lvt $wf $lf 2 $xm $n2 0 {} 1 -560
+        mos dummyc$xm nfet_01v8_lvt 7.5 0.5 2 $xcasc $n1 0 {} 1
+    } else {
+        set part [dict get $suffix $unit]
+        dict set suffix $unit b
+        set gate [expr {$unit eq "m1" ? "g1" : "dif"}]
+        mos x$unit$part nfet_01v8_lvt $wf $lf 2 $xm $n2 0 [list ${unit}d $gate vss] 0 -560 {-160 160 0}
+        mos x${unit}c$part nfet_01v8_lvt 7.5 0.5 2 $xcasc $n1 0 [list [dict get $drains $unit] vcasc ${unit}d]
     }
-    set part [dict get $suffix $unit]
-    dict set suffix $unit b
-    set gate [expr {$unit eq "m1" ? "g1" : "dif"}]
-    mos x$unit$part nfet_01v8_lvt 7.5 3 2 $xm $n2 0 [list ${unit}d $gate vss] 0 -560 {-160 160 0}
-    mos x${unit}c$part nfet_01v8_lvt 7.5 0.5 2 $xcasc $n1 0 [list [dict get $drains $unit] vcasc ${unit}d]
+    set xm [expr {$xm + $column}]
 }
-set ccend [expr {8 * $column}]
+set ccend $xm
 rail vss -100 $ccend $n2 0
 
 # s1 and its dummy beside the memory gate, s2 at the far end, away from g1
@@ -254,7 +257,7 @@ foreach {name type w l nf terms lanes} {
     xsteninvp pfet_01v8 0.84 0.15 1 {stenb sten vdd} {-160 0 160}
     xib0s pfet_01v8 4 8 8 {ib0s vbp vdd} {-160 0 160}
     xib0c pfet_01v8_lvt 4 1 8 {ib0c vbc ib0s} {-160 0 160}
-    xib0w pfet_01v8_lvt 2 0.5 1 {iin be0b ib0c} {-160 0 160}
+    xib0w pfet_01v8_lvt 2 0.5 1 {iin be0b ib0c} {-160 -320 160}
     xcbs pfet_01v8 4 8 2 {cbs vbp vdd} {-320 480 640}
     xcbc pfet_01v8_lvt 4 1 2 {cbc vbc cbs} {-160 0 160}
     xcbw pfet_01v8_lvt 2 0.5 1 {vcasc stenb cbc} {-160 0 160}
