@@ -125,7 +125,7 @@ A review of the first transistor cut, which read the landed circuits and benches
      - M3 to M2 mismatch set the ICO's standing current with a sigma of 0.62 uA at ss, so a -3 LSB step could stop the ICO.
      - minor
      - M1, M2 and M3 are two units each of W = 15 um, L = 3 um, nine times the gate area, in a common centroid.
-     - sd_mismatch_counts row, smallest up-gate count of a -3 LSB step over 20 seeds at ss.
+     - sd_mismatch_counts row, smallest up-gate count of a -3 LSB step over 20 seeds at ss. With the drawn array in the netlist it read 7 counts (run N), so M2 and M3 were redrawn at four times that area with W/L unchanged: 11 to 17 counts in run S (extracted).
    * - L6
      - ISUB's cascode was in triode at ff, 85 C.
      - minor

@@ -381,4 +381,15 @@ Cause: the netlist changed, so every fixed seed draws other mismatch values, and
 
 Attempts: three study runs of sample 1 at ss, with the merged extraction of the sample-and-difference circuit edited, gave 8 counts with M2 and M3 at twice their area, 8 with M1, M2 and M3 at twice their area, and 10 (nominal 15) with M2 and M3 at four times their area. Raising the standing current would move the ICO off the four-unit bias that its own row is written for.
 
-Fix: M2 and M3 are redrawn at four times their area with W/L unchanged, two units each of W = 30 um, L = 6 um (two 15 um fingers a unit, 360 um2 a device), so the mirror error falls by half and the difference node stays where it was. M1 is unchanged: its own error is stored and cancels. The wider columns keep the order A B C C B A, and the block's outline is unchanged. Run S gives the result (README).
+Fix: M2 and M3 are redrawn at four times their area with W/L unchanged, two units each of W = 30 um, L = 6 um (two 15 um fingers a unit, 360 um2 a device), so the mirror error falls by half and the difference node stays where it was. M1 is unchanged: its own error is stored and cancels. The wider columns keep the order A B C C B A, and the block's outline is unchanged. Run S reads 11 to 17 counts over the 20 samples at ss (extracted), against at least 8.
+
+CI over its CPU budget
+----------------------
+
+Symptom: run S took 160.7 CPU-minutes against the budget of 150 (1667 s of wall time), where runs Q and R of the checks before the larger M2 and M3 had taken 141.
+
+Cause: the same checks spread from 141 to 161 CPU-minutes between runs on this machine, and the budget has had under 10 % of margin since the array was drawn. The larger M2 and M3 are not the cause: timed alone, one run at a time at ss, the DAC sweep took 46.5 s with either sample-and-difference circuit and the mismatch bench 35 and 33 s.
+
+Attempts: three study runs of the DAC sweep at ss. ngspice's DC sweep first takes up to ITL2 Newton steps from the previous code and solves the code afresh by gmin stepping only when they fail, and they fail at nearly every code: ITL2 of 100, 300 and 1000 took 38, 82 and 232 s against 39 s; 15 took 48 s, and 1 to 5 gmin steps took longer too. A transient stepping the code every 500 ns agreed with the sweep within 0.0003 LSB but took 59 s.
+
+Fix: not made. The budget stands in signoff/pending as ci_cpu with run S's figure.

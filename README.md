@@ -25,7 +25,7 @@ The self-test measures steps, not levels. A switched-current memory device (M1) 
 
 ## Results
 
-Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clone of commit 54f6267 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The three drawn blocks (the array, the sample-and-difference circuit and the ICO) are simulated from their extracted layouts (capacitance only) wherever they appear, the array and the sample-and-difference circuit with their parallel fingers merged, and the reference and the output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
+Every figure below comes from run S, `.ci/run` with an empty HOME in a clean clone of commit 1e3a135 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The three drawn blocks (the array, the sample-and-difference circuit and the ICO) are simulated from their extracted layouts (capacitance only) wherever they appear, the array and the sample-and-difference circuit with their parallel fingers merged, and the reference and the output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. `build/signoff/NAME/` holds each run's report after `make check`.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -37,29 +37,29 @@ Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clo
 | Full-scale error before trim (reported) | none | +0.43 (ss) to +0.68 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | extracted |
 | Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | extracted |
 | Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.17 (tt), 13.69 (ff) | tt, ss, ff | extracted |
-| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.089 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
-| ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 376 to 408 ns | tt, ss, ff | extracted |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 12, ss 12 and 13, ff 14 and 14 counts | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.083 (tt), 0.077 (ss), 0.063 (ff), worst of 15 | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 469 ns (tt), 364 to 469 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
-| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.118 LSB (seed 20), 0.032 to 0.118 | tt, 40 seeds | model |
-| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.211 LSB (seed 21), 0.060 to 0.211 | tt, 40 seeds | model |
-| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.118 LSB (seed 20) | tt, 40 seeds | model |
-| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.122 LSB and 0.183 LSB (seed 2) | tt, 40 seeds | model |
-| Model against transistors, counts per LSB | within 3 % | 0.023 % (tt), 0.241 % (ss), 0.145 % (ff) | tt, ss, ff | model and extracted |
-| Memory settling after S1 closes (project row) | at most 1000 ns | 75 ns (ff), 57 to 75 ns | tt, ss, ff | extracted |
-| Memory overshoot (project row) | at most 25 % | 0.0082 % | tt, ss, ff | extracted |
-| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00096 LSB (tt) | tt, ss, ff | extracted |
-| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | **7 counts (ss, seed 1), missed**, 7 to 19 | ss, 20 seeds | extracted |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 5), 0.039 to 0.133 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.224 LSB (seed 7), 0.052 to 0.224 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 5) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.158 LSB (seed 13) and 0.235 LSB (seed 30) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.006 % (tt), 0.258 % (ss), 0.228 % (ff) | tt, ss, ff | model and extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 79 ns (ff), 60 to 79 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00035 LSB (ss) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 11 counts (ss, seed 16), 11 to 17 | ss, 20 seeds | extracted |
 | Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | extracted |
 | Gradient INL of the drawn placement, worst of five cases (project row) | at most 0.05 LSB | 0.0037 LSB (saddle and hot spot) | tt | schematic copy with every unit a device |
 | Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 42.7 ns (ss), 27.9 to 42.7 ns | tt, ss, ff | extracted |
 | Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | **5.72 pV s (ff), missed**, 1.22 to 5.72 | tt, ss, ff | extracted |
 | Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.82 us (ss), 2.79 to 2.82 us | tt, ss, ff | extracted |
 | Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.30 us (ss), 1.16 to 1.30 us | tt, ss, ff | extracted |
-| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0006 LSB (ff, exit), 0.0001 to 0.0006 | tt, ss, ff | extracted |
-| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0098 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
+| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0005 LSB (ff), 0 to 0.0005 | tt, ss, ff | extracted |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0097 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
 | Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
-| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00054 LSB | tt, ss, ff | extracted |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00029 LSB | tt, ss, ff | extracted |
 | ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
 | DRC and LVS of the drawn blocks | no error, match | no error, match | | extracted |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
@@ -68,11 +68,11 @@ Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clo
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
 | Setup and hold slack, 5 % derate | at least 0 | setup 4.872 ns (ss_n40C_1v60), hold 0.127 ns (ff_n40C_1v95); at ss_100C_1v60 5.675 and 0.299 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
 
-Two rows are missed, and both stand in `signoff/pending`, so serstep ends SIGNOFF OPEN. The smallest up-gate count of a -3 LSB step reads 7 counts at one of its 20 seeds. With the drawn array in the netlist every fixed seed draws other mismatch values, and the row had held by about two counts (9 at worst with the schematic array). Study runs of that seed with larger mirror devices in the sample-and-difference circuit gave 8 to 10 counts, so the fix is a redrawn sample-and-difference circuit (doc/failures.rst). The carry glitch, a stretch row, rose from 2.3 pV s on the schematic to 15.5 pV s on the first drawn array, because the gate wires loaded the minimum drivers alike whatever the segment size. Drivers sized with each switch gate and its wire, whose gates cross low, bring it to 4.0 (tt), 3.9 (ss) and 5.7 pV s (ff). The array's own configuration and the drawn blocks' configurations end SIGNOFF PASS.
+One stretch row is missed, and it stands in `signoff/pending`; every other row is met, and serstep and the three drawn blocks' configurations end SIGNOFF PASS. The smallest up-gate count of a -3 LSB step had read 7 counts at one of its 20 seeds in run N: with the drawn array in the netlist every fixed seed drew other mismatch values, and the row had held by about two counts. M2 and M3 are now four times their former area with W/L unchanged, which halves their mismatch, and run S reads 11 to 17 counts (doc/failures.rst). The carry glitch, a stretch row, rose from 2.3 pV s on the schematic to 15.5 pV s on the first drawn array, because the gate wires loaded the minimum drivers alike whatever the segment size. Drivers sized with each switch gate and its wire, whose gates cross low, bring it to 4.0 (tt), 3.9 (ss) and 5.7 pV s (ff). 
 
-The planted faults were caught in run N: count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS, and in the array's configuration binary_segment_short (b3 netlisted with seven units, which the drawn array no longer matches) and unit_on_neighbour_track (one t0 unit's drain via on the t1 track, so t0 loses a unit to t1) by LVS. Before the array was drawn, binary_segment_short was caught by the unit_spread row, which simulated the schematic. The thermometer row reads at most 0.089 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, which was made on the schematic array and has not been rerun on the drawn one.
+The planted faults were caught in run S: count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS, and in the array's configuration binary_segment_short (b3 netlisted with seven units, which the drawn array no longer matches) and unit_on_neighbour_track (one t0 unit's drain via on the t1 track, so t0 loses a unit to t1) by LVS. Before the array was drawn, binary_segment_short was caught by the unit_spread row, which simulated the schematic. The thermometer row reads at most 0.089 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, which was made on the schematic array and has not been rerun on the drawn one.
 
-Run Q, on commit fbed394 with nothing else running on 8 cores, took 1479 s of wall time and 141.0 CPU-minutes (139.0 user, 2.0 system), within the project's budget of 150 CPU-minutes and 30 minutes. Runs N (54f6267) and P (bc70256) with the same checks took 153.1 and 154.1 CPU-minutes and 1612 and 1624 s, so the figure spreads by about 10 % between runs and sits near the budget. Run O, with one simulation to each signoff job, took 1865 s and 160.6 CPU-minutes, so `make check` keeps six jobs with two simulations for the thermometer and gradient benches. Against run K (111.6 CPU-minutes) the extracted array made the whole-circuit transients 20 to 35 % slower in CI (the chain bench 12.6 in place of 9.4 minutes a corner), the gradient bench adds 5.5 CPU-minutes and the array's own configuration 2.5. On a 2-core machine 154 CPU-minutes need at least 77 minutes, inside CI's limit of 120. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run S, on commit 1e3a135 with nothing else running on 8 cores, took 1667 s of wall time and 160.7 CPU-minutes (158.4 user, 2.3 system): inside 30 minutes, but over the project's budget of 150 CPU-minutes, so the budget stands in `signoff/pending` as ci_cpu. Runs Q (fbed394) and R (952bd99) of the checks before the larger M2 and M3 took 141.0 and 141.2 CPU-minutes, and runs N (54f6267) and P (bc70256) took 153.1 and 154.1, so the figure spreads by about 14 % between runs. Timed alone, one run at a time at ss, the DAC sweep took 46.5 s with either sample-and-difference circuit and the mismatch bench 35 and 33 s, so the change itself did not raise the cost. Run O, with one simulation to each signoff job, took 1865 s and 160.6 CPU-minutes, so `make check` keeps six jobs with two simulations for the thermometer and gradient benches. The largest costs are the chain bench (about 12 CPU-minutes a corner), the 61 DAC sweeps (about 45 s each) and the thermometer-step bench. On a 2-core machine 161 CPU-minutes need at least 81 minutes, inside CI's limit of 120. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
@@ -81,7 +81,7 @@ Run Q, on commit fbed394 with nothing else running on 8 cores, took 1479 s of wa
 | serstep_ref | cells/serstep_ref.spice | self-cascoded NMOS mirror on IREF with a base leg of 84.5 % and trim legs of 1 to 16 %, 40-unit PMOS master built as a copy of the array's source and cascode (VBP), replica cascode bias referred to VDD (VBC), power-down on EN |
 | serstep_array | cells/serstep_array.spice, layout/serstep_array.tcl | 15 + 4 segments, each a source of n fingers, a low-threshold cascode, a low-threshold differential switch pair and a driver sized with its switch; the 256 units drawn as a 16 by 16 Latin square with a ring of dummies, the segment circuits in slices below it |
 | serstep_out | cells/serstep_out.spice | 2 kOhm res_high_po loads, SL (IOP to OUTP) and S0 (IOP to IIN) with make-before-break from one TM pin |
-| serstep_sd | cells/serstep_sd.spice, layout/serstep_sd.tcl | M1 with cascode, C1 (cap_mim_m3_1, four plates, 2.1 pF) and S1; M2 with cascode through S2; output mirror M3; M1, M2 and M3 as two units each in a common centroid with dummies; bias sources IB0, IB1, IB2 and ISUB (no cascode) |
+| serstep_sd | cells/serstep_sd.spice, layout/serstep_sd.tcl | M1 with cascode, C1 (cap_mim_m3_1, four plates, 2.1 pF) and S1; M2 with cascode through S2; output mirror M3; M1, M2 and M3 as two units each in a common centroid with dummies, M2 and M3 at four times M1's gate area; bias sources IB0, IB1, IB2 and ISUB (no cascode) |
 | serstep_ico | cells/serstep_ico.spice, layout/serstep_ico.tcl | PMOS input diode, four-stage differential ring with symmetric loads and replica bias, differential-to-CMOS converter; the four stages drawn alike at a 10 um pitch |
 | serstep_core | cells/serstep_core.spice | analog top of the five blocks |
 | serstep_logic | rtl/serstep_logic.sv, rtl/serstep_counter.sv | thermometer decoder, self-test sequencer, 10-bit up/down counter in the CKO domain, 20 result registers and a status register |
@@ -90,11 +90,11 @@ serstep_array, serstep_sd and serstep_ico are drawn by Magic scripts with the ki
 
 | Block | Area | Source |
 |---|---|---|
-| serstep_array | 113 x 433 um, 49,039 um2 | drawn, signoff's area figure, run N |
+| serstep_array | 113 x 433 um, 49,039 um2 | drawn, signoff's area figure, run S |
 | serstep_ref, serstep_out | not drawn | |
-| serstep_sd | 184 x 117 um, 21,502 um2 | drawn, run N |
-| serstep_ico | 97 x 31 um, 3,002 um2 | drawn, run N |
-| serstep_logic | 17,895 um2 of cells on a 44,102 um2 die | flow bench, run N |
+| serstep_sd | 184 x 117 um, 21,502 um2 | drawn, run S |
+| serstep_ico | 97 x 31 um, 3,002 um2 | drawn, run S |
+| serstep_logic | 17,895 um2 of cells on a 44,102 um2 die | flow bench, run S |
 
 The self-test (serstep_sd, serstep_ico and the logic's cells) takes 42,399 um2, 86 % of the drawn array. Ting, Chang and Huang ("A Design of Linearity Built-in Self-Test for Current-Steering DAC", section 3.5) report 2.4 % of the active area of their 10-bit DAC. Here the 8-bit array is small while the self-test keeps a 2.1 pF hold capacitor, a common-centroid memory and a sequencer with 20 result registers in standard cells, and the reference and output stage, which are not drawn yet, are not counted on the DAC side.
 

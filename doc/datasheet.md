@@ -36,7 +36,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 
 ## Results
 
-Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clone of commit 54f6267 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The array, the sample-and-difference circuit (both with their parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference and output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst, made on the schematic array. The two missed rows stand in signoff/pending, and doc/failures.rst gives their analysis.
+Every figure below comes from run S, `.ci/run` with an empty HOME in a clean clone of commit 1e3a135 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The array, the sample-and-difference circuit (both with their parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference and output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst, made on the schematic array. The one missed row, the glitch stretch row, stands in signoff/pending, and doc/failures.rst gives its analysis.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -48,29 +48,29 @@ Every figure below comes from run N, `.ci/run` with an empty HOME in a clean clo
 | Full-scale error before trim (reported) | none | +0.43 (ss) to +0.68 % (ff) at 27 C, +0.59 % at tt | tt, ss, ff | extracted |
 | Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0030 LSB (ss) | tt, ss, ff, load and memory input | extracted |
 | Counts per LSB in a 4 us gate | 8 to 20 | 11.23 (ss), 12.17 (tt), 13.69 (ff) | tt, ss, ff | extracted |
-| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.089 (tt), 0.078 (ss), 0.077 (ff), worst of 15 | tt, ss, ff | extracted |
-| ICO start-up from STEN | at most 1000 ns | 408 ns (tt), 376 to 408 ns | tt, ss, ff | extracted |
-| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 12, ss 12 and 13, ff 14 and 14 counts | tt, ss, ff | extracted |
+| Thermometer step error against DC steps, planted array | at most 0.15 LSB | 0.083 (tt), 0.077 (ss), 0.063 (ff), worst of 15 | tt, ss, ff | extracted |
+| ICO start-up from STEN | at most 1000 ns | 469 ns (tt), 364 to 469 ns | tt, ss, ff | extracted |
+| Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
-| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.118 LSB (seed 20), 0.032 to 0.118 | tt, 40 seeds | model |
-| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.211 LSB (seed 21), 0.060 to 0.211 | tt, 40 seeds | model |
-| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.118 LSB (seed 20) | tt, 40 seeds | model |
-| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.122 LSB and 0.183 LSB (seed 2) | tt, 40 seeds | model |
-| Model against transistors, counts per LSB | within 3 % | 0.023 % (tt), 0.241 % (ss), 0.145 % (ff) | tt, ss, ff | model and extracted |
-| Memory settling after S1 closes (project row) | at most 1000 ns | 75 ns (ff), 57 to 75 ns | tt, ss, ff | extracted |
-| Memory overshoot (project row) | at most 25 % | 0.0082 % | tt, ss, ff | extracted |
-| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00096 LSB (tt) | tt, ss, ff | extracted |
-| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | **7 counts (ss, seed 1), missed**, 7 to 19 | ss, 20 seeds | extracted |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 5), 0.039 to 0.133 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.224 LSB (seed 7), 0.052 to 0.224 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 5) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.158 LSB (seed 13) and 0.235 LSB (seed 30) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.006 % (tt), 0.258 % (ss), 0.228 % (ff) | tt, ss, ff | model and extracted |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 79 ns (ff), 60 to 79 ns | tt, ss, ff | extracted |
+| Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00035 LSB (ss) | tt, ss, ff | extracted |
+| Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 11 counts (ss, seed 16), 11 to 17 | ss, 20 seeds | extracted |
 | Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | extracted |
 | Gradient INL of the drawn placement, worst of five cases (project row) | at most 0.05 LSB | 0.0037 LSB (saddle and hot spot) | tt | schematic copy with every unit a device |
 | Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 42.7 ns (ss), 27.9 to 42.7 ns | tt, ss, ff | extracted |
 | Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | **5.72 pV s (ff), missed**, 1.22 to 5.72 | tt, ss, ff | extracted |
 | Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.82 us (ss), 2.79 to 2.82 us | tt, ss, ff | extracted |
 | Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.30 us (ss), 1.16 to 1.30 us | tt, ss, ff | extracted |
-| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0006 LSB (ff, exit), 0.0001 to 0.0006 | tt, ss, ff | extracted |
-| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0098 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
+| Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0005 LSB (ff), 0 to 0.0005 | tt, ss, ff | extracted |
+| Noise of one self-test measurement, estimate from .noise (project stretch row) | at most 0.02 LSB rms | 0.0101 (tt), 0.0097 (ss), 0.0107 (ff) | tt, ss, ff | extracted, estimate |
 | Noise with the counter's quantisation, estimate from .noise (reported) | none | 0.035 (tt), 0.037 (ss), 0.032 (ff) LSB rms | tt, ss, ff | extracted, estimate |
-| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00054 LSB | tt, ss, ff | extracted |
+| Sample-and-difference circuit alone, step error | at most 0.15 LSB | 0.00029 LSB | tt, ss, ff | extracted |
 | ICO alone, counts per LSB | 8 to 20 | 11.18 (ss) to 13.70 (ff) | tt, ss, ff | extracted |
 | DRC and LVS of the drawn blocks | no error, match | no error, match | | extracted |
 | Self-test blocks powered down (stretch) | at most 2 uA | 0.315 uA | ff | extracted |
@@ -99,7 +99,7 @@ The full-scale voltage is not trimmed. The trim sets the full-scale current, and
 | ss | 0.563 V | +10.4 % |
 | ff | 0.456 V | -10.6 % |
 
-The figures come from run N, `.ci/run` with an empty HOME on a clean clone of commit 54f6267 with nothing else running, with the array, the sample-and-difference circuit and the ICO extracted and the reference and output stage from their schematics. The code-step bench drives the code pins through the kit's sky130_fd_sc_hd__buf_2 on VCCD, and the wake and exit benches drive every control from a source through 1 kOhm with 0.2 ns edges. Most of the glitch is now in the falling carry (128 to 127), where OUTP undershoots the new level by about 1 LSB and recovers with the output's own time constant (2 kOhm and the 2 pF). Each segment's driver is two inverters in series, sized with its switch gate and that gate's wire, with a pull-down eight times the pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. On the first drawn array, with the minimum drivers of the schematic, the glitch read 15.5 pV s at ss. In the wake bench's waveforms a trim change first dips full scale by 34 to 43 LSB for about 0.2 us, because the leg that turns off stops at once while the gates of the legs that turn on still charge from IREF. Wake-up reads about 0.25 us longer than on the schematic. The 33 dummies on the unit rows' gate poly add about 9 pF to the 70 pF of unit gates on VBP.
+The figures come from run S, `.ci/run` with an empty HOME on a clean clone of commit 1e3a135 with nothing else running (the same values as run N on commit 54f6267), with the array, the sample-and-difference circuit and the ICO extracted and the reference and output stage from their schematics. The code-step bench drives the code pins through the kit's sky130_fd_sc_hd__buf_2 on VCCD, and the wake and exit benches drive every control from a source through 1 kOhm with 0.2 ns edges. Most of the glitch is now in the falling carry (128 to 127), where OUTP undershoots the new level by about 1 LSB and recovers with the output's own time constant (2 kOhm and the 2 pF). Each segment's driver is two inverters in series, sized with its switch gate and that gate's wire, with a pull-down eight times the pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. On the first drawn array, with the minimum drivers of the schematic, the glitch read 15.5 pV s at ss. In the wake bench's waveforms a trim change first dips full scale by 34 to 43 LSB for about 0.2 us, because the leg that turns off stops at once while the gates of the legs that turn on still charge from IREF. Wake-up reads about 0.25 us longer than on the schematic. The 33 dummies on the unit rows' gate poly add about 9 pF to the 70 pF of unit gates on VBP.
 
 ### Self-test entry and exit
 
@@ -231,7 +231,7 @@ Every plot is generated by `scripts/plots.py` from the run folders that `make pl
 
 ![array layout](layout_array.png)
 
-serstep_array, 113 x 433 um (49,039 um2, run N). The 256 unit sources form a 16 by 16 matrix at a pitch of 5.0 by 9.5 um inside a ring of 68 dummies. Each unit is turned so that its 8 um length runs across the row, with its drain strip above and its source strip on a VDD rail that runs along the row. The gate poly runs unbroken along each row and is contacted once, at the left end, to VBP, so the dummies at the ends of the unit rows share it, while the dummy rows at the top and bottom are tied off to VDD. Sixteen metal2 tracks cross every row at a 0.5 um pitch, one for each group, and each unit's drain drops onto its group's track through a metal1 stub. Nineteen metal3 buses over the matrix collect each segment's tracks and run down and along the left side to the segment's slice. An n-tap strip between every two rows, joined to the ring, keeps every unit within one row pitch of a tap.
+serstep_array, 113 x 433 um (49,039 um2, run S). The 256 unit sources form a 16 by 16 matrix at a pitch of 5.0 by 9.5 um inside a ring of 68 dummies. Each unit is turned so that its 8 um length runs across the row, with its drain strip above and its source strip on a VDD rail that runs along the row. The gate poly runs unbroken along each row and is contacted once, at the left end, to VBP, so the dummies at the ends of the unit rows share it, while the dummy rows at the top and bottom are tied off to VDD. Sixteen metal2 tracks cross every row at a 0.5 um pitch, one for each group, and each unit's drain drops onto its group's track through a metal1 stub. Nineteen metal3 buses over the matrix collect each segment's tracks and run down and along the left side to the segment's slice. An n-tap strip between every two rows, joined to the ring, keeps every unit within one row pitch of a tap.
 
 Below the matrix each segment has a slice 12.5 um tall with its cascode, switch pair and driver in one row under a channel of its own nets, and its select input as a port at the right edge. VBC, IOP, ION, VDD and VSS run on metal4 lanes down through every slice, so IOP and ION have the same length from every segment to the bottom edge, where serstep_out will connect. The IOP lane runs left of the switches, clear of every gate, and the ION lane between them, over both gate tracks.
 
@@ -272,17 +272,17 @@ The figures come from run N. The simulated row-by-row case agrees with the linea
 
 | Block | Area | Source |
 |---|---|---|
-| serstep_array | 49,039 um2 | drawn, run N |
+| serstep_array | 49,039 um2 | drawn, run S |
 | serstep_ref, serstep_out | not drawn | |
-| serstep_sd | 21,502 um2 | drawn, run N |
-| serstep_ico | 3,002 um2 | drawn, run N |
-| serstep_logic | 17,895 um2 of standard cells (44,102 um2 die) | stock OpenROAD flow, run N |
+| serstep_sd | 21,502 um2 | drawn, run S |
+| serstep_ico | 3,002 um2 | drawn, run S |
+| serstep_logic | 17,895 um2 of standard cells (44,102 um2 die) | stock OpenROAD flow, run S |
 
 The self-test (serstep_sd, serstep_ico and the logic's cells) takes 42,399 um2, 86 % of the drawn array. Ting, Chang and Huang ("A Design of Linearity Built-in Self-Test for Current-Steering DAC", section 3.5) report 2.4 % of the active area of their 10-bit DAC. The 8-bit array here is small, while the self-test keeps a 2.1 pF hold capacitor, a common-centroid memory and a sequencer with 20 result registers in standard cells, and the reference and output stage, which are not drawn yet, are not counted on the DAC side.
 
 ![sample-and-difference layout](layout_sd.png)
 
-serstep_sd, 184 x 117 um. M1, M2 and M3 with their cascodes are two units each in the order A B C C B A with a shorted dummy at each end, S1 and its dummy sit beside the memory units, and C1 is four MIM plates. The hold node g1 runs on the bottom track with only VSS beside it.
+serstep_sd, 184 x 117 um. M1, M2 and M3 with their cascodes are two units each in the order A B C C B A with a shorted dummy at each end; M1's units are two 7.5 um fingers of 3 um, and M2's and M3's two 15 um fingers of 6 um (four times the area, same W/L), in wider columns with their cascodes at the same place from the column's centre, S1 and its dummy sit beside the memory units, and C1 is four MIM plates. The hold node g1 runs on the bottom track with only VSS beside it.
 
 ![ICO layout](layout_ico.png)
 
