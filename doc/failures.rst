@@ -390,6 +390,6 @@ Symptom: run S took 160.7 CPU-minutes against the budget of 150 (1667 s of wall 
 
 Cause: the same checks spread from 141 to 161 CPU-minutes between runs on this machine, and the budget has had under 10 % of margin since the array was drawn. The larger M2 and M3 are not the cause: timed alone, one run at a time at ss, the DAC sweep took 46.5 s with either sample-and-difference circuit and the mismatch bench 35 and 33 s.
 
-Attempts: three study runs of the DAC sweep at ss. ngspice's DC sweep first takes up to ITL2 Newton steps from the previous code and solves the code afresh by gmin stepping only when they fail, and they fail at nearly every code: ITL2 of 100, 300 and 1000 took 38, 82 and 232 s against 39 s; 15 took 48 s, and 1 to 5 gmin steps took longer too. A transient stepping the code every 500 ns agreed with the sweep within 0.0003 LSB but took 59 s.
+Attempts: three study runs of the DAC sweep at ss. ngspice's DC sweep first takes up to ITL2 Newton steps from the previous code and solves the code afresh by gmin stepping only when they fail, and they fail at most codes. Against 39 s at the default ITL2 of 50, ITL2 of 100 took 38 s, 300 took 82 s, 1000 took 232 s and 15 took 48 s, and ITL2 of 2 and 5 had not ended after 10 minutes; 1, 3 and 5 gmin steps took 42, 229 and 238 s. A transient stepping the code every 500 ns agreed with the sweep within 0.0003 LSB but took 59 s.
 
 Fix: not made. The budget stands in signoff/pending as ci_cpu with run S's figure.
