@@ -392,4 +392,4 @@ Cause: the same checks spread from 141 to 161 CPU-minutes between runs on this m
 
 Attempts: three study runs of the DAC sweep at ss. ngspice's DC sweep first takes up to ITL2 Newton steps from the previous code and solves the code afresh by gmin stepping only when they fail, and they fail at most codes. Against 39 s at the default ITL2 of 50, ITL2 of 100 took 38 s, 300 took 82 s, 1000 took 232 s and 15 took 48 s, and ITL2 of 2 and 5 had not ended after 10 minutes; 1, 3 and 5 gmin steps took 42, 229 and 238 s. A transient stepping the code every 500 ns agreed with the sweep within 0.0003 LSB but took 59 s.
 
-Fix: not made. The budget stands in signoff/pending as ci_cpu with run S's figure.
+Fix: none in the circuits or benches. Run T, the next run of the same checks (3e8444f), took 149.4 CPU-minutes, within the budget by 0.6, so the budget is met with almost no margin; a faster DAC sweep is the saving still to find.

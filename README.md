@@ -72,7 +72,7 @@ One stretch row is missed, and it stands in `signoff/pending`; every other row i
 
 The planted faults were caught in run S: count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS, and in the array's configuration binary_segment_short (b3 netlisted with seven units, which the drawn array no longer matches) and unit_on_neighbour_track (one t0 unit's drain via on the t1 track, so t0 loses a unit to t1) by LVS. Before the array was drawn, binary_segment_short was caught by the unit_spread row, which simulated the schematic. The thermometer row reads at most 0.089 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, which was made on the schematic array and has not been rerun on the drawn one.
 
-Run S, on commit 1e3a135 with nothing else running on 8 cores, took 1667 s of wall time and 160.7 CPU-minutes (158.4 user, 2.3 system): inside 30 minutes, but over the project's budget of 150 CPU-minutes, so the budget stands in `signoff/pending` as ci_cpu. Runs Q (fbed394) and R (952bd99) of the checks before the larger M2 and M3 took 141.0 and 141.2 CPU-minutes, and runs N (54f6267) and P (bc70256) took 153.1 and 154.1, so the figure spreads by about 14 % between runs. Timed alone, one run at a time at ss, the DAC sweep took 46.5 s with either sample-and-difference circuit and the mismatch bench 35 and 33 s, so the change itself did not raise the cost. Run O, with one simulation to each signoff job, took 1865 s and 160.6 CPU-minutes, so `make check` keeps six jobs with two simulations for the thermometer and gradient benches. The largest costs are the chain bench (about 12 CPU-minutes a corner), the 61 DAC sweeps (about 45 s each) and the thermometer-step bench. On a 2-core machine 161 CPU-minutes need at least 81 minutes, inside CI's limit of 120. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run T, the last run, on commit 3e8444f with nothing else running on 8 cores, took 1565 s of wall time and 149.4 CPU-minutes (147.1 user, 2.3 system), within the project's budget of 150 CPU-minutes and 30 minutes, with values identical to run S. Run S, on commit 1e3a135, took 1667 s and 160.7 CPU-minutes (158.4 user, 2.3 system), over the budget, so the budget is met with almost no margin. Runs Q (fbed394) and R (952bd99) of the checks before the larger M2 and M3 took 141.0 and 141.2 CPU-minutes, and runs N (54f6267) and P (bc70256) took 153.1 and 154.1, so the figure spreads by about 14 % between runs. Timed alone, one run at a time at ss, the DAC sweep took 46.5 s with either sample-and-difference circuit and the mismatch bench 35 and 33 s, so the change itself did not raise the cost. Run O, with one simulation to each signoff job, took 1865 s and 160.6 CPU-minutes, so `make check` keeps six jobs with two simulations for the thermometer and gradient benches. The largest costs are the chain bench (about 12 CPU-minutes a corner), the 61 DAC sweeps (about 45 s each) and the thermometer-step bench. On a 2-core machine 161 CPU-minutes, the largest figure so far, need at least 81 minutes, inside CI's limit of 120. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ## Blocks
 
