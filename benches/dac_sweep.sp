@@ -1,4 +1,4 @@
-Serstep DAC transfer curve, 256 codes into the load
+Serstep DAC transfer curve into the load, from the codes at the segment boundaries
 .include $ROOT/cells/serstep_ref.spice
 .include $ROOT/cells/serstep_array.spice
 .include $ROOT/cells/serstep_out.spice
@@ -76,17 +76,23 @@ rb3 b3src b3 100
 
 .control
 set num_threads=1
-save v(outp) i(vmeasp)
-* under the kit's hspice compatibility ngspice solves every sweep point from its initial guess,
+* under the kit's hspice compatibility ngspice solves every point from its initial guess,
 * where the direct newton attempt always fails, so go straight to gmin stepping
 * the tighter reltol keeps a point from stopping early on vbp, whose large gate load makes the
 * newton steps small long before the error is, which read up to 0.7 lsb off at ss
 option noopiter klu reltol=1e-4
-dc vcode 0 255 1
-let iout = i(vmeasp)
+
+* code 0, the binary weights, the thermometer steps and full scale; serstep.superposition
+* rebuilds the other codes from these
+set appendwrite
 set wr_singlescale
-set wr_vecnames
-wrdata dac_sweep.dat v(outp) iout
+foreach code 0 1 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255
+  alter vcode dc = $code
+  op
+  let code = $code
+  let iout = i(vmeasp)
+  wrdata dac_points.dat code v(outp) iout
+end
 quit
 .endc
 .end

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from serstep import gradient, linearity  # noqa: E402
+from serstep import gradient, linearity, superposition  # noqa: E402
 from serstep.gradient import PlacementError  # noqa: E402
 from serstep.planted import PlantError  # noqa: E402
 from serstep.spice import SpiceError, environment, figures_in, need, run_deck  # noqa: E402
@@ -50,12 +50,16 @@ def gate_scale(includes, circuit, options, directory):
 def sweeps(includes, circuit, options, directory, number, runs):
     names = [name for name, _ in runs]
     for name in names:
-        (directory / f"{name}.dat").unlink(missing_ok=True)
-    text = gradient.deck(f"Serstep gradient bench, 256-code sweeps {', '.join(names)}",
+        (directory / f"{name}_points.dat").unlink(missing_ok=True)
+    text = gradient.deck(f"Serstep gradient bench, transfer curves {', '.join(names)}",
                          includes, circuit, options, gradient.sweep_analysis(runs))
     checked_run(f"gradient_sweep_{number}", text, directory)
-    return {name: gradient.inl_magnitude(linearity.read_curve(directory / f"{name}.dat", column=1))
-            for name in names}
+    inl = {}
+    for name in names:
+        points = superposition.read_points(directory / f"{name}_points.dat", 4, 15)
+        voltages, _, _ = superposition.rebuild(points, 4, 15)
+        inl[name] = gradient.inl_magnitude(voltages)
+    return inl
 
 
 def main():
@@ -117,6 +121,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, PlacementError, PlantError, SpiceError, BenchError, linearity.CurveError) as error:
+    except (OSError, PlacementError, PlantError, SpiceError, BenchError, linearity.CurveError,
+            superposition.PointError) as error:
         print(f"gradient: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@
 import math
 import re
 
-from serstep import linearity
+from serstep import linearity, superposition
 from serstep.planted import PlantError, subcircuit
 
 SIZE = 16
@@ -269,11 +269,14 @@ def scale_analysis(step_mv):
 
 
 def sweep_analysis(runs):
-    """One 256-code sweep for each (name, unit name to shift in mV), written to name.dat."""
-    lines = ["save v(outp) i(vmeasp)", "set wr_singlescale", "set wr_vecnames"]
+    """For each (name, unit name to shift in mV), the codes that serstep.superposition rebuilds
+    the curve from, written to name_points.dat."""
+    codes = " ".join(str(code) for code in superposition.solved_codes(4, 15))
+    lines = ["save v(outp) i(vmeasp)", "set appendwrite", "set wr_singlescale"]
     for name, shifts in runs:
         lines.append(f"* {name}")
         for unit, shift in sorted(shifts.items()):
             lines.append(f"alter {unit_source(unit)} dc = {shift / 1000:.6e}")
-        lines += ["dc vcode 0 255 1", "let iout = i(vmeasp)", f"wrdata {name}.dat v(outp) iout"]
+        lines += [f"foreach code {codes}", "  alter vcode dc = $code", "  op", "  let code = $code",
+                  "  let iout = i(vmeasp)", f"  wrdata {name}_points.dat code v(outp) iout", "end"]
     return lines

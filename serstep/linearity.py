@@ -9,11 +9,11 @@ class CurveError(ValueError):
     pass
 
 
-def read_curve(path, column=1):
+def read_curve(path, column=1, codes=CODES):
     """Levels from a whitespace table whose first column is the code.
 
-    A header line of names is allowed before the data. Every code from 0 to 255
-    must appear once, in order, with a finite value.
+    A header line of names is allowed before the data. Every code from 0 to
+    codes - 1 must appear once, in order, with a finite value.
     """
     levels = []
     with open(path) as handle:
@@ -34,13 +34,13 @@ def read_curve(path, column=1):
         if code != len(levels):
             raise CurveError(f"{path}:{number}: code {code:g} where {len(levels)} was expected")
         levels.append(values[column])
-    return check_levels(levels)
+    return check_levels(levels, codes)
 
 
-def check_levels(levels):
+def check_levels(levels, codes=CODES):
     levels = [float(value) for value in levels]
-    if len(levels) != CODES:
-        raise CurveError(f"{len(levels)} levels, expected {CODES}")
+    if len(levels) != codes:
+        raise CurveError(f"{len(levels)} levels, expected {codes}")
     if not all(math.isfinite(value) for value in levels):
         raise CurveError("a level is not finite")
     if not levels[-1] > levels[0]:
@@ -48,12 +48,12 @@ def check_levels(levels):
     return levels
 
 
-def dnl_inl(levels):
-    """DNL (codes 1 to 255) and INL (codes 0 to 255) in mean-step LSB."""
-    levels = check_levels(levels)
-    lsb = (levels[-1] - levels[0]) / (CODES - 1)
-    dnl = [(levels[k] - levels[k - 1]) / lsb - 1 for k in range(1, CODES)]
-    inl = [(levels[k] - levels[0]) / lsb - k for k in range(CODES)]
+def dnl_inl(levels, codes=CODES):
+    """DNL (codes 1 to codes - 1) and INL (codes 0 to codes - 1) in mean-step LSB."""
+    levels = check_levels(levels, codes)
+    lsb = (levels[-1] - levels[0]) / (codes - 1)
+    dnl = [(levels[k] - levels[k - 1]) / lsb - 1 for k in range(1, codes)]
+    inl = [(levels[k] - levels[0]) / lsb - k for k in range(codes)]
     return dnl, inl
 
 
@@ -66,24 +66,28 @@ def peak(values):
     return worst
 
 
-def segment_currents(levels):
+def segment_currents(levels, binary_bits=4):
     """Per-unit current of each segment from the swept curve.
 
     Binary bit j is level[2**j] - level[0]; thermometer segment k is
-    level[16 (k + 1)] - level[16 k]. Returns (name, units, current) tuples.
+    level[s (k + 1)] - level[s k] with s = 2**binary_bits. Returns (name, units,
+    current) tuples.
     """
-    levels = check_levels(levels)
+    step = 1 << binary_bits
+    if len(levels) % step:
+        raise CurveError(f"{len(levels)} levels are no whole number of thermometer steps of {step}")
+    levels = check_levels(levels, len(levels))
     segments = []
-    for bit in range(4):
+    for bit in range(binary_bits):
         segments.append((f"b{bit}", 2 ** bit, levels[2 ** bit] - levels[0]))
-    for k in range(15):
-        segments.append((f"t{k}", 16, levels[16 * (k + 1)] - levels[16 * k]))
+    for k in range(len(levels) // step - 1):
+        segments.append((f"t{k}", step, levels[step * (k + 1)] - levels[step * k]))
     return segments
 
 
-def unit_spread_pct(levels):
+def unit_spread_pct(levels, binary_bits=4):
     """Largest deviation of a segment's per-unit current from the mean unit, in percent."""
-    levels = check_levels(levels)
-    unit = (levels[-1] - levels[0]) / (CODES - 1)
-    deviations = [100.0 * (current / units / unit - 1) for _, units, current in segment_currents(levels)]
+    segments = segment_currents(levels, binary_bits)
+    unit = (levels[-1] - levels[0]) / (len(levels) - 1)
+    deviations = [100.0 * (current / units / unit - 1) for _, units, current in segments]
     return peak(deviations)

@@ -182,4 +182,5 @@ def test_sweep_analysis_gives_every_unit_in_volts():
     assert len(alters) == 255
     corner = gradient.units_of(gradient.read_placement(TABLE))["t9"].index((0, 0))
     assert f"alter v.xarray.vgate_t9_{corner} dc = 1.000000e-03" in alters
-    assert lines[-3:] == ["dc vcode 0 255 1", "let iout = i(vmeasp)", "wrdata drawn_saddle.dat v(outp) iout"]
+    assert lines[-7] == "foreach code 0 1 2 4 8 " + " ".join(str(16 * k) for k in range(1, 16)) + " 255"
+    assert lines[-2:] == ["  wrdata drawn_saddle_points.dat code v(outp) iout", "end"]

@@ -97,3 +97,18 @@ def test_flat_or_inverted_curve_fails():
     levels[10] = math.inf
     with pytest.raises(linearity.CurveError):
         linearity.dnl_inl(levels)
+
+
+def test_ten_bit_curve_and_spread():
+    levels = [0.0]
+    for code in range(1, 1024):
+        levels.append(levels[-1] + (1.3 if code == 512 else 1.0))
+    dnl, inl = linearity.dnl_inl(levels, 1024)
+    unit = 1 + 0.3 / 1023
+    assert dnl[511] == pytest.approx(1.3 / unit - 1, abs=1e-9)
+    with pytest.raises(linearity.CurveError):
+        linearity.dnl_inl(levels)
+    # segment t15 of 32 units carries 0.3 more
+    assert linearity.unit_spread_pct(levels, 5) == pytest.approx(100 * ((32.3 / 32) / unit - 1), abs=1e-9)
+    with pytest.raises(linearity.CurveError):
+        linearity.unit_spread_pct(levels[:1000], 5)
