@@ -121,6 +121,8 @@ On the second run (t3 to t6, eight segments merged) at tt, simulated for 13.5 us
 DC sweep
 --------
 
+The DAC sweep deck solves only 21 operating points: code 0, each binary weight alone, every multiple of 16 and full scale. ``serstep.superposition`` then rebuilds every code's array current as the thermometer level below it plus the steps of its binary bits, each measured alone from code 0, and reads the output voltage off the load's own current and voltage at the solved codes (a quadratic through the three nearest), which keeps the resistor's voltage coefficient. This stands for a sweep because the array's output resistance moves a segment's current by only picoamperes over the output range (the compliance row reads 0.003 LSB of loss at full scale). The post script prints the solved full-scale current's departure from the superposed one and refuses a run where it exceeds 0.05 LSB. ``make sweep-check`` runs the sweep of every code (benches/studies/dac_sweep_full.sp) beside the operating-point deck at tt, ss and ff for mismatch samples 1 and 2 and compares DNL and INL code by code. On commit cff6de6, with the drawn array's merged extraction, the largest differences were 0.0005 and 0.0007 LSB at tt, 0.0006 and 0.0012 LSB at ss and 0.0006 and 0.0007 LSB at ff. A nominal run at ss took 13.5 CPU-s against 55 CPU-s for the sweep of every code (single ``signoff sim`` runs while other simulations shared the machine), and about 7 s of either is the loading of the kit's models. The gradient bench rebuilds its six curves the same way, and took 46 CPU-s at tt in place of about 5.5 minutes.
+
 Under ngbehavior=hsa, which the kit and signoff set, ngspice solves every point of a DC sweep from its initial guess instead of from the point before, and the direct Newton attempt fails at nearly every code of the DAC sweep, which then falls back to gmin stepping. The sweep sets ``noopiter`` to skip the attempt and KLU as its solver. At tt on the schematic, that took the deck from 34 s to 23 s of CPU time, with the output levels unchanged within 4 nV and the currents within 2 pA (ngspice run directly on the deck, 256 codes, against the deck without the options). A sweep in which the codes ramp smoothly (0.1 code a point) does not help, since every point still starts cold, and a transient sweep is not an option, because the bias lines take far longer than a DC point to settle after each code (at 40 ns a code the per-unit spread read 0.26 % against 0.002 %).
 
 Model block runs
