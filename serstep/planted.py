@@ -2,16 +2,30 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 from serstep import fingers
 from serstep.spice import number as spice_number
 
-SEGMENTS = 15
-UNITS = 16
+
+@dataclass(frozen=True)
+class Version:
+    array: str
+    segment: str
+    core: str
+    segments: int
+    units: int
+    unit_width: str
+
+
+EIGHT_BIT = Version("serstep_array", "serstep_array_segment", "serstep_core", 15, 16, "4")
+TEN_BIT = Version("serstep10_array", "serstep10_array_segment", "serstep10_core", 31, 32, "2.5")
+
+SEGMENTS = EIGHT_BIT.segments
+UNITS = EIGHT_BIT.units
 
 _LINE = re.compile(r"^t(\d+)\s+([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
-_SOURCE_WIDTH = "w={4*n}"
 _SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
 
 
@@ -19,7 +33,7 @@ class PlantError(ValueError):
     pass
 
 
-def read_pattern(text):
+def read_pattern(text, version=EIGHT_BIT):
     """Segment index to error in LSB, from lines 't<k> <error>'."""
     errors = {}
     for number, raw in enumerate(text.splitlines(), 1):
@@ -30,11 +44,11 @@ def read_pattern(text):
         if not match:
             raise PlantError(f"line {number}: expected 't<segment> <error in LSB>', got {raw!r}")
         segment, error = int(match.group(1)), float(match.group(2))
-        if segment >= SEGMENTS:
+        if segment >= version.segments:
             raise PlantError(f"line {number}: segment t{segment} does not exist")
         if segment in errors:
             raise PlantError(f"line {number}: t{segment} is given twice")
-        if not math.isfinite(error) or abs(error) >= UNITS:
+        if not math.isfinite(error) or abs(error) >= version.units:
             raise PlantError(f"line {number}: error {error} LSB is out of range")
         errors[segment] = error
     if not errors:
@@ -55,8 +69,8 @@ def subcircuit(netlist, name):
     raise PlantError(f"no subcircuit {name} in the netlist")
 
 
-def planted_array(netlist, errors, suffix="planted", static=()):
-    """serstep_array_<suffix>: the array with each listed segment's unit source width scaled.
+def planted_array(netlist, errors, suffix="planted", static=(), version=EIGHT_BIT):
+    """<array>_<suffix>: the array with each listed segment's unit source width scaled.
 
     A segment of 16 units with an error of e LSB gets a source (16 + e) / 16 wide, so its
     current moves by about e units. The DC bench measures the real step on the same copy.
@@ -68,43 +82,49 @@ def planted_array(netlist, errors, suffix="planted", static=()):
     The array can be the schematic, whose segments are instances of serstep_array_segment,
     or the flat extracted netlist with its parallel fingers merged.
     """
-    if not set(static) <= set(range(SEGMENTS)):
+    if not set(static) <= set(range(version.segments)):
         raise PlantError(f"static segments {sorted(static)} are not all thermometer segments")
+    if not set(errors) <= set(range(version.segments)):
+        raise PlantError(f"planted segments {sorted(errors)} are not all thermometer segments")
     merged = sorted(set(static) - set(errors))
     if len(merged) < 2:
         merged = []
 
-    array = subcircuit(netlist, "serstep_array")
-    array_name = f"serstep_array_{suffix}"
-    if re.search(r"\sserstep_array_segment\b", array, re.IGNORECASE):
-        text = _schematic_copy(netlist, array, errors, suffix, merged, array_name)
-    else:
+    array = subcircuit(netlist, version.array)
+    array_name = f"{version.array}_{suffix}"
+    if re.search(rf"\s{version.segment}\b", array, re.IGNORECASE):
+        text = _schematic_copy(netlist, array, errors, suffix, merged, array_name, version)
+    elif version == EIGHT_BIT:
         text = _extracted_copy(array, errors, merged, array_name)
+    else:
+        raise PlantError(f"{version.array} has no {version.segment} instances")
     return text, array_name
 
 
-def _schematic_copy(netlist, array, errors, suffix, merged, array_name):
-    segment = subcircuit(netlist, "serstep_array_segment")
+def _schematic_copy(netlist, array, errors, suffix, merged, array_name, version):
+    segment = subcircuit(netlist, version.segment)
+    width = f"w={{{version.unit_width}*n}}"
     sources = [line for line in segment.splitlines() if line.startswith("xsrc ")]
-    if len(sources) != 1 or _SOURCE_WIDTH not in sources[0]:
-        raise PlantError(f"the segment has no single source line xsrc with {_SOURCE_WIDTH}")
+    if len(sources) != 1 or width not in sources[0]:
+        raise PlantError(f"the segment has no single source line xsrc with {width}")
 
-    segment_name = f"serstep_array_segment_{suffix}"
+    segment_name = f"{version.segment}_{suffix}"
     header, *body = segment.splitlines()
-    header, count = re.subn(r"^(\.subckt\s+)serstep_array_segment(\s.*?)\s*$",
+    header, count = re.subn(rf"^(\.subckt\s+){version.segment}(\s.*?)\s*$",
                             rf"\g<1>{segment_name}\g<2> scale=1", header, flags=re.IGNORECASE)
     if count != 1:
         raise PlantError(f"unexpected segment line {header!r}")
     segment = "\n".join([header] + body)
-    segment = segment.replace(sources[0], sources[0].replace(_SOURCE_WIDTH, "w={4*n*scale}"))
+    segment = segment.replace(sources[0], sources[0].replace(width, f"w={{{version.unit_width}*n*scale}}"))
 
+    units = version.units
     lines = []
     found = set()
     static_written = False
     for line in array.splitlines():
-        match = re.match(r"^(xseg(\d+)\s.*\s)serstep_array_segment(\s+n=16((?:\s+\w+=\S+)*))\s*$", line)
+        match = re.match(rf"^(xseg(\d+)\s.*\s){version.segment}(\s+n={units}((?:\s+\w+=\S+)*))\s*$", line)
         if line.lower().startswith(".subckt"):
-            line = re.sub(r"serstep_array\b", array_name, line, count=1)
+            line = re.sub(rf"{version.array}\b", array_name, line, count=1)
         elif match:
             index = int(match.group(2))
             found.add(index)
@@ -112,16 +132,17 @@ def _schematic_copy(netlist, array, errors, suffix, merged, array_name):
                 if not static_written:
                     nodes = " ".join(match.group(1).split()[1:])
                     lines.append(f"* {' '.join(f't{k}' for k in merged)} never switch in this run")
-                    lines.append(f"xsegstatic {nodes} {segment_name} n={UNITS * len(merged)}{match.group(4)} scale=1")
+                    lines.append(f"xsegstatic {nodes} {segment_name} n={units * len(merged)}{match.group(4)} scale=1")
                     static_written = True
                 continue
-            scale = (UNITS + errors.get(index, 0.0)) / UNITS
+            scale = (units + errors.get(index, 0.0)) / units
             line = f"{match.group(1)}{segment_name}{match.group(3)} scale={scale:.6f}"
         elif re.match(r"^xsegb\d", line):
-            line = line.replace("serstep_array_segment", segment_name)
+            line = line.replace(version.segment, segment_name)
         lines.append(line)
-    if found != set(range(SEGMENTS)):
-        raise PlantError(f"the array has thermometer segments {sorted(found)}, not t0 to t{SEGMENTS - 1}")
+    if found != set(range(version.segments)):
+        raise PlantError(f"the array has thermometer segments {sorted(found)}, "
+                         f"not t0 to t{version.segments - 1}")
     return "\n".join(lines) + "\n\n" + segment + "\n"
 
 
@@ -235,13 +256,13 @@ def _number(text, where):
         raise PlantError(f"'{text}' is not a number in {where!r}") from None
 
 
-def planted_core(core, array_name, suffix="planted"):
-    """serstep_core_<suffix>: the analog top with the planted array in place of the array."""
-    text, count = re.subn(r"(\s)serstep_array(\s*)$", rf"\g<1>{array_name}\g<2>", core, flags=re.MULTILINE)
+def planted_core(core, array_name, suffix="planted", version=EIGHT_BIT):
+    """<core>_<suffix>: the analog top with the planted array in place of the array."""
+    text, count = re.subn(rf"(\s){version.array}(\s*)$", rf"\g<1>{array_name}\g<2>", core, flags=re.MULTILINE)
     if count != 1:
-        raise PlantError(f"the core instantiates serstep_array {count} times, not once")
-    text, count = re.subn(r"^(\.subckt\s+)serstep_core\b", rf"\g<1>serstep_core_{suffix}", text,
+        raise PlantError(f"the core instantiates {version.array} {count} times, not once")
+    text, count = re.subn(rf"^(\.subckt\s+){version.core}\b", rf"\g<1>{version.core}_{suffix}", text,
                           flags=re.MULTILINE | re.IGNORECASE)
     if count != 1:
-        raise PlantError("no .subckt serstep_core line")
-    return text, f"serstep_core_{suffix}"
+        raise PlantError(f"no .subckt {version.core} line")
+    return text, f"{version.core}_{suffix}"
