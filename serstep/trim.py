@@ -1,5 +1,11 @@
 """Full-scale trim: successive-approximation search of the 5-bit reference code."""
 
+import argparse
+import os
+import sys
+
+from serstep.spice import Session, SpiceError
+
 BITS = 5
 RESET_CODE = 16
 
@@ -42,3 +48,93 @@ def search(measure, target, bits=BITS):
     if code < top and abs(read(code + 1) - target) < abs(read(code) - target):
         code += 1
     return code, log
+
+
+# command bench
+
+SEARCH_TEMP = 27
+OFF_REFERENCES_UA = (8.8, 11.2)
+
+
+def error_pct(full_scale, target):
+    return 100 * (full_scale / target - 1)
+
+
+def full_scale_ua(session, code, vdd, temp):
+    """Full scale in uA at a trim code and temperature, from a session whose deck has vtrim0 to vtrim4."""
+    levels = [vdd if code >> bit & 1 else 0.0 for bit in range(BITS)]
+    commands = [f"option temp={temp}"]
+    commands += [f"alter vtrim{bit} dc = {level}" for bit, level in enumerate(levels)]
+    commands.append("op")
+    return 1e6 * session.value("i(vmeasp)", *commands)
+
+
+def trim_at(session, iref_ua, vdd, temp, target):
+    """Search at SEARCH_TEMP with the reference at iref_ua, then full scale at temp: (code, log, full scale)."""
+    session.run(f"alter iref dc = {iref_ua}u")
+    code, log = search(lambda c: full_scale_ua(session, c, vdd, SEARCH_TEMP), target)
+    return code, log, full_scale_ua(session, code, vdd, temp)
+
+
+def run_bench(deck, target, iref_ua, environment, open_session):
+    """The trim bench on one netlist: returns the lines it prints and the lines of its log.
+
+    deck is the session deck with {header}, {netlist} and {iref_ua} to fill in, and
+    open_session(path, folder) starts a session on the written deck.
+    """
+    try:
+        header = environment["SIGNOFF_HEADER"]
+        netlist = environment["SIGNOFF_NETLIST"]
+        folder = environment.get("SIGNOFF_DIR", ".")
+        vdd = float(environment["SIGNOFF_VDD"])
+        temp = float(environment.get("SIGNOFF_TEMP", SEARCH_TEMP))
+    except (KeyError, ValueError) as error:
+        raise TrimError(f"environment incomplete: {error}") from error
+
+    path = os.path.join(folder, "trim_session.sp")
+    with open(path, "w") as handle:
+        handle.write(deck.format(header=header, netlist=netlist, iref_ua=iref_ua))
+
+    session = open_session(path, folder)
+    try:
+        pretrim = full_scale_ua(session, RESET_CODE, vdd, SEARCH_TEMP)
+        pretrim_here = full_scale_ua(session, RESET_CODE, vdd, temp)
+        code, log, trimmed = trim_at(session, iref_ua, vdd, temp, target)
+        offsets = [(reference,) + trim_at(session, reference, vdd, temp, target) for reference in OFF_REFERENCES_UA]
+    finally:
+        session.close(os.path.join(folder, "ngspice_session.log"))
+
+    record = []
+    for reference, found, steps in [(iref_ua, code, log)] + [entry[:3] for entry in offsets]:
+        record.append(f"# reference {reference:g} uA, search at {SEARCH_TEMP} C, target {target:g} uA")
+        record += [f"{step} {value:.4f}" for step, value in steps]
+        record.append(f"code {found}")
+
+    printed = [f"search code {step:2d}: full scale {value:.3f} uA" for step, value in log]
+    printed += [
+        f"trim_code = {code}",
+        f"pretrim_error_pct = {error_pct(pretrim, target):.3f}",
+        f"pretrim_error_at_temp_pct = {error_pct(pretrim_here, target):.3f}",
+        f"fs_ua = {trimmed:.3f}",
+        f"fs_error_pct = {error_pct(trimmed, target):.3f}",
+    ]
+    for reference, found, _, full_scale in offsets:
+        printed.append(f"reference {reference:g} uA: trim code {found}, full scale {full_scale:.3f} uA")
+        printed.append(f"fs_error_offref_pct = {error_pct(full_scale, target):.3f}")
+    with open(os.path.join(folder, "trim.log"), "w") as handle:
+        handle.write("\n".join(record) + "\n")
+    return printed
+
+
+def main(deck, target, argv=None):
+    """Entry point of a trim bench script; the reference current comes from SERSTEP_IREF_UA or --iref-ua."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--iref-ua", type=float, default=float(os.environ.get("SERSTEP_IREF_UA", "10")))
+    arguments = parser.parse_args(argv)
+    try:
+        printed = run_bench(deck, target, arguments.iref_ua, os.environ, Session)
+    except (TrimError, SpiceError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(printed))
+    return 0
