@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 
@@ -6,22 +7,27 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from serstep.code_steps import CodeStepError, code_edges, find_step, measure_steps  # noqa: E402
 from serstep.settling import SettleError, load_columns  # noqa: E402
 
-# code weight of each recorded register output: t8 to t14, t0 to t6, t7, b0 to b3
-WEIGHTS = (112, 112, 16, 15)
 WINDOW = 100e-9
 SPREAD_LSB = 0.01
 GAP = 1e-9
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    # code weight of each recorded register output, by default t8 to t14, t0 to t6, t7, b0 to b3
+    parser.add_argument("--weights", type=int, nargs="+", default=[112, 112, 16, 15])
+    parser.add_argument("--full", type=int, default=255, help="full-scale code")
+    arguments = parser.parse_args(argv)
+    carry = (arguments.full + 1) // 2
+
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, (outp, *codes) = load_columns(os.path.join(folder, "code_steps.dat"), 1 + len(WEIGHTS))
+        time, (outp, *codes) = load_columns(os.path.join(folder, "code_steps.dat"), 1 + len(arguments.weights))
         threshold = 0.5 * max(column.max() for column in codes)
-        edges = code_edges(time, codes, WEIGHTS, threshold, GAP)
-        lsb, steps = measure_steps(time, outp, edges, WINDOW, SPREAD_LSB)
-        settling = [find_step(steps, 0, 255), find_step(steps, 255, 0)]
-        glitches = [find_step(steps, 127, 128), find_step(steps, 128, 127)]
+        edges = code_edges(time, codes, arguments.weights, threshold, GAP)
+        lsb, steps = measure_steps(time, outp, edges, WINDOW, SPREAD_LSB, full_code=arguments.full)
+        settling = [find_step(steps, 0, arguments.full), find_step(steps, arguments.full, 0)]
+        glitches = [find_step(steps, carry - 1, carry), find_step(steps, carry, carry - 1)]
     except (SettleError, CodeStepError) as error:
         print(f"code_steps_post: {error}", file=sys.stderr)
         return 1

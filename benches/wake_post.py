@@ -14,12 +14,13 @@ def main(argv=None):
     parser.add_argument("--log", default="run.log")
     parser.add_argument("--window", type=float, default=2e-6, help="settled-level window at the end of each hold, s")
     parser.add_argument("--guard", type=float, default=20e-9, help="gap between a window and the next edge, s")
+    parser.add_argument("--codes", type=int, default=wake.CODES, help="full-scale code")
     args = parser.parse_args(argv)
 
     try:
         zero = edges.read_figure(os.path.join(args.folder, args.log), "zero_code_v")
         time, (output, enable, trim) = settling.load_columns(os.path.join(args.folder, args.wave), 3)
-        found = wake.wake_and_trim(time, output, enable, trim, zero, args.window, args.guard)
+        found = wake.wake_and_trim(time, output, enable, trim, zero, args.window, args.guard, args.codes)
     except (edges.EdgeError, settling.SettleError) as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1

@@ -80,11 +80,12 @@ def _level(time, value, stop, window, spread):
         raise CodeStepError(f"hold ending at {stop:g} s: {error}") from error
 
 
-def measure_steps(time, value, edges, window, spread_lsb, band_lsb=0.5):
+def measure_steps(time, value, edges, window, spread_lsb, band_lsb=0.5, full_code=255):
     """LSB and a Step for every edge of a record.
 
     Each level is the mean over the last `window` of its hold, which must vary by no more than
-    spread_lsb there. The LSB is the full scale over 255, from the first holds at codes 0 and 255.
+    spread_lsb there. The LSB is the full scale over full_code, from the first holds at codes 0
+    and full_code.
     Settling is from the edge until value stays within band_lsb of the final level; the area
     and peak are the departure outside the band between the levels before and after the edge,
     from the edge to the start of the final window.
@@ -103,12 +104,12 @@ def measure_steps(time, value, edges, window, spread_lsb, band_lsb=0.5):
     codes = [edges[0].before] + [edge.after for edge in edges]
     stops = [edges[0].time] + ends
     levels = [_level(time, value, stop, window, np.inf) for stop in stops]
-    if 0 not in codes or 255 not in codes:
-        raise CodeStepError("the record holds no code 0 or no code 255")
-    full_scale = levels[codes.index(255)] - levels[codes.index(0)]
+    if 0 not in codes or full_code not in codes:
+        raise CodeStepError(f"the record holds no code 0 or no code {full_code}")
+    full_scale = levels[codes.index(full_code)] - levels[codes.index(0)]
     if not full_scale > 0:
         raise CodeStepError(f"full scale {full_scale:.4g} is not positive")
-    lsb = full_scale / 255
+    lsb = full_scale / full_code
     for stop in stops:
         _level(time, value, stop, window, spread_lsb * lsb)
 

@@ -19,28 +19,28 @@ def single_edge(time, value, rising=True):
     return float(found[0])
 
 
-def full_scale_settling(time, value, edge, stop, zero, window, spread=0.05, band=0.5):
+def full_scale_settling(time, value, edge, stop, zero, window, spread=0.05, band=0.5, codes=CODES):
     """Time after edge to within band LSB of the level over the window ending at stop.
 
-    The LSB is the settled level above the code 0 level, over 255, and the window fails
-    where the level still moves by more than spread LSB.
+    The LSB is the settled level above the code 0 level, over the full-scale code (codes),
+    and the window fails where the level still moves by more than spread LSB.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if not edge < stop - window:
         raise settling.SettleError(f"window of {window:g} s does not fit between {edge:g} and {stop:g} s")
 
-    rough = (settling.level_at(time, value, stop) - zero) / CODES
+    rough = (settling.level_at(time, value, stop) - zero) / codes
     if rough <= 0:
-        raise settling.SettleError(f"full scale of {rough * CODES:.4g} V above code 0")
+        raise settling.SettleError(f"full scale of {rough * codes:.4g} V above code 0")
     final = settling.settled_level(time, value, stop - window, stop, spread * rough)
-    lsb = (final - zero) / CODES
+    lsb = (final - zero) / codes
 
     keep = time <= stop
     return settling.settle_time(time[keep], value[keep], edge, final, band * lsb), final, lsb
 
 
-def wake_and_trim(time, output, enable, trim, zero, window, guard):
+def wake_and_trim(time, output, enable, trim, zero, window, guard, codes=CODES):
     """Wake-up from the enable's rising edge, then a trim step down (trim falls) and back up."""
     wake = single_edge(time, enable, rising=True)
     down = single_edge(time, trim, rising=False)
@@ -48,9 +48,9 @@ def wake_and_trim(time, output, enable, trim, zero, window, guard):
     if not wake < down < up:
         raise settling.SettleError(f"edges out of order: enable {wake:g}, trim down {down:g}, trim up {up:g} s")
 
-    wake_s, full, lsb = full_scale_settling(time, output, wake, down - guard, zero, window)
-    down_s, lowered, _ = full_scale_settling(time, output, down, up - guard, zero, window)
-    up_s, restored, _ = full_scale_settling(time, output, up, float(time[-1]), zero, window)
+    wake_s, full, lsb = full_scale_settling(time, output, wake, down - guard, zero, window, codes=codes)
+    down_s, lowered, _ = full_scale_settling(time, output, down, up - guard, zero, window, codes=codes)
+    up_s, restored, _ = full_scale_settling(time, output, up, float(time[-1]), zero, window, codes=codes)
     return {
         "wake_s": wake_s,
         "down_s": down_s,

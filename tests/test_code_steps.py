@@ -209,3 +209,66 @@ def test_post_fails_on_a_bad_record(tmp_path, text):
     done = post(tmp_path, text)
     assert done.returncode != 0
     assert "settle_ns" not in done.stdout
+
+
+# the 10-bit bench groups t16 to t30, t0 to t14, t15 and b0 to b4
+WEIGHTS10 = (480, 480, 32, 31)
+CODES10 = [0, 1023, 0, 511, 512, 511]
+
+
+def bits10(code):
+    return int(code >= 992), int(code >= 480), int(code >= 512), int(code % 32 == 31)
+
+
+def record10(bump=None, lsb=LSB / 4):
+    """The 10-bit record: a single pole at every edge and an optional triangle, as record() makes."""
+    time = np.arange(0.0, STOP + 0.05e-9, 0.05e-9)
+    inputs = [np.full(time.size, HIGH * bit) for bit in bits10(CODES10[0])]
+    outp = np.zeros(time.size)
+    for edge, before, after in zip(EDGES, CODES10, CODES10[1:]):
+        ramp = np.clip((time - edge) / RAMP + 0.5, 0, 1)
+        for column, old, new in zip(inputs, bits10(before), bits10(after)):
+            column += HIGH * (new - old) * ramp
+        later = time >= edge
+        outp[later] = after * lsb + (outp[later] - after * lsb) * np.exp(-(time[later] - edge) / TAU)
+    if bump is not None:
+        index, height, width, delay = bump
+        start = EDGES[index] + delay
+        inside = (time >= start) & (time <= start + width)
+        outp[inside] += height * (1 - np.abs(2 * (time[inside] - start) / width - 1))
+    return time, outp, inputs
+
+
+def test_bits10_follow_the_codes():
+    for code in CODES10:
+        assert sum(w * b for w, b in zip(WEIGHTS10, bits10(code))) == code
+
+
+def test_ten_bit_settling_is_judged_in_the_ten_bit_lsb():
+    time, outp, inputs = record10()
+    edges = code_edges(time, inputs, WEIGHTS10, HIGH / 2, 1e-9)
+    lsb, steps = measure_steps(time, outp, edges, 100e-9, 0.01, full_code=1023)
+    assert lsb == pytest.approx(LSB / 4, rel=1e-6)
+    assert find_step(steps, 0, 1023).settle == pytest.approx(TAU * math.log(1023 / 0.5), abs=0.1e-9)
+    assert find_step(steps, 1023, 0).settle == pytest.approx(TAU * math.log(1023 / 0.5), abs=0.1e-9)
+    with pytest.raises(CodeStepError):
+        measure_steps(time, outp, edges, 100e-9, 0.01)
+
+
+def test_ten_bit_post_reads_the_carry_at_511(tmp_path):
+    lsb = LSB / 4
+    time, outp, inputs = record10(bump=(3, 3 * lsb, 2e-9, 60e-9))
+    (tmp_path / "code_steps.dat").write_text(wrdata(time[::4], outp[::4], [column[::4] for column in inputs]))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/code_steps_post.py"), "--weights", "480", "480",
+                           "32", "31", "--full", "1023"], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    assert figures["settle_ns"] == pytest.approx([TAU * 1e9 * math.log(2046)] * 2, abs=0.3)
+    assert figures["glitch_pvs"][0] == pytest.approx(1.5, rel=0.05)
+    assert figures["glitch_pvs"][1] == pytest.approx(0, abs=1e-3)
+    assert figures["glitch_peak_lsb"][0] == pytest.approx(3.0, rel=0.05)
+    assert figures["lsb_mv"] == pytest.approx([0.5], rel=1e-4)

@@ -132,3 +132,21 @@ def test_post_fails_on_bad_input(tmp_path, case):
     result = post(tmp_path)
     assert result.returncode != 0
     assert "wake_post:" in result.stderr
+
+
+def test_ten_bit_lsb_and_band():
+    time, output, enable, trim = record()
+    found = wake.wake_and_trim(time, output, enable, trim, 0.0, 2e-6, 20e-9, codes=1023)
+    assert found["lsb_v"] == pytest.approx(FULL / 1023, rel=1e-6)
+    assert found["wake_s"] == pytest.approx(0.4e-6 * np.log(FULL / (0.5 * FULL / 1023)), rel=1e-3)
+    assert found["up_s"] == pytest.approx(0.6e-6 * np.log((FULL - LOWERED) / (0.5 * FULL / 1023)), rel=1e-3)
+    assert found["wake_s"] > wake.wake_and_trim(time, output, enable, trim, 0.0, 2e-6, 20e-9)["wake_s"]
+
+
+def test_post_takes_the_full_scale_code(tmp_path):
+    write_run(tmp_path)
+    result = subprocess.run([sys.executable, POST, "--folder", str(tmp_path), "--codes", "1023"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("wake_us"))
+    assert float(lines["wake_us"]) == pytest.approx(0.4 * np.log(2046), rel=1e-3)
