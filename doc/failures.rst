@@ -393,3 +393,32 @@ Cause: the same checks spread from 141 to 161 CPU-minutes between runs on this m
 Attempts: three study runs of the DAC sweep at ss. ngspice's DC sweep first takes up to ITL2 Newton steps from the previous code and solves the code afresh by gmin stepping only when they fail, and they fail at most codes. Against 39 s at the default ITL2 of 50, ITL2 of 100 took 38 s, 300 took 82 s, 1000 took 232 s and 15 took 48 s, and ITL2 of 2 and 5 had not ended after 10 minutes; 1, 3 and 5 gmin steps took 42, 229 and 238 s. A transient stepping the code every 500 ns agreed with the sweep within 0.0003 LSB but took 59 s.
 
 Fix: none in the circuits or benches. Run T, the next run of the same checks (3e8444f), took 149.4 CPU-minutes, within the budget by 0.6, so the budget is met with almost no margin; a faster DAC sweep is the saving still to find.
+
+10-bit unit longer than the kit's models
+----------------------------------------
+
+Symptom: a 10-bit unit source of W = 2.8 um and L = 22.6 um stopped ngspice with "could not find a valid modelname".
+
+Cause: the pfet_01v8 bins of the kit on this machine end at L = 20.2 um.
+
+Fix: the unit is W = 2.5 um and L = 20 um, a quarter of the 8-bit unit's W/L at its overdrive and 50 um2 of gate. With the kit's threshold mismatch (5.86 mV um over the root of the area, 0.83 mV) and gm/I of 7.0 to 8.7 per volt from the operating point, the unit's current error is 0.64 to 0.72 % (one sigma) at the three corners. The cascode is a low-threshold 2.5/2.5 device, a quarter of the 8-bit cascode's W/L, so the replica in serstep10_ref keeps the unit source at a Vsd of 0.44 to 0.58 V.
+
+Wake-up of the 10-bit array slower than 10 us
+---------------------------------------------
+
+Symptom: with the 40 uA master of serstep10_ref, full scale came within 0.5 LSB 15.5 to 16.0 us after EN rose (wake bench, tt, ss and ff), against the 10 us of the wake_up row. A trim change settled in 5.4 to 6.4 us.
+
+Cause: VBP starts at VDD and the master's 40 uA pulls it through some 5 us before the units conduct, then VBP settles with a time constant of 1.3 to 1.4 us on the array's gate load, so the last 0.5 LSB of the 10-bit code takes about 7.6 time constants.
+
+Attempts: a study copy of the reference with the master, its cascode and every NMOS leg four times wider (160 uA) woke in 8.8 (ff), 9.6 (tt) and 10.9 us (ss), and settled after a trim change in 3.4 to 4.5 us. The VBP time constant fell to 0.8 to 0.95 us, not a quarter, and VBC, whose 4 uA replica now drives 1023 cascode gates, recovered with 1.4 to 1.7 us.
+
+Fix: none yet.
+
+Unit drains below ground while VBP falls
+----------------------------------------
+
+Symptom: in the wake bench, the master's source node in serstep10_ref fell to -1.84 V (tt), -2.05 V (ss) and -1.51 V (ff) about 5 us after EN rose, and the drain node of a thermometer segment's source to -0.78, -0.98 and -0.76 V. The 8-bit master's node stays above 0.55 V.
+
+Cause: while VBP falls from VDD, the long, wide source devices turn on with their drains on high-impedance nodes (the cascodes are off, since VBC falls with VBP). The model's channel charge, which it shares between source and drain, draws the drain node down faster than the weak channel current can hold it. A single 20 um finger carries its normal current in a DC sweep down to a drain at -2 V, so the model itself is sound there, and the node recovers once the master conducts.
+
+Fix: none yet. The node sees up to 3.7 V of Vsd for about a microsecond in simulation.
