@@ -55,6 +55,47 @@ def search(measure, target, bits=BITS):
 SEARCH_TEMP = 27
 OFF_REFERENCES_UA = (8.8, 11.2)
 
+DECK = """Serstep full-scale trim session, {title}
+.include {header}
+.include {netlist}
+
+* supply and reference
+vdd vdd 0 {{vdd}}
+iref vdd iref {iref_ua}u
+rref vdd iref 100meg
+
+* dac at full scale into the load, normal mode
+xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 en vbp vbc {reference}
+xarray vdd 0 vbp vbc {segments}iopa iona {array}
+vmeasp iopa iop 0
+vmeasn iona ion 0
+xout vdd 0 iop ion tm outp outn iin serstep_out
+viin iin 0 0.6
+
+* static controls
+vhigh high 0 {{vdd}}
+ven ensrc 0 {{vdd}}
+ren ensrc en 100
+vtm tmsrc 0 0
+rtm tmsrc tm 100
+vtrim0 trim0src 0 0
+rtrim0 trim0src trim0 100
+vtrim1 trim1src 0 0
+rtrim1 trim1src trim1 100
+vtrim2 trim2src 0 0
+rtrim2 trim2src trim2 100
+vtrim3 trim3src 0 0
+rtrim3 trim3src trim3 100
+vtrim4 trim4src 0 0
+rtrim4 trim4src trim4 100
+.end
+"""
+
+
+def circuit(title, reference, array, segments):
+    """Names that fill DECK for one version: its reference and array subcircuits and segment count."""
+    return {"title": title, "reference": reference, "array": array, "segments": "high " * segments}
+
 
 def error_pct(full_scale, target):
     return 100 * (full_scale / target - 1)
@@ -76,11 +117,11 @@ def trim_at(session, iref_ua, vdd, temp, target):
     return code, log, full_scale_ua(session, code, vdd, temp)
 
 
-def run_bench(deck, target, iref_ua, environment, open_session):
-    """The trim bench on one netlist: returns the lines it prints and the lines of its log.
+def run_bench(names, target, iref_ua, environment, open_session):
+    """The trim bench on one netlist: returns the lines it prints, and writes its log.
 
-    deck is the session deck with {header}, {netlist} and {iref_ua} to fill in, and
-    open_session(path, folder) starts a session on the written deck.
+    names fill the deck (see circuit) with the header, netlist and reference current,
+    and open_session(path, folder) starts a session on the written deck.
     """
     try:
         header = environment["SIGNOFF_HEADER"]
@@ -93,7 +134,7 @@ def run_bench(deck, target, iref_ua, environment, open_session):
 
     path = os.path.join(folder, "trim_session.sp")
     with open(path, "w") as handle:
-        handle.write(deck.format(header=header, netlist=netlist, iref_ua=iref_ua))
+        handle.write(DECK.format(header=header, netlist=netlist, iref_ua=iref_ua, **names))
 
     session = open_session(path, folder)
     try:
@@ -126,13 +167,13 @@ def run_bench(deck, target, iref_ua, environment, open_session):
     return printed
 
 
-def main(deck, target, argv=None):
+def main(names, target, argv=None):
     """Entry point of a trim bench script; the reference current comes from SERSTEP_IREF_UA or --iref-ua."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--iref-ua", type=float, default=float(os.environ.get("SERSTEP_IREF_UA", "10")))
     arguments = parser.parse_args(argv)
     try:
-        printed = run_bench(deck, target, arguments.iref_ua, os.environ, Session)
+        printed = run_bench(names, target, arguments.iref_ua, os.environ, Session)
     except (TrimError, SpiceError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -25,20 +25,20 @@ def bits(code):
     return int(code >= 240), int(code >= 112), int(code >= 128), int(code % 16 == 15)
 
 
-def record(bump=None, codes=CODES, edges=EDGES, tau=TAU, drift=0.0):
+def record(bump=None, codes=CODES, edges=EDGES, tau=TAU, drift=0.0, bits_of=bits, lsb=LSB):
     """Time, OUTP and the four code inputs of a single-pole record, with a triangle added after one edge.
 
     bump is (edge index, height, width, delay); a negative height is a dip.
     """
     time = np.arange(0.0, STOP + 0.05e-9, 0.05e-9)
-    inputs = [np.full(time.size, HIGH * bit) for bit in bits(codes[0])]
-    outp = np.full(time.size, codes[0] * LSB)
+    inputs = [np.full(time.size, HIGH * bit) for bit in bits_of(codes[0])]
+    outp = np.full(time.size, codes[0] * lsb)
     for edge, before, after in zip(edges, codes, codes[1:]):
         ramp = np.clip((time - edge) / RAMP + 0.5, 0, 1)
-        for column, old, new in zip(inputs, bits(before), bits(after)):
+        for column, old, new in zip(inputs, bits_of(before), bits_of(after)):
             column += HIGH * (new - old) * ramp
         later = time >= edge
-        outp[later] = after * LSB + (outp[later] - after * LSB) * np.exp(-(time[later] - edge) / tau)
+        outp[later] = after * lsb + (outp[later] - after * lsb) * np.exp(-(time[later] - edge) / tau)
     if bump is not None:
         index, height, width, delay = bump
         start = edges[index] + delay
@@ -220,23 +220,8 @@ def bits10(code):
     return int(code >= 992), int(code >= 480), int(code >= 512), int(code % 32 == 31)
 
 
-def record10(bump=None, lsb=LSB / 4):
-    """The 10-bit record: a single pole at every edge and an optional triangle, as record() makes."""
-    time = np.arange(0.0, STOP + 0.05e-9, 0.05e-9)
-    inputs = [np.full(time.size, HIGH * bit) for bit in bits10(CODES10[0])]
-    outp = np.zeros(time.size)
-    for edge, before, after in zip(EDGES, CODES10, CODES10[1:]):
-        ramp = np.clip((time - edge) / RAMP + 0.5, 0, 1)
-        for column, old, new in zip(inputs, bits10(before), bits10(after)):
-            column += HIGH * (new - old) * ramp
-        later = time >= edge
-        outp[later] = after * lsb + (outp[later] - after * lsb) * np.exp(-(time[later] - edge) / TAU)
-    if bump is not None:
-        index, height, width, delay = bump
-        start = EDGES[index] + delay
-        inside = (time >= start) & (time <= start + width)
-        outp[inside] += height * (1 - np.abs(2 * (time[inside] - start) / width - 1))
-    return time, outp, inputs
+def record10(bump=None):
+    return record(bump=bump, codes=CODES10, bits_of=bits10, lsb=LSB / 4)
 
 
 def test_bits10_follow_the_codes():

@@ -96,7 +96,8 @@ def bench(tmp_path, session, temp=27, target=255.75):
         session.iref_ua = 10.0
         return session
 
-    printed = trim.run_bench("{header} {netlist} {iref_ua}", target, 10.0, environment, start)
+    names = trim.circuit("test", "ref_x", "array_x", 3)
+    printed = trim.run_bench(names, target, 10.0, environment, start)
     figures = {}
     for line in printed:
         name, _, value = line.partition(" = ")
@@ -116,7 +117,10 @@ def test_bench_finds_the_code_of_each_reference(tmp_path):
     assert figures["pretrim_error_pct"][0] == pytest.approx(-1.0, abs=1e-6)
     assert figures["fs_error_pct"][0] == pytest.approx(expected_pct(10, 17), abs=1e-3)
     assert figures["fs_error_offref_pct"] == pytest.approx([expected_pct(8.8, 31), expected_pct(11.2, 6)], abs=1e-3)
-    assert (tmp_path / "trim_session.sp").read_text() == "h.spice n.spice 10.0"
+    deck = (tmp_path / "trim_session.sp").read_text()
+    assert ".include h.spice\n.include n.spice\n" in deck
+    assert "iref vdd iref 10.0u" in deck and "vdd vdd 0 {vdd}" in deck
+    assert "en vbp vbc ref_x\nxarray vdd 0 vbp vbc high high high iopa iona array_x\n" in deck
     log = (tmp_path / "trim.log").read_text()
     assert [line for line in log.splitlines() if line.startswith("code")] == ["code 17", "code 31", "code 6"]
 
@@ -131,7 +135,8 @@ def test_bench_reads_full_scale_at_the_row_temperature(tmp_path):
 
 def test_bench_fails_on_a_missing_environment(tmp_path):
     with pytest.raises(trim.TrimError):
-        trim.run_bench("{header}", 255.75, 10.0, {"SIGNOFF_DIR": str(tmp_path)}, lambda path, folder: None)
+        trim.run_bench(trim.circuit("test", "r", "a", 1), 255.75, 10.0, {"SIGNOFF_DIR": str(tmp_path)},
+                       lambda path, folder: None)
 
 
 def test_bench_closes_its_session_when_the_search_fails(tmp_path):
