@@ -1,12 +1,14 @@
 `timescale 1ns / 1ps
 
-module serstep_counter (
-    input  logic       cko,
-    input  logic       clear,
-    input  logic       gate,
-    input  logic       count_down,
-    output logic       gate_seen,
-    output logic [9:0] count
+module serstep_counter #(
+    parameter int WIDTH = 10
+) (
+    input  logic             cko,
+    input  logic             clear,
+    input  logic             gate,
+    input  logic             count_down,
+    output logic             gate_seen,
+    output logic [WIDTH-1:0] count
 );
 
   logic [1:0] release_sync;
@@ -32,7 +34,7 @@ module serstep_counter (
   // count_down is not synchronised because it changes only while gate_seen is low
   always_ff @(posedge cko or negedge counter_reset_n) begin
     if (!counter_reset_n) count <= '0;
-    else if (gate_sync[1]) count <= count_down ? count - 10'd1 : count + 10'd1;
+    else if (gate_sync[1]) count <= count_down ? count - 1'b1 : count + 1'b1;
   end
 
 endmodule

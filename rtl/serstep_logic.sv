@@ -1,37 +1,66 @@
 `timescale 1ns / 1ps
 
-module serstep_logic (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [4:0]  bist_first,
-    input  logic [4:0]  bist_last,
-    input  logic        bist_cycles,
-    input  logic [7:0]  code,
-    input  logic        bist_start,
-    output logic        bist_busy,
-    output logic        bist_done,
-    output logic        bist_error,
-    input  logic [4:0]  result_sel,
-    output logic [9:0]  result,
-    output logic [14:0] t_sel,
-    output logic [3:0]  b_sel,
-    output logic        tm,
-    output logic        s1,
-    output logic        s2,
-    output logic        be0,
-    output logic        be1,
-    output logic        sten,
-    input  logic        cko
+module serstep_logic #(
+    parameter int THERMO_SEGMENTS = 15,
+    parameter int BINARY_SEGMENTS = 4,
+    parameter int CYCLES = 2,
+    parameter int COUNT_BITS = 10,
+    parameter int WARMUP_CLOCKS = 20,
+    parameter int BIAS_WAIT_CLOCKS = 0,
+    parameter int SETTLE_CLOCKS = 10,
+    parameter int GATE_CLOCKS = 40,
+    parameter int EXIT_CLOCKS = 20,
+    parameter int READ_TIMEOUT_CLOCKS = 20,
+    parameter int MIN_GATE_COUNT = 8,
+    parameter int BIAS0_UNITS = 8,
+    parameter int BIAS1_UNITS = 4,
+    localparam int CODE_BITS = BINARY_SEGMENTS + $clog2(THERMO_SEGMENTS + 1),
+    localparam int MEASUREMENTS = 1 + BINARY_SEGMENTS + THERMO_SEGMENTS,
+    localparam int INDEX_BITS = $clog2(MEASUREMENTS + 1)
+) (
+    input  logic                       clk,
+    input  logic                       rst_n,
+    input  logic [INDEX_BITS-1:0]      bist_first,
+    input  logic [INDEX_BITS-1:0]      bist_last,
+    input  logic                       bist_cycles,
+    input  logic [CODE_BITS-1:0]       code,
+    input  logic                       bist_start,
+    output logic                       bist_busy,
+    output logic                       bist_done,
+    output logic                       bist_error,
+    input  logic [INDEX_BITS-1:0]      result_sel,
+    output logic [COUNT_BITS-1:0]      result,
+    output logic [THERMO_SEGMENTS-1:0] t_sel,
+    output logic [BINARY_SEGMENTS-1:0] b_sel,
+    output logic                       tm,
+    output logic                       s1,
+    output logic                       s2,
+    output logic                       be0,
+    output logic                       be1,
+    output logic                       sten,
+    input  logic                       cko
 );
 
-  localparam int MEASUREMENTS = 20;
-  localparam int STATUS_SELECT = 20;
-  localparam int WARMUP_CLOCKS = 20;
-  localparam int SETTLE_CLOCKS = 10;
-  localparam int GATE_CLOCKS = 40;
-  localparam int READ_TIMEOUT_CLOCKS = 20;
-  localparam int EXIT_CLOCKS = 20;
-  localparam logic [9:0] MIN_GATE_COUNT = 10'd8;
+  function automatic int max_of(input int a, input int b);
+    return (a > b) ? a : b;
+  endfunction
+
+  localparam int THERMO = THERMO_SEGMENTS;
+  localparam int BINARY = BINARY_SEGMENTS;
+  localparam int STATUS_SELECT = MEASUREMENTS;
+  localparam int BASE_UNITS = (1 << BINARY) - 1;
+
+  // the timer is sized from its longest load, so a long wait can never wrap
+  localparam int FIRST_WAIT_CLOCKS = max_of(WARMUP_CLOCKS, BIAS_WAIT_CLOCKS);
+  localparam int LONGEST_WAIT = max_of(max_of(FIRST_WAIT_CLOCKS, SETTLE_CLOCKS + BIAS_WAIT_CLOCKS),
+                                       max_of(GATE_CLOCKS, EXIT_CLOCKS));
+  localparam int TIMER_BITS = max_of(1, $clog2(LONGEST_WAIT));
+  localparam int READ_TIMER_BITS = max_of(1, $clog2(READ_TIMEOUT_CLOCKS));
+  localparam int CYCLE_BITS = max_of(1, $clog2(CYCLES));
+
+  typedef logic [TIMER_BITS-1:0] timer_t;
+  typedef logic [INDEX_BITS-1:0] index_t;
+  typedef logic [THERMO+BINARY-1:0] pattern_t;
 
   typedef enum logic [3:0] {
     ST_IDLE,
@@ -47,39 +76,41 @@ module serstep_logic (
     ST_EXIT
   } state_t;
 
-  // measurement table
+  // measurement table: base, then bit k from code 2^k - 1 to 2^k, then each thermometer segment alone
 
-  function automatic logic [18:0] pattern_a(input logic [4:0] index);
-    case (index)
-      5'd1: pattern_a = {15'd0, 4'd0};
-      5'd2: pattern_a = {15'd0, 4'd1};
-      5'd3: pattern_a = {15'd0, 4'd3};
-      5'd4: pattern_a = {15'd0, 4'd7};
-      default: pattern_a = {15'd0, 4'd15};
-    endcase
+  function automatic pattern_t pattern_a(input index_t index);
+    pattern_a = pattern_t'(BASE_UNITS);
+    for (int k = 0; k < BINARY; k++)
+      if (index == index_t'(k + 1)) pattern_a = pattern_t'((1 << k) - 1);
   endfunction
 
-  function automatic logic [18:0] pattern_b(input logic [4:0] index);
-    case (index)
-      5'd0: pattern_b = {15'd0, 4'd15};
-      5'd1: pattern_b = {15'd0, 4'd1};
-      5'd2: pattern_b = {15'd0, 4'd2};
-      5'd3: pattern_b = {15'd0, 4'd4};
-      5'd4: pattern_b = {15'd0, 4'd8};
-      default: pattern_b = {15'd1 << (index - 5'd5), 4'd0};
-    endcase
+  function automatic pattern_t pattern_b(input index_t index);
+    pattern_b = {THERMO'(1) << (index - index_t'(BINARY + 1)), BINARY'(0)};
+    if (index == 0) pattern_b = pattern_t'(BASE_UNITS);
+    for (int k = 0; k < BINARY; k++)
+      if (index == index_t'(k + 1)) pattern_b = pattern_t'(1 << k);
   endfunction
 
-  function automatic logic [1:0] bias_enable(input logic [4:0] index);
-    case (index)
-      5'd1, 5'd2, 5'd3: bias_enable = 2'b11;
-      5'd4: bias_enable = 2'b01;
-      default: bias_enable = 2'b00;
-    endcase
+  // the least bias that brings m1 up to the baseline's current, or all of it
+  function automatic logic [1:0] bias_for(input int units);
+    if (units >= BASE_UNITS) return 2'b00;
+    if (units + BIAS1_UNITS >= BASE_UNITS) return 2'b10;
+    if (units + BIAS0_UNITS >= BASE_UNITS) return 2'b01;
+    return 2'b11;
   endfunction
 
-  function automatic logic [14:0] thermometer(input logic [3:0] msbs);
-    for (int i = 0; i < 15; i++) thermometer[i] = (msbs > i);
+  function automatic logic [1:0] bias_enable(input index_t index);
+    bias_enable = 2'b00;
+    for (int k = 0; k < BINARY; k++)
+      if (index == index_t'(k + 1)) bias_enable = bias_for((1 << k) - 1);
+  endfunction
+
+  function automatic logic [THERMO-1:0] thermometer(input logic [CODE_BITS-BINARY-1:0] msbs);
+    for (int i = 0; i < THERMO; i++) thermometer[i] = (msbs > i);
+  endfunction
+
+  function automatic pattern_t user_pattern(input logic [CODE_BITS-1:0] value);
+    return {thermometer(value[CODE_BITS-1:BINARY]), value[BINARY-1:0]};
   endfunction
 
   // reset and start synchronisers
@@ -107,13 +138,13 @@ module serstep_logic (
 
   // counter in the cko domain
 
-  logic       gate;
-  logic       count_down;
-  logic       counter_clear;
-  logic       gate_seen;
-  logic [9:0] count_now;
+  logic                  gate;
+  logic                  count_down;
+  logic                  counter_clear;
+  logic                  gate_seen;
+  logic [COUNT_BITS-1:0] count_now;
 
-  serstep_counter counter (
+  serstep_counter #(.WIDTH(COUNT_BITS)) counter (
       .cko       (cko),
       .clear     (counter_clear),
       .gate      (gate),
@@ -134,24 +165,26 @@ module serstep_logic (
 
   // sequencer
 
-  state_t     state;
-  logic [5:0] timer;
-  logic [4:0] read_timer;
-  logic       read_pending;
-  logic [4:0] index;
-  logic [4:0] last_index;
-  logic       single_cycle;
-  logic       second_cycle;
-  logic [9:0] count_last;
-  logic [9:0] gate_count;
-  logic [8:0] gate_count_clipped;
-  logic [8:0] min_count;
-  logic       first_gate;
-  logic       range_valid;
-  logic [9:0] results[MEASUREMENTS];
+  state_t                 state;
+  timer_t                 timer;
+  logic [READ_TIMER_BITS-1:0] read_timer;
+  logic                   read_pending;
+  index_t                 index;
+  index_t                 last_index;
+  logic                   single_cycle;
+  logic [CYCLE_BITS-1:0]  cycle;
+  logic [COUNT_BITS-1:0]  count_last;
+  logic [COUNT_BITS-1:0]  gate_count;
+  logic [COUNT_BITS-2:0]  gate_count_clipped;
+  logic [COUNT_BITS-2:0]  min_count;
+  logic                   first_gate;
+  logic                   range_valid;
+  logic                   more_cycles;
+  logic [COUNT_BITS-1:0]  results[MEASUREMENTS];
 
   assign gate_count = count_down ? count_last - count_now : count_now - count_last;
-  assign gate_count_clipped = gate_count[9] ? 9'h1ff : gate_count[8:0];
+  assign gate_count_clipped = gate_count[COUNT_BITS-1] ? '1 : gate_count[COUNT_BITS-2:0];
+  assign more_cycles = !single_cycle && cycle != CYCLE_BITS'(CYCLES - 1);
   assign range_valid = (bist_first <= bist_last) && (bist_last < MEASUREMENTS);
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -163,7 +196,7 @@ module serstep_logic (
       index <= '0;
       last_index <= '0;
       single_cycle <= 1'b0;
-      second_cycle <= 1'b0;
+      cycle <= '0;
       count_last <= '0;
       min_count <= '0;
       first_gate <= 1'b1;
@@ -192,18 +225,18 @@ module serstep_logic (
           count_down <= ~count_down;
           first_gate <= 1'b0;
           if (first_gate || gate_count_clipped < min_count) min_count <= gate_count_clipped;
-          if (gate_returned || gate_count < MIN_GATE_COUNT) bist_error <= 1'b1;
+          if (gate_returned || gate_count < COUNT_BITS'(MIN_GATE_COUNT)) bist_error <= 1'b1;
         end
-        read_timer <= read_timer + 5'd1;
+        read_timer <= read_timer + 1'b1;
       end else begin
         read_timer <= '0;
       end
 
-      if (timer != 0) timer <= timer - 6'd1;
+      if (timer != 0) timer <= timer - 1'b1;
 
       case (state)
         ST_IDLE: begin
-          {t_sel, b_sel} <= {thermometer(code[7:4]), code[3:0]};
+          {t_sel, b_sel} <= user_pattern(code);
           if (start_edge) begin
             bist_done <= 1'b0;
             bist_error <= 1'b0;
@@ -219,7 +252,7 @@ module serstep_logic (
               s1 <= 1'b1;
               {t_sel, b_sel} <= pattern_a(bist_first);
               {be1, be0} <= bias_enable(bist_first);
-              timer <= 6'(WARMUP_CLOCKS - 1);
+              timer <= timer_t'((bias_enable(bist_first) != 2'b00 ? FIRST_WAIT_CLOCKS : WARMUP_CLOCKS) - 1);
               state <= ST_WARMUP;
             end else begin
               bist_done <= 1'b1;
@@ -233,27 +266,29 @@ module serstep_logic (
             counter_clear <= 1'b0;
             count_last <= '0;
             count_down <= 1'b1;
-            second_cycle <= 1'b0;
+            cycle <= '0;
             s1 <= 1'b1;
-            timer <= 6'(SETTLE_CLOCKS - 1);
+            timer <= timer_t'(SETTLE_CLOCKS - 1);
             state <= ST_SETTLE_A;
           end
         end
 
+        // a change of the bias sources kicks vbp and vbc, so the settle waits for their recovery as well
         ST_NEXT: begin
           counter_clear <= 1'b0;
           {t_sel, b_sel} <= pattern_a(index);
           {be1, be0} <= bias_enable(index);
           s1 <= 1'b1;
           s2 <= 1'b0;
-          timer <= 6'(SETTLE_CLOCKS - 1);
+          if (bias_enable(index) != {be1, be0}) timer <= timer_t'(SETTLE_CLOCKS + BIAS_WAIT_CLOCKS - 1);
+          else timer <= timer_t'(SETTLE_CLOCKS - 1);
           state <= ST_SETTLE_A;
         end
 
         ST_SETTLE_A: begin
           if (timer == 0) begin
             gate <= 1'b1;
-            timer <= 6'(GATE_CLOCKS - 1);
+            timer <= timer_t'(GATE_CLOCKS - 1);
             state <= ST_GATE_DOWN;
           end
         end
@@ -274,7 +309,7 @@ module serstep_logic (
 
         ST_STEP_CODE: begin
           {t_sel, b_sel} <= pattern_b(index);
-          timer <= 6'(SETTLE_CLOCKS - 1);
+          timer <= timer_t'(SETTLE_CLOCKS - 1);
           state <= ST_SETTLE_B;
         end
 
@@ -282,7 +317,7 @@ module serstep_logic (
         ST_SETTLE_B: begin
           if (timer == 0 && !read_pending) begin
             gate <= 1'b1;
-            timer <= 6'(GATE_CLOCKS - 1);
+            timer <= timer_t'(GATE_CLOCKS - 1);
             state <= ST_GATE_UP;
           end
         end
@@ -298,19 +333,19 @@ module serstep_logic (
 
         ST_READ_LAST: begin
           if (!read_pending) begin
-            if (!single_cycle && !second_cycle) begin
-              second_cycle <= 1'b1;
+            if (more_cycles) begin
+              cycle <= cycle + 1'b1;
               {t_sel, b_sel} <= pattern_a(index);
               s1 <= 1'b1;
               s2 <= 1'b0;
-              timer <= 6'(SETTLE_CLOCKS - 1);
+              timer <= timer_t'(SETTLE_CLOCKS - 1);
               state <= ST_SETTLE_A;
             end else begin
               results[index] <= count_last;
               counter_clear <= 1'b1;
               count_last <= '0;
               count_down <= 1'b1;
-              second_cycle <= 1'b0;
+              cycle <= '0;
               // the bias sources turn off and the user code returns on one clock, so the
               // output stage never has to sink the array's current through iin
               if (index == last_index) begin
@@ -318,11 +353,11 @@ module serstep_logic (
                 tm <= 1'b0;
                 s2 <= 1'b0;
                 {be1, be0} <= 2'b00;
-                {t_sel, b_sel} <= {thermometer(code[7:4]), code[3:0]};
-                timer <= 6'(EXIT_CLOCKS - 1);
+                {t_sel, b_sel} <= user_pattern(code);
+                timer <= timer_t'(EXIT_CLOCKS - 1);
                 state <= ST_EXIT;
               end else begin
-                index <= index + 5'd1;
+                index <= index + 1'b1;
                 state <= ST_NEXT;
               end
             end
@@ -331,7 +366,7 @@ module serstep_logic (
 
         // done waits for vbp and vbc to recover from the bias sources turning off
         ST_EXIT: begin
-          {t_sel, b_sel} <= {thermometer(code[7:4]), code[3:0]};
+          {t_sel, b_sel} <= user_pattern(code);
           if (timer == 0) begin
             bist_busy <= 1'b0;
             bist_done <= 1'b1;

@@ -1,30 +1,44 @@
 `timescale 1ns / 1ps
 
-module serstep_logic_reset_tb;
+module serstep_logic_reset_tb #(
+    parameter int BITS = 8
+);
 
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic [4:0]  bist_first = 5'd0;
-  logic [4:0]  bist_last = 5'd19;
-  logic        bist_cycles = 1'b0;
-  logic [7:0]  code = 8'd0;
-  logic        bist_start = 1'b0;
-  logic [4:0]  result_sel = 5'd0;
-  logic        cko = 1'b0;
-  logic        bist_busy;
-  logic        bist_done;
-  logic        bist_error;
-  logic [9:0]  result;
-  logic [14:0] t_sel;
-  logic [3:0]  b_sel;
-  logic        tm;
-  logic        s1;
-  logic        s2;
-  logic        be0;
-  logic        be1;
-  logic        sten;
+  localparam int THERMO = (BITS == 8) ? 15 : 31;
+  localparam int BINARY = (BITS == 8) ? 4 : 5;
+  localparam int MEASUREMENTS = 1 + BINARY + THERMO;
+  localparam int INDEX_BITS = (BITS == 8) ? 5 : 6;
+  localparam int COUNT_BITS = (BITS == 8) ? 10 : 13;
 
-  serstep_logic dut (.*);
+  logic                  clk = 1'b0;
+  logic                  rst_n;
+  logic [INDEX_BITS-1:0] bist_first = '0;
+  logic [INDEX_BITS-1:0] bist_last = INDEX_BITS'(MEASUREMENTS - 1);
+  logic                  bist_cycles = 1'b0;
+  logic [BITS-1:0]       code = '0;
+  logic                  bist_start = 1'b0;
+  logic [INDEX_BITS-1:0] result_sel = '0;
+  logic                  cko = 1'b0;
+  logic                  bist_busy;
+  logic                  bist_done;
+  logic                  bist_error;
+  logic [COUNT_BITS-1:0] result;
+  logic [THERMO-1:0]     t_sel;
+  logic [BINARY-1:0]     b_sel;
+  logic                  tm;
+  logic                  s1;
+  logic                  s2;
+  logic                  be0;
+  logic                  be1;
+  logic                  sten;
+
+  generate
+    if (BITS == 8) begin : version
+      serstep_logic dut (.*);
+    end else begin : version
+      serstep10_logic dut (.*);
+    end
+  endgenerate
 
   bit clock_running = 1'b0;
   bit ico_running = 1'b0;
@@ -38,8 +52,8 @@ module serstep_logic_reset_tb;
 
   // every output, at every result_sel
   task automatic check_outputs(input string where);
-    for (int sel = 0; sel < 32; sel++) begin
-      result_sel = 5'(sel);
+    for (int sel = 0; sel < (1 << INDEX_BITS); sel++) begin
+      result_sel = INDEX_BITS'(sel);
       #1;
       checkpoints++;
       if ((^{bist_busy, bist_done, bist_error, result, t_sel, b_sel, tm, s1, s2, be0, be1, sten}) === 1'bx) begin
@@ -71,17 +85,17 @@ module serstep_logic_reset_tb;
 
     // random static inputs
     for (int i = 0; i < 8; i++) begin
-      code = 8'($random(seed));
-      bist_first = 5'($random(seed));
-      bist_last = 5'($random(seed));
+      code = BITS'($random(seed));
+      bist_first = INDEX_BITS'($random(seed));
+      bist_last = INDEX_BITS'($random(seed));
       bist_cycles = 1'($random(seed));
       repeat (3) @(negedge clk);
       check_outputs("idle, random inputs");
     end
 
     // reset in the middle of a run
-    bist_first = 5'd0;
-    bist_last = 5'd19;
+    bist_first = '0;
+    bist_last = INDEX_BITS'(MEASUREMENTS - 1);
     bist_cycles = 1'b0;
     bist_start = 1'b1;
     repeat (400) @(negedge clk);
