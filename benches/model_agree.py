@@ -37,9 +37,9 @@ def model_counts_per_lsb(env, folder, vdd):
     model.full_scale_table(folder, vvp, array_file)
     paths = model.run_sequence(folder, vvp, array_file, selftest_file, trim.RESET_CODE,
                                f"model, corner {os.environ.get('SIGNOFF_CORNER', '?')}, reset trim code")
-    result = reconstruction.read_count_file(paths["counts"])
+    result = reconstruction.read_count_file(paths["counts"], 8)
     gates = model.gate_phases(paths["phases"])
-    if len(gates) != 2 * result.cycles * len(reconstruction.NAMES):
+    if len(gates) != 2 * result.cycles * len(result.counts):
         raise model.ModelError(f"{paths['phases']}: {len(gates)} gates")
     return model.counts_per_lsb(gates, result.cycles, linearity.read_curve(paths["levels"]))
 

@@ -33,7 +33,7 @@ def main():
     paths = model.run_sequence(folder, vvp, array_file, selftest_file, code,
                                f"model, corner {corner}, seed {seed}, trim code {code}")
 
-    result = reconstruction.read_count_file(paths["counts"])
+    result = reconstruction.read_count_file(paths["counts"], 8)
     estimated = reconstruction.estimate(result)
     swept = linearity.dnl_inl(linearity.read_curve(paths["levels"]))
     dnl_error, inl_error = reconstruction.estimate_errors(estimated, swept)
@@ -44,7 +44,7 @@ def main():
     planted_paths = model.run_sequence(folder, vvp, planted_file, selftest_file, code,
                                        f"model, planted array, corner {corner}, seed {seed}, trim code {code}",
                                        "planted")
-    planted_estimate = reconstruction.estimate(reconstruction.read_count_file(planted_paths["counts"]))
+    planted_estimate = reconstruction.estimate(reconstruction.read_count_file(planted_paths["counts"], 8))
     planted_swept = linearity.dnl_inl(linearity.read_curve(planted_paths["levels"]))
     planted_errors = reconstruction.estimate_errors(planted_estimate, planted_swept)
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from serstep.decks import DeckError, common_lines, core_line, localparam, pwl  # noqa: E402
+from serstep.decks import DeckError, common_lines, core_line, parameter, pwl  # noqa: E402
 from serstep.recovery import code_return_ns, errors_lsb  # noqa: E402
 from serstep.settling import SettleError, level_at, load_columns, settled_level  # noqa: E402
 from serstep.spice import SpiceError, environment, run_deck  # noqa: E402
@@ -151,7 +151,7 @@ def main():
     env = environment()
     directory = Path(env["DIR"])
     directory.mkdir(parents=True, exist_ok=True)
-    exit_clocks = localparam(RTL.read_text(), "EXIT_CLOCKS")
+    exit_clocks = parameter(RTL.read_text(), "EXIT_CLOCKS")
     final, at_done, early = exit_case(env, directory, exit_clocks)
     after_reset = reset_case(env, directory)
 

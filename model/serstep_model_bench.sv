@@ -82,6 +82,7 @@ module serstep_model_bench;
     file = open_output(path);
     $fdisplay(file, "# serstep self-test counts");
     $fdisplay(file, "# %0s", source);
+    $fdisplay(file, "bits 8");
     $fdisplay(file, "cycles %0d", cycles);
     result_sel = 5'd20;
     #1;

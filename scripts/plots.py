@@ -104,7 +104,7 @@ def exit_recovery(runs, output):
     spec = importlib.util.spec_from_file_location("test_exit", path)
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    exit_clocks = bench.localparam((path.parent.parent / "rtl" / "serstep_logic.sv").read_text(), "EXIT_CLOCKS")
+    exit_clocks = bench.parameter((path.parent.parent / "rtl" / "serstep_logic.sv").read_text(), "EXIT_CLOCKS")
     _, exit_ns, done_ns = bench.exit_schedule(exit_clocks)
 
     figure, axis = plt.subplots(figsize=(6, 3.2))

@@ -38,7 +38,7 @@ def main(argv):
         return 2
     run = Path(argv[1])
     try:
-        result = reconstruction.read_count_file(run / "model_counts.txt")
+        result = reconstruction.read_count_file(run / "model_counts.txt", 8)
         estimated = reconstruction.estimate(result)
         swept = linearity.dnl_inl(linearity.read_curve(run / "model_levels.txt"))
         dnl_error, inl_error = reconstruction.estimate_errors(estimated, swept)

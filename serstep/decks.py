@@ -39,13 +39,16 @@ def core_line(controls, core="serstep_core"):
             + " ".join(controls) + f" outp outn cko {core}")
 
 
-def localparam(text, name):
-    """Value of the one integer localparam called name in SystemVerilog text."""
+def parameter(text, name):
+    """Value of the one integer parameter or localparam called name in SystemVerilog text.
+
+    A parameter of the module header gives its default, which ends in a comma unless it is the last.
+    """
     mentions = [line for line in text.splitlines()
-                if re.search(rf"\blocalparam\b.*\b{name}\b", line.split("//")[0])]
+                if re.search(rf"\b(localparam|parameter)\b.*\b{name}\b", line.split("//")[0])]
     if len(mentions) != 1:
-        raise DeckError(f"expected one localparam {name}, found {len(mentions)}")
-    match = re.fullmatch(rf"\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;\s*(//.*)?", mentions[0])
+        raise DeckError(f"expected one parameter {name}, found {len(mentions)}")
+    match = re.fullmatch(rf"\s*(localparam|parameter)\s+int\s+{name}\s*=\s*(\d+)\s*[;,]?\s*(//.*)?", mentions[0])
     if not match:
-        raise DeckError(f"unreadable localparam line {mentions[0].strip()!r}")
-    return int(match.group(1))
+        raise DeckError(f"unreadable parameter line {mentions[0].strip()!r}")
+    return int(match.group(2))

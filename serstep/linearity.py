@@ -9,10 +9,10 @@ class CurveError(ValueError):
     pass
 
 
-def read_curve(path, column=1):
+def read_curve(path, column=1, codes=CODES):
     """Levels from a whitespace table whose first column is the code.
 
-    A header line of names is allowed before the data. Every code from 0 to 255
+    A header line of names is allowed before the data. Every code from 0 to codes - 1
     must appear once, in order, with a finite value.
     """
     levels = []
@@ -34,13 +34,13 @@ def read_curve(path, column=1):
         if code != len(levels):
             raise CurveError(f"{path}:{number}: code {code:g} where {len(levels)} was expected")
         levels.append(values[column])
-    return check_levels(levels)
+    return check_levels(levels, codes)
 
 
-def check_levels(levels):
+def check_levels(levels, codes=CODES):
     levels = [float(value) for value in levels]
-    if len(levels) != CODES:
-        raise CurveError(f"{len(levels)} levels, expected {CODES}")
+    if len(levels) != codes:
+        raise CurveError(f"{len(levels)} levels, expected {codes}")
     if not all(math.isfinite(value) for value in levels):
         raise CurveError("a level is not finite")
     if not levels[-1] > levels[0]:
@@ -48,12 +48,12 @@ def check_levels(levels):
     return levels
 
 
-def dnl_inl(levels):
-    """DNL (codes 1 to 255) and INL (codes 0 to 255) in mean-step LSB."""
-    levels = check_levels(levels)
-    lsb = (levels[-1] - levels[0]) / (CODES - 1)
-    dnl = [(levels[k] - levels[k - 1]) / lsb - 1 for k in range(1, CODES)]
-    inl = [(levels[k] - levels[0]) / lsb - k for k in range(CODES)]
+def dnl_inl(levels, codes=CODES):
+    """DNL (codes 1 to codes - 1) and INL (codes 0 to codes - 1) in mean-step LSB."""
+    levels = check_levels(levels, codes)
+    lsb = (levels[-1] - levels[0]) / (codes - 1)
+    dnl = [(levels[k] - levels[k - 1]) / lsb - 1 for k in range(1, codes)]
+    inl = [(levels[k] - levels[0]) / lsb - k for k in range(codes)]
     return dnl, inl
 
 

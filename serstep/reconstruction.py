@@ -8,8 +8,6 @@ from dataclasses import dataclass
 
 from serstep import linearity
 
-NAMES = ("base", "b0", "b1", "b2", "b3") + tuple(f"t{k}" for k in range(15))
-COUNT_RANGE = (-512, 511)
 MEAN_STEP_RANGE = (4.0, 40.0)
 
 _INTEGER = re.compile(r"-?(0|[1-9][0-9]*)")
@@ -20,30 +18,72 @@ class ReconstructionError(ValueError):
 
 
 @dataclass(frozen=True)
+class Version:
+    bits: int
+    binary: int
+    count_bits: int
+    max_cycles: int
+
+    @property
+    def thermometer(self):
+        return (1 << (self.bits - self.binary)) - 1
+
+    @property
+    def names(self):
+        return (("base",) + tuple(f"b{bit}" for bit in range(self.binary))
+                + tuple(f"t{k}" for k in range(self.thermometer)))
+
+    @property
+    def codes(self):
+        return 1 << self.bits
+
+    @property
+    def count_range(self):
+        return (-(1 << (self.count_bits - 1)), (1 << (self.count_bits - 1)) - 1)
+
+
+# the 10-bit counter holds 16 cycles of a +8 LSB step at 20 counts per LSB, and no more
+VERSIONS = {
+    8: Version(bits=8, binary=4, count_bits=10, max_cycles=2),
+    10: Version(bits=10, binary=5, count_bits=13, max_cycles=16),
+}
+
+
+@dataclass(frozen=True)
 class CountFile:
+    bits: int
     cycles: int
     bist_error: int
     min_gate_count: int
     counts: dict
 
 
-def read_count_file(path):
+def version_of(bits):
+    if bits not in VERSIONS:
+        raise ReconstructionError(f"no {bits}-bit version of the self-test, only {sorted(VERSIONS)}")
+    return VERSIONS[bits]
+
+
+def read_count_file(path, bits):
     try:
         with open(path, encoding="utf-8", newline="") as handle:
             text = handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise ReconstructionError(f"{path}: {error}") from error
-    return parse_count_file(text, str(path))
+    return parse_count_file(text, bits, str(path))
 
 
-def parse_count_file(text, source="count file"):
-    """Counts from the text of a count file, checked line by line and then rebuilt.
+def parse_count_file(text, bits, source="count file"):
+    """Counts from the text of a count file of the given version, checked line by line and then rebuilt.
 
     Spaces and tabs at the end of a line are accepted, because a file cut there still
-    lacks its final 'end 20' and newline. Any other departure from the format fails.
+    lacks its final 'end N' and newline. Any other departure from the format fails, and so
+    does a file of the other version.
     """
+    version = version_of(bits)
+    last = f"end {len(version.names)}"
     if not text.endswith("\n"):
-        raise ReconstructionError(f"{source}: cut short, no newline after 'end 20'")
+        raise ReconstructionError(f"{source}: cut short, no newline after '{last}'")
     lines = text[:-1].split("\n")
     number = 0
 
@@ -77,17 +117,21 @@ def parse_count_file(text, source="count file"):
     while number < len(lines) and lines[number].startswith("#"):
         number += 1
 
-    (cycles,) = take("cycles", (1, 2))
-    bist_error, min_gate_count = take("status", "bist_error", (0, 1), "min_gate_count", (0, 511))
+    (found,) = take("bits", (min(VERSIONS), max(VERSIONS)))
+    if found != bits:
+        raise ReconstructionError(f"{source}:{number}: the file holds a {found}-bit self-test, expected {bits} bits")
+    (cycles,) = take("cycles", (1, version.max_cycles))
+    largest_gate = version.count_range[1]
+    bist_error, min_gate_count = take("status", "bist_error", (0, 1), "min_gate_count", (0, largest_gate))
     status_line = number
-    counts = {name: take(name, COUNT_RANGE)[0] for name in NAMES}
-    take("end", (len(NAMES), len(NAMES)))
+    counts = {name: take(name, version.count_range)[0] for name in version.names}
+    take("end", (len(version.names), len(version.names)))
     if number != len(lines):
-        raise ReconstructionError(f"{source}:{number + 1}: nothing may follow 'end 20', found {lines[number]!r}")
+        raise ReconstructionError(f"{source}:{number + 1}: nothing may follow '{last}', found {lines[number]!r}")
 
     if bist_error:
         raise ReconstructionError(f"{source}:{status_line}: bist_error is set")
-    result = CountFile(cycles, bist_error, min_gate_count, counts)
+    result = CountFile(bits, cycles, bist_error, min_gate_count, counts)
     try:
         levels(result)
     except ReconstructionError as error:
@@ -102,29 +146,35 @@ def _shown(field):
     return str(low) if low == high else "N"
 
 
-def segment_steps(counts):
-    """Binary segments B0 to B3 and thermometer segments T0 to T14, in counts.
+def segment_steps(counts, bits):
+    """Binary segments B0 upwards and thermometer segments T0 upwards, in counts.
 
     Segmented step equations of Ting, Chang and Huang, "A Design of Linearity Built-in
-    Self-Test for Current-Steering DAC", section 2.2. Each step is taken over the baseline.
+    Self-Test for Current-Steering DAC", section 2.2, carried to every binary bit. Each step
+    is taken over the baseline.
     """
-    net = {name: counts[name] - counts["base"] for name in NAMES[1:]}
+    version = version_of(bits)
+    net = {name: counts[name] - counts["base"] for name in version.names[1:]}
     binary = []
-    for bit in range(4):
+    for bit in range(version.binary):
         binary.append(net[f"b{bit}"] + sum(binary))
-    thermometer = [net[f"t{k}"] + sum(binary) for k in range(15)]
+    thermometer = [net[f"t{k}"] + sum(binary) for k in range(version.thermometer)]
     return binary, thermometer
 
 
 def levels(result):
     """DAC level of every code in counts, code 0 at zero, in the decoder's switching order."""
-    if not all(math.isfinite(result.counts[name]) for name in NAMES):
+    version = version_of(result.bits)
+    if not all(math.isfinite(result.counts[name]) for name in version.names):
         raise ReconstructionError("a count is not finite")
-    binary, thermometer = segment_steps(result.counts)
+    binary, thermometer = segment_steps(result.counts, result.bits)
+    below = [0.0]
+    for segment in thermometer:
+        below.append(below[-1] + segment)
     curve = []
-    for code in range(linearity.CODES):
-        level = sum(thermometer[:code >> 4])
-        level += sum(binary[bit] for bit in range(4) if code >> bit & 1)
+    for code in range(version.codes):
+        level = below[code >> version.binary]
+        level += sum(binary[bit] for bit in range(version.binary) if code >> bit & 1)
         curve.append(float(level))
 
     step = mean_step(curve, result.cycles)
@@ -139,8 +189,8 @@ def mean_step(curve, cycles):
 
 
 def estimate(result):
-    """DNL (codes 1 to 255) and INL (codes 0 to 255) in LSB of the mean step."""
-    return linearity.dnl_inl(levels(result))
+    """DNL (codes 1 upwards) and INL (codes 0 upwards) in LSB of the mean step."""
+    return linearity.dnl_inl(levels(result), version_of(result.bits).codes)
 
 
 def largest_difference(estimated, swept):
@@ -163,21 +213,25 @@ def estimate_errors(estimated, swept):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m serstep.reconstruction")
     parser.add_argument("counts", help="self-test count file")
+    parser.add_argument("--bits", type=int, required=True, choices=sorted(VERSIONS),
+                        help="version of the self-test that the file must hold")
     parser.add_argument("--levels", help="swept level file, code then level")
     parser.add_argument("--column", type=int, default=1, help="level column of the swept file")
     args = parser.parse_args(argv)
+    codes = VERSIONS[args.bits].codes
 
     try:
-        result = read_count_file(args.counts)
+        result = read_count_file(args.counts, args.bits)
         curve = levels(result)
-        dnl, inl = linearity.dnl_inl(curve)
+        dnl, inl = linearity.dnl_inl(curve, codes)
         if args.levels:
-            swept = linearity.dnl_inl(linearity.read_curve(args.levels, column=args.column))
+            swept = linearity.dnl_inl(linearity.read_curve(args.levels, column=args.column, codes=codes), codes)
             errors = estimate_errors((dnl, inl), swept)
     except (OSError, ValueError) as error:
         print(f"reconstruction: {error}", file=sys.stderr)
         return 1
 
+    print(f"bits = {result.bits}")
     print(f"cycles = {result.cycles}")
     for name, count in result.counts.items():
         print(f"{name}_count = {count}")

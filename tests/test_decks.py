@@ -47,14 +47,24 @@ RTL = """
 """
 
 
-def test_localparam_reads_the_one_line():
-    assert decks.localparam(RTL, "EXIT_CLOCKS") == 20
-    assert decks.localparam(RTL, "GATE_CLOCKS") == 40
+def test_parameter_reads_the_one_line():
+    assert decks.parameter(RTL, "EXIT_CLOCKS") == 20
+    assert decks.parameter(RTL, "GATE_CLOCKS") == 40
 
 
-def test_localparam_of_the_logic():
+def test_parameter_reads_a_header_default():
+    header = "module m #(\n    parameter int EXIT_CLOCKS = 100,\n    parameter int GATE_CLOCKS = 40\n) ();\n"
+    assert decks.parameter(header, "EXIT_CLOCKS") == 100
+    assert decks.parameter(header, "GATE_CLOCKS") == 40
+    with pytest.raises(decks.DeckError):
+        decks.parameter(header + "  localparam int EXIT_CLOCKS = 20;\n", "EXIT_CLOCKS")
+
+
+def test_parameter_of_the_logic():
     with open("rtl/serstep_logic.sv") as handle:
-        assert decks.localparam(handle.read(), "EXIT_CLOCKS") > 0
+        assert decks.parameter(handle.read(), "EXIT_CLOCKS") == 20
+    with open("rtl/serstep10_logic.sv") as handle:
+        assert decks.parameter(handle.read(), "EXIT_CLOCKS") == 100
 
 
 @pytest.mark.parametrize("text", [
@@ -64,6 +74,6 @@ def test_localparam_of_the_logic():
     RTL.replace("EXIT_CLOCKS = 20;", "EXIT_CLOCKS = 2O;"),
     RTL.replace("EXIT_CLOCKS = 20;", "EXIT_CLOCKS = WARMUP_CLOCKS;"),
 ])
-def test_localparam_missing_repeated_or_garbled(text):
+def test_parameter_missing_repeated_or_garbled(text):
     with pytest.raises(decks.DeckError):
-        decks.localparam(text, "EXIT_CLOCKS")
+        decks.parameter(text, "EXIT_CLOCKS")

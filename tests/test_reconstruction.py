@@ -12,33 +12,40 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def case(name):
-    return os.path.join(CASES, f"counts_{name}.txt")
+NAMES8 = reconstruction.VERSIONS[8].names
+NAMES10 = reconstruction.VERSIONS[10].names
 
 
-def text_of(name):
-    with open(case(name)) as handle:
+def case(name, bits=8):
+    return os.path.join(CASES, f"counts{'' if bits == 8 else bits}_{name}.txt")
+
+
+def text_of(name, bits=8):
+    with open(case(name, bits)) as handle:
         return handle.read()
 
 
-def count_text(steps, cycles=2, base=0):
-    lines = ["# serstep self-test counts", f"cycles {cycles}", "status bist_error 0 min_gate_count 61", f"base {base}"]
-    lines += [f"{name} {base + steps}" for name in reconstruction.NAMES[1:]]
-    return "\n".join(lines + ["end 20"]) + "\n"
+def count_text(steps, cycles=2, base=0, bits=8):
+    names = reconstruction.VERSIONS[bits].names
+    lines = ["# serstep self-test counts", f"bits {bits}", f"cycles {cycles}", "status bist_error 0 min_gate_count 61",
+             f"base {base}"]
+    lines += [f"{name} {base + steps}" for name in names[1:]]
+    return "\n".join(lines + [f"end {len(names)}"]) + "\n"
 
 
-def estimate_of(name):
-    return reconstruction.estimate(reconstruction.read_count_file(case(name)))
+def estimate_of(name, bits=8):
+    return reconstruction.estimate(reconstruction.read_count_file(case(name, bits), bits))
 
 
 # known answers
 
 def test_equal_steps_give_zero_dnl_and_inl():
-    result = reconstruction.read_count_file(case("nominal"))
+    result = reconstruction.read_count_file(case("nominal"), 8)
+    assert result.bits == 8
     assert result.cycles == 2
     assert result.bist_error == 0
     assert result.min_gate_count == 61
-    assert list(result.counts) == list(reconstruction.NAMES)
+    assert list(result.counts) == list(NAMES8)
     assert result.counts["base"] == 1
     assert result.counts["t14"] == 25
     curve = reconstruction.levels(result)
@@ -86,8 +93,8 @@ def test_swapped_files_differ_only_in_the_two_counts():
 
 def test_binary_step_error_carries_up_the_segments():
     # b2 measures 36 counts, so B2 = 108, B3 = 204 and every T = 408
-    result = reconstruction.read_count_file(case("binary_error"))
-    binary, thermometer = reconstruction.segment_steps(result.counts)
+    result = reconstruction.read_count_file(case("binary_error"), 8)
+    binary, thermometer = reconstruction.segment_steps(result.counts, 8)
     assert binary == [24, 48, 108, 204]
     assert thermometer == [408] * 15
     dnl, inl = reconstruction.estimate(result)
@@ -102,62 +109,79 @@ def test_binary_step_error_carries_up_the_segments():
 
 
 def test_baseline_is_taken_off_every_step():
-    plain = reconstruction.parse_count_file(count_text(24, base=0))
-    offset = reconstruction.parse_count_file(count_text(24, base=30))
+    plain = reconstruction.parse_count_file(count_text(24, base=0), 8)
+    offset = reconstruction.parse_count_file(count_text(24, base=30), 8)
     assert reconstruction.levels(offset) == reconstruction.levels(plain)
 
 
 def test_mean_step_is_taken_a_cycle():
     for steps, cycles in ((6, 1), (8, 2), (4, 1), (40, 1), (80, 2)):
-        result = reconstruction.parse_count_file(count_text(steps, cycles))
+        result = reconstruction.parse_count_file(count_text(steps, cycles), 8)
         assert reconstruction.mean_step(reconstruction.levels(result), cycles) == steps / cycles
     for steps, cycles in ((6, 2), (60, 1), (3, 1), (41, 1), (82, 2)):
         with pytest.raises(ReconstructionError, match="mean step"):
-            reconstruction.parse_count_file(count_text(steps, cycles))
+            reconstruction.parse_count_file(count_text(steps, cycles), 8)
 
 
 def test_non_finite_count_fails():
-    counts = dict.fromkeys(reconstruction.NAMES, 24)
-    counts["base"] = 0
-    for bad in (math.nan, math.inf, -math.inf):
-        counts["t5"] = bad
-        with pytest.raises(ReconstructionError, match="not finite"):
-            reconstruction.levels(CountFile(2, 0, 61, dict(counts)))
+    for bits, cycles, steps in ((8, 2, 24), (10, 16, 192)):
+        counts = dict.fromkeys(reconstruction.VERSIONS[bits].names, steps)
+        counts["base"] = 0
+        reconstruction.levels(CountFile(bits, cycles, 0, 61, dict(counts)))
+        for bad in (math.nan, math.inf, -math.inf):
+            counts["t5"] = bad
+            with pytest.raises(ReconstructionError, match="not finite"):
+                reconstruction.levels(CountFile(bits, cycles, 0, 61, dict(counts)))
 
 
 # bad files
 
-@pytest.mark.parametrize("name", ["nominal", "nonmonotonic"])
-def test_file_cut_at_every_byte_fails(name):
-    text = text_of(name)
-    reconstruction.parse_count_file(text)
-    with pytest.raises(ReconstructionError, match="no newline after 'end 20'"):
-        reconstruction.parse_count_file(text[:-1])
+@pytest.mark.parametrize("name, bits", [("nominal", 8), ("nonmonotonic", 8), ("nominal", 10), ("nonmonotonic", 10)])
+def test_file_cut_at_every_byte_fails(name, bits):
+    text = text_of(name, bits)
+    reconstruction.parse_count_file(text, bits)
+    last = "end 20" if bits == 8 else "end 37"
+    with pytest.raises(ReconstructionError, match=f"no newline after '{last}'"):
+        reconstruction.parse_count_file(text[:-1], bits)
     for size in range(len(text)):
         with pytest.raises(ReconstructionError):
-            reconstruction.parse_count_file(text[:size])
+            reconstruction.parse_count_file(text[:size], bits)
 
 
 @pytest.mark.parametrize("name, where", [
-    ("garbled", ":8:"),
-    ("missing_line", ":16:"),
-    ("repeated_line", ":17:"),
-    ("extra_line", ":25:"),
-    ("out_of_order", ":7:"),
-    ("after_end", ":26:"),
+    ("garbled", ":9:"),
+    ("missing_line", ":17:"),
+    ("repeated_line", ":18:"),
+    ("extra_line", ":26:"),
+    ("out_of_order", ":8:"),
+    ("after_end", ":27:"),
     ("no_header", ":1:"),
-    ("comment_after_header", ":7:"),
-    ("nan", ":14:"),
-    ("inf", ":14:"),
-    ("fraction", ":14:"),
-    ("out_of_range", ":14:"),
-    ("bist_error", ":4: bist_error"),
+    ("comment_after_header", ":8:"),
+    ("nan", ":15:"),
+    ("inf", ":15:"),
+    ("fraction", ":15:"),
+    ("out_of_range", ":15:"),
+    ("bist_error", ":5: bist_error"),
     ("all_zero", "mean step of 0 "),
     ("step_above_40", "mean step of 41 "),
 ])
 def test_bad_case_file_fails(name, where):
     with pytest.raises(ReconstructionError, match=where):
-        reconstruction.read_count_file(case(name))
+        reconstruction.read_count_file(case(name), 8)
+
+
+@pytest.mark.parametrize("name, where", [
+    ("garbled", ":10: expected 'b3 N'"),
+    ("missing_line", ":19: expected 't7 N'"),
+    ("repeated_line", ":20: expected 't8 N'"),
+    ("extra_line", ":43: expected 'end 37'"),
+    ("nan", ":42: 'nan' is not"),
+    ("bist_error", ":5: bist_error is set"),
+    ("step_above_40", "mean step of 41 "),
+])
+def test_bad_ten_bit_case_file_fails(name, where):
+    with pytest.raises(ReconstructionError, match=where):
+        reconstruction.read_count_file(case(name, 10), 10)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -173,6 +197,10 @@ def test_bad_case_file_fails(name, where):
     ("b1 25\n", "b1 -513\n"),
     ("b1 25\n", "b1 1e1\n"),
     ("cycles 2\n", "cycles 3\n"),
+    ("bits 8\n", "bits 9\n"),
+    ("bits 8\n", "bits 10\n"),
+    ("bits 8\n", ""),
+    ("bits 8\ncycles 2\n", "cycles 2\nbits 8\n"),
     ("cycles 2\n", "cycles 0\n"),
     ("cycles 2\n", ""),
     ("bist_error 0", "bist_error 2"),
@@ -187,18 +215,128 @@ def test_edited_line_fails(old, new):
     text = text_of("nominal")
     assert text.count(old) == 1
     with pytest.raises(ReconstructionError):
-        reconstruction.parse_count_file(text.replace(old, new))
+        reconstruction.parse_count_file(text.replace(old, new), 8)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("b4 197\n", "b4 4096\n"),
+    ("b4 197\n", "b4 -4097\n"),
+    ("b4 197\n", "b4 197\nb5 197\n"),
+    ("t30 197\n", ""),
+    ("t30 197\n", "t30 197\nt30 197\n"),
+    ("t30 197\n", "t31 197\n"),
+    ("cycles 16\n", "cycles 17\n"),
+    ("cycles 16\n", "cycles 0\n"),
+    ("min_gate_count 61", "min_gate_count 4096"),
+    ("bits 10\n", "bits 8\n"),
+    ("end 37\n", "end 36\n"),
+    ("end 37\n", "end 20\n"),
+])
+def test_edited_ten_bit_line_fails(old, new):
+    text = text_of("nominal", 10)
+    assert text.count(old) == 1
+    with pytest.raises(ReconstructionError):
+        reconstruction.parse_count_file(text.replace(old, new), 10)
+
+
+def test_ten_bit_counts_use_the_whole_counter():
+    # a +8 LSB step at 20 counts per LSB over 16 cycles, and the largest gate the status can hold
+    text = text_of("nominal", 10).replace("t30 197\n", "t30 2565\n").replace("min_gate_count 61", "min_gate_count 4095")
+    result = reconstruction.parse_count_file(text, 10)
+    assert result.counts["t30"] == 2565
+    assert result.min_gate_count == 4095
 
 
 def test_trailing_blanks_are_accepted():
     text = text_of("nominal")
     padded = text.replace("b1 25\n", "b1 25 \t\n").replace("end 20\n", "end 20  \n")
-    assert reconstruction.parse_count_file(padded) == reconstruction.parse_count_file(text)
+    assert reconstruction.parse_count_file(padded, 8) == reconstruction.parse_count_file(text, 8)
 
 
 def test_missing_file_fails():
     with pytest.raises(ReconstructionError, match="counts_absent"):
-        reconstruction.read_count_file(case("absent"))
+        reconstruction.read_count_file(case("absent"), 8)
+
+
+# the caller's version
+
+@pytest.mark.parametrize("bits, other", [(8, 10), (10, 8)])
+def test_file_of_the_other_version_fails(bits, other):
+    reconstruction.read_count_file(case("nominal", bits), bits)
+    with pytest.raises(ReconstructionError, match=f":3: the file holds a {bits}-bit self-test, expected {other} bits"):
+        reconstruction.read_count_file(case("nominal", bits), other)
+
+
+def test_unknown_version_fails():
+    with pytest.raises(ReconstructionError, match="no 9-bit version"):
+        reconstruction.read_count_file(case("nominal"), 9)
+
+
+# ten bits
+
+def test_ten_bit_equal_steps_give_zero_dnl_and_inl():
+    result = reconstruction.read_count_file(case("nominal", 10), 10)
+    assert (result.bits, result.cycles, result.min_gate_count) == (10, 16, 61)
+    assert list(result.counts) == list(NAMES10)
+    assert len(NAMES10) == 37
+    curve = reconstruction.levels(result)
+    assert curve == [192.0 * code for code in range(1024)]
+    assert reconstruction.mean_step(curve, result.cycles) == 12.0
+    dnl, inl = reconstruction.estimate(result)
+    assert len(dnl) == 1023 and len(inl) == 1024
+    assert dnl == pytest.approx([0.0] * 1023, abs=1e-12)
+    assert inl == pytest.approx([0.0] * 1024, abs=1e-12)
+
+
+def test_ten_bit_non_monotonic_thermometer_step():
+    # t10 steps down by one LSB over the baseline, so T10 carries 30 LSB and switches in at code 352
+    dnl, inl = estimate_of("nonmonotonic", 10)
+    lsb = 1021 * 192 / 1023
+    for code in range(1, 1024):
+        step = -192 if code == 352 else 192
+        assert dnl[code - 1] == pytest.approx(step / lsb - 1, abs=1e-12)
+    assert dnl[351] == pytest.approx(-2.001959, abs=1e-6)
+    assert inl[351] == pytest.approx(351 * 192 / lsb - 351, abs=1e-12)
+    assert inl[352] == pytest.approx(350 * 192 / lsb - 352, abs=1e-12)
+    assert linearity.peak(dnl) == pytest.approx(-2.001959, abs=1e-6)
+    assert linearity.peak(inl) == pytest.approx(-1.314398, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, low_step, high_step", [("swapped_a", 288, 96), ("swapped_b", 96, 288)])
+def test_ten_bit_swapped_thermometer_steps_follow_their_segment(name, low_step, high_step):
+    # t2 switches in at code 96 and t20 at code 672
+    dnl, inl = estimate_of(name, 10)
+    assert dnl[95] == pytest.approx(low_step / 192 - 1, abs=1e-12)
+    assert dnl[671] == pytest.approx(high_step / 192 - 1, abs=1e-12)
+    others = [value for code, value in enumerate(dnl, start=1) if code not in (96, 672)]
+    assert others == pytest.approx([0.0] * 1021, abs=1e-12)
+    assert inl[95] == pytest.approx(0.0, abs=1e-12)
+    assert inl[300] == pytest.approx(low_step / 192 - 1, abs=1e-12)
+    assert inl[672] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ten_bit_binary_steps_carry_to_the_fifth_bit():
+    # b4 measures two LSB, so B4 = 384 + B3 + B2 + B1 + B0 and every T = 192 + B0 + ... + B4
+    counts = dict.fromkeys(NAMES10, 197)
+    counts["base"] = 5
+    counts["b4"] = 5 + 384
+    binary, thermometer = reconstruction.segment_steps(counts, 10)
+    assert binary == [192, 384, 768, 1536, 3264]
+    assert thermometer == [6336] * 31
+    counts["b4"] = 5 + 192
+    counts["b0"] = 5 + 384
+    binary, thermometer = reconstruction.segment_steps(counts, 10)
+    assert binary == [384, 576, 1152, 2304, 4608]
+    assert thermometer == [9216] * 31
+
+
+def test_ten_bit_mean_step_window():
+    for steps, cycles in ((64, 16), (640, 16), (4, 1), (40, 1)):
+        result = reconstruction.parse_count_file(count_text(steps, cycles, bits=10), 10)
+        assert reconstruction.mean_step(reconstruction.levels(result), cycles) == steps / cycles
+    for steps, cycles in ((63, 16), (657, 16), (3, 1)):
+        with pytest.raises(ReconstructionError, match="mean step"):
+            reconstruction.parse_count_file(count_text(steps, cycles, bits=10), 10)
 
 
 # comparison with a swept curve
@@ -229,8 +367,8 @@ def test_largest_difference_refuses_bad_lists(estimated, swept):
 
 
 def test_estimate_errors_against_a_swept_curve():
-    first = reconstruction.read_count_file(case("swapped_a"))
-    second = reconstruction.read_count_file(case("swapped_b"))
+    first = reconstruction.read_count_file(case("swapped_a"), 8)
+    second = reconstruction.read_count_file(case("swapped_b"), 8)
     swept = linearity.dnl_inl(reconstruction.levels(second))
     assert reconstruction.estimate_errors(reconstruction.estimate(first), swept) == pytest.approx((1.0, 1.0))
     same = reconstruction.estimate_errors(reconstruction.estimate(second), swept)
@@ -255,7 +393,7 @@ def figures(output):
 
 
 def test_command_prints_counts_and_peaks(capsys):
-    assert reconstruction.main([case("nonmonotonic")]) == 0
+    assert reconstruction.main([case("nonmonotonic"), "--bits", "8"]) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["base_count"] == 3
     assert printed["t3_count"] == -21
@@ -267,8 +405,8 @@ def test_command_prints_counts_and_peaks(capsys):
 
 def test_command_compares_with_a_swept_file(tmp_path, capsys):
     swept = tmp_path / "swept.dat"
-    write_levels(swept, reconstruction.levels(reconstruction.read_count_file(case("swapped_b"))))
-    assert reconstruction.main([case("swapped_a"), "--levels", str(swept)]) == 0
+    write_levels(swept, reconstruction.levels(reconstruction.read_count_file(case("swapped_b"), 8)))
+    assert reconstruction.main([case("swapped_a"), "--bits", "8", "--levels", str(swept)]) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["swept_dnl_peak_lsb"] == pytest.approx(0.5, abs=1e-4)
     assert printed["swept_inl_peak_lsb"] == pytest.approx(0.5, abs=1e-4)
@@ -276,11 +414,27 @@ def test_command_compares_with_a_swept_file(tmp_path, capsys):
     assert printed["inl_error_lsb"] == pytest.approx(1.0, abs=1e-4)
 
 
+def test_command_reads_a_ten_bit_file(tmp_path, capsys):
+    swept = tmp_path / "swept.dat"
+    write_levels(swept, reconstruction.levels(reconstruction.read_count_file(case("swapped_b", 10), 10)))
+    assert reconstruction.main([case("swapped_a", 10), "--bits", "10", "--levels", str(swept)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["bits"] == 10
+    assert len([name for name in printed if name.endswith("_count")]) == 37
+    assert printed["t20_count"] == 101
+    assert printed["dnl_peak_lsb"] == pytest.approx(0.5, abs=1e-4)
+    assert printed["dnl_error_lsb"] == pytest.approx(1.0, abs=1e-4)
+    assert printed["inl_error_lsb"] == pytest.approx(1.0, abs=1e-4)
+
+
 @pytest.mark.parametrize("arguments", [
-    [case("nan")],
-    [case("absent")],
-    [case("nominal"), "--levels", os.path.join(CASES, "linearity_garbled.dat")],
-    [case("nominal"), "--levels", os.path.join(CASES, "linearity_absent.dat")],
+    [case("nan"), "--bits", "8"],
+    [case("absent"), "--bits", "8"],
+    [case("nominal"), "--bits", "10"],
+    [case("nominal", 10), "--bits", "8"],
+    [case("nominal"), "--bits", "8", "--levels", os.path.join(CASES, "linearity_garbled.dat")],
+    [case("nominal"), "--bits", "8", "--levels", os.path.join(CASES, "linearity_absent.dat")],
+    [case("nominal", 10), "--bits", "10", "--levels", os.path.join(CASES, "linearity_planted.dat")],
 ])
 def test_command_fails_on_a_bad_file(arguments, capsys):
     assert reconstruction.main(arguments) == 1
@@ -291,9 +445,11 @@ def test_command_fails_on_a_bad_file(arguments, capsys):
 
 def test_module_exits_non_zero_on_a_bad_file():
     command = [sys.executable, "-m", "serstep.reconstruction"]
-    good = subprocess.run(command + [case("nominal")], cwd=ROOT, capture_output=True, text=True)
-    bad = subprocess.run(command + [case("bist_error")], cwd=ROOT, capture_output=True, text=True)
+    good = subprocess.run(command + [case("nominal"), "--bits", "8"], cwd=ROOT, capture_output=True, text=True)
+    bad = subprocess.run(command + [case("bist_error"), "--bits", "8"], cwd=ROOT, capture_output=True, text=True)
+    unstated = subprocess.run(command + [case("nominal")], cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0
     assert "dnl_peak_lsb = 0.0000" in good.stdout
     assert bad.returncode != 0
     assert "bist_error is set" in bad.stderr
+    assert unstated.returncode != 0
