@@ -2,16 +2,21 @@
 set -euo pipefail
 
 root="$(pwd)"
-work="${SIGNOFF_DIR:-$root/build/logic/flow}"
+config="$(realpath -m "${1:-flow/config.mk}")"
+name="$(basename "$config" .mk)"
+work="${SIGNOFF_DIR:-$root/build/logic/flow${name#config}}"
 work="$(cd "$(dirname "$work")" && pwd)/$(basename "$work")"
 mkdir -p "$work"
 
 # abc hangs where TMPDIR is long
 export TMPDIR=/tmp
 
-flow=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" SERSTEP_ROOT="$root")
+[ -f "$config" ] || { echo "no flow configuration $config" >&2; exit 1; }
+flow=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$config" WORK_HOME="$work" SERSTEP_ROOT="$root")
 corners="$("${flow[@]}" -s print-CORNERS | sed -n 's/^CORNERS: *//p')"
-[ -n "$corners" ] || { echo "flow/config.mk names no CORNERS" >&2; exit 1; }
+[ -n "$corners" ] || { echo "$config names no CORNERS" >&2; exit 1; }
+design="$("${flow[@]}" -s print-DESIGN_NICKNAME | sed -n 's/^DESIGN_NICKNAME: *//p')"
+[ -n "$design" ] || { echo "$config names no DESIGN_NICKNAME" >&2; exit 1; }
 
 # the stock metrics keep only the worst slack over all corners, so the final report adds each corner's
 cat > "$work/corner_slack.tcl" <<'TCL'
@@ -28,7 +33,7 @@ TCL
 "${flow[@]}" POST_FINAL_REPORT_TCL="$work/corner_slack.tcl" finish \
   > "$work/flow.log" 2>&1 || { tail -n 30 "$work/flow.log" >&2; exit 1; }
 
-python3 - "$work/logs/sky130hd/serstep_logic/base" $corners <<'PYTHON'
+python3 - "$work/logs/sky130hd/$design/base" $corners <<'PYTHON'
 import json
 import pathlib
 import sys
