@@ -95,8 +95,10 @@ def gain_command(args):
     base = rising_edges(*load_waveform(os.path.join(folder, args.base)), args.level)
     step = rising_edges(*load_waveform(os.path.join(folder, args.step)), args.level)
     down, up = tuple(args.down), tuple(args.up)
+    step_down = tuple(args.step_down) if args.step_down else down
+    step_up = tuple(args.step_up) if args.step_up else up
     base_net = net_count(base, down, up)
-    step_net = net_count(step, down, up)
+    step_net = net_count(step, step_down, step_up)
     step_lsb = read_figure(os.path.join(folder, args.log), args.step_figure)
     if abs(step_lsb) < 0.1:
         raise EdgeError(f"step of {step_lsb} LSB is too small to scale")
@@ -123,6 +125,9 @@ def main(argv=None):
     gain.add_argument("--step", required=True)
     gain.add_argument("--down", type=float, nargs=2, required=True)
     gain.add_argument("--up", type=float, nargs=2, required=True)
+    # the step's own gates, where one waveform holds both cycles
+    gain.add_argument("--step-down", type=float, nargs=2)
+    gain.add_argument("--step-up", type=float, nargs=2)
     gain.add_argument("--log", default="run.log")
     gain.add_argument("--step-figure", default="step_lsb")
 

@@ -76,6 +76,33 @@ def test_gain_command(tmp_path, capsys):
     assert float(lines["base_net_counts"]) == pytest.approx(0.0, abs=1e-3)
 
 
+def test_gain_command_on_one_waveform(tmp_path, capsys):
+    # base cycle at 18 MHz in both gates, then a cycle whose up gate runs at 21.75 MHz
+    time, value = sine(two_rates(18e6, 21.75e6, 17.5e-6), stop=22e-6)
+    write_wave(tmp_path / "both.txt", time, value)
+    (tmp_path / "run.log").write_text("b0_step_lsb = 0.5\n")
+    arguments = ["--folder", str(tmp_path), "--level", "0.9", "gain", "--base", "both.txt", "--step", "both.txt",
+                 "--down", "2e-6", "6e-6", "--up", "7.2e-6", "11.2e-6",
+                 "--step-down", "12.5e-6", "16.5e-6", "--step-up", "17.7e-6", "21.7e-6", "--step-figure", "b0_step_lsb"]
+    assert edges.main(arguments) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["counts_per_lsb"]) == pytest.approx(30.0, abs=1e-2)
+    assert float(lines["step_net_counts"]) == pytest.approx(15.0, abs=1e-3)
+
+    # the same gates swapped read the step with its sign turned
+    swapped = arguments[:]
+    swapped[arguments.index("--step-down") + 1:arguments.index("--step-down") + 3] = ["17.7e-6", "21.7e-6"]
+    swapped[arguments.index("--step-up") + 1:arguments.index("--step-up") + 3] = ["12.5e-6", "16.5e-6"]
+    assert edges.main(swapped) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["counts_per_lsb"]) == pytest.approx(-30.0, abs=1e-2)
+
+    # a step gate past the waveform's end cannot be counted
+    late = arguments[:]
+    late[arguments.index("--step-up") + 2] = "23e-6"
+    assert edges.main(late) != 0
+
+
 @pytest.mark.parametrize("text", ["", "0 0.1\n", "time value\n1 2\n", "0 nan\n1e-9 1\n2e-9 0\n"])
 def test_garbled_waveform_fails(tmp_path, text):
     path = tmp_path / "wave.txt"
