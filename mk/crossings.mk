@@ -2,7 +2,8 @@
 
 # shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: build
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --version serstep --jobs 6
+	$(PYTHON) scripts/crossings.py --version serstep10 --jobs 6
 
 # the operating-point sweep against a sweep of every code, one mismatch sample a corner, outside CI
 .PHONY: sweep-check

@@ -1,14 +1,21 @@
 import argparse
+import concurrent.futures
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = Path("build/crossings.toml")
 OUT = Path("build/crossings")
 
-BENCHES = ["trim", "compliance", "sd_settle", "ico_startup", "ico_gain", "powerdown"]
+# the shortest bench of each block, and the normal-mode benches
+VERSIONS = {
+    "serstep": ("signoff/serstep.toml",
+                ["trim", "compliance", "sd_settle", "ico_startup", "ico_gain", "powerdown", "code_steps", "wake",
+                 "test_exit"]),
+    "serstep10": ("signoff/serstep10.toml",
+                  ["compliance", "sd_settle", "ico_startup", "ico_gain", "code_steps", "wake"]),
+}
 
 # the signoff corners come from the configuration, so the crossings are added by a second
 # file that includes the project's own and lives under build/, out of the CI run
@@ -16,6 +23,7 @@ CROSSINGS = {
     "tt": None,
     "ss_cold": {"process": "ss", "vdd": 1.62, "temp": -40},
     "ff_hot_low": {"process": "ff", "vdd": 1.62, "temp": 85},
+    "ss_hot": {"process": "ss", "vdd": 1.62, "temp": 85},
     "ss_rc_low": {"process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
     "ff_rc_high": {"process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high"},
 }
@@ -27,8 +35,8 @@ class CrossingError(RuntimeError):
     pass
 
 
-def write_config(path):
-    lines = ['include = "signoff/serstep.toml"', ""]
+def write_config(path, config):
+    lines = [f'include = "{config}"', ""]
     for name, corner in CROSSINGS.items():
         if corner is None:
             continue
@@ -56,13 +64,12 @@ def parse_rows(text):
     return rows
 
 
-def run(bench, corner, jobs):
-    folder = OUT / f"{bench}.{corner}"
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0",
-               "-j", str(jobs), "--out", str(folder)]
+def run(config, prefix, bench, corner):
+    folder = OUT / f"{prefix}{bench}.{corner}"
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (ROOT / OUT / f"{bench}.{corner}.log").write_text(" ".join(command) + "\n" + log)
+    (ROOT / OUT / f"{prefix}{bench}.{corner}.log").write_text(" ".join(command) + "\n" + log)
     rows = parse_rows(result.stdout)
     if result.returncode != 0 or not rows:
         raise CrossingError(f"{bench} at {corner}: signoff sim exited {result.returncode} with {len(rows)} rows")
@@ -71,34 +78,43 @@ def run(bench, corner, jobs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bench", action="append", choices=BENCHES)
+    parser.add_argument("--version", choices=list(VERSIONS), default="serstep")
+    parser.add_argument("--bench", action="append")
     parser.add_argument("--corner", action="append", choices=list(CROSSINGS))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     arguments = parser.parse_args()
-    benches = arguments.bench or BENCHES
+    source, known = VERSIONS[arguments.version]
+    benches = arguments.bench or known
+    unknown = [bench for bench in benches if bench not in known]
+    if unknown:
+        parser.error(f"no crossing bench {', '.join(unknown)} in {arguments.version}")
     corners = arguments.corner or list(CROSSINGS)
+    prefix = "" if arguments.version == "serstep" else f"{arguments.version}."
+    config = OUT / f"{arguments.version}.toml"
 
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-    write_config(ROOT / CONFIG)
+    write_config(ROOT / config, source)
+
+    cases = [(bench, corner) for bench in benches for corner in corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {case: pool.submit(run, config, prefix, *case) for case in cases}
+        concurrent.futures.wait(futures.values())
 
     table = ["| Bench | Crossing | Row | Worst | Status |", "|---|---|---|---|---|"]
     problems = []
-    for bench in benches:
-        for corner in corners:
-            try:
-                rows = run(bench, corner, arguments.jobs)
-            except CrossingError as error:
-                problems.append(str(error))
-                table.append(f"| {bench} | {corner} | none | no figures | failed to run |")
-                print(table[-1], flush=True)
-                continue
-            for name, status, worst in rows:
-                table.append(f"| {bench} | {corner} | {name} | {worst} | {status} |")
-                print(table[-1], flush=True)
-                if not status.startswith(("met", "measured")):
-                    problems.append(f"{bench} at {corner}: row {name} {status}")
+    for bench, corner in cases:
+        try:
+            rows = futures[(bench, corner)].result()
+        except CrossingError as error:
+            problems.append(str(error))
+            table.append(f"| {bench} | {corner} | none | no figures | failed to run |")
+            continue
+        for name, status, worst in rows:
+            table.append(f"| {bench} | {corner} | {name} | {worst} | {status} |")
+            if not status.startswith(("met", "measured")):
+                problems.append(f"{bench} at {corner}: row {name} {status}")
 
-    (ROOT / OUT / "table.md").write_text("\n".join(table) + "\n")
+    (ROOT / OUT / f"{prefix}table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
     for problem in problems:
         print(f"crossings: {problem}", file=sys.stderr)

@@ -5,8 +5,13 @@ python3 scripts/timestep_study.py RUN_FOLDER [NAME=SETTINGS ...] runs the deck t
 setting, in build/timestep/NAME, and prints counts per LSB, every gate's whole count and
 the CPU seconds of each. A setting is "TSTEP[,OPTION ...]", for example "1n,method=gear".
 A folder that already holds a finished run of the same deck is read again, not rerun.
+
+python3 scripts/timestep_study.py --chain RUN_FOLDER [NAME=TSTEP ...] does the same with the
+whole-circuit deck that `signoff sim CONFIG chain --corner tt` left in RUN_FOLDER, two settings
+at a time, and prints the chain's counts and the CPU seconds of each.
 """
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -40,7 +45,73 @@ def whole_counts(path, level):
     return [int(((times >= start) & (times < stop)).sum()) for start, stop in GATES.values()]
 
 
+CHAIN_DEFAULTS = ["step1=1n", "step2=2n"]
+CHAIN_FIGURES = ("baseline_counts", "step_counts", "idd_test_ma")
+
+
+def chain_variant(deck, step):
+    text, count = re.subn(r"^tran \S+ (\S+u)\s*$", rf"tran {step} \1", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise SystemExit(f"expected one transient in the chain deck, found {count}")
+    return text
+
+
+def chain_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match and match.group(1) in CHAIN_FIGURES:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    missing = [name for name in CHAIN_FIGURES if name not in figures]
+    if missing:
+        raise SystemExit(f"chain log lacks {', '.join(missing)}")
+    return figures
+
+
+def run_folder(folder, run, text, spiceinit):
+    done = folder / "cpu.txt"
+    if done.exists() and (folder / "run.sp").read_text() == text:
+        return float(done.read_text())
+    done.unlink(missing_ok=True)
+    # the deck's includes and the d_cosim simulation, which has no suffix
+    for item in run.iterdir():
+        if item.is_file() and item.name not in ("run.sp", "run.log"):
+            (folder / item.name).write_bytes(item.read_bytes())
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit)))
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise SystemExit(f"{folder}: ngspice exited with {os.waitstatus_to_exitcode(status)}")
+    cpu = usage.ru_utime + usage.ru_stime
+    done.write_text(f"{cpu:.1f}\n")
+    return cpu
+
+
+def chain_study(argv):
+    run = Path(argv[0]).resolve()
+    settings = dict(item.split("=", 1) for item in (argv[1:] or CHAIN_DEFAULTS))
+    deck = (run / "run.sp").read_text()
+    spiceinit = run.parent.parent.parent / "spice"
+    folders = {name: Path("build/timestep/chain") / name for name in settings}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {}
+        for name, step in settings.items():
+            folders[name].mkdir(parents=True, exist_ok=True)
+            jobs[name] = pool.submit(run_folder, folders[name], run, chain_variant(deck, step), spiceinit)
+        cpu = {name: job.result() for name, job in jobs.items()}
+    for name, step in settings.items():
+        figures = chain_figures((folders[name] / "run.log").read_text())
+        counts = ", ".join(f"{value:g}" for value in figures["baseline_counts"] + figures["step_counts"])
+        print(f"{name:8s} largest step {step:6s} counts (baseline, steps) {counts}  "
+              f"idd {figures['idd_test_ma'][0]:.4f} mA  cpu {cpu[name]:.0f} s", flush=True)
+    return 0
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[1] == "--chain":
+        return chain_study(argv[2:])
     if len(argv) < 2:
         print(__doc__, file=sys.stderr)
         return 2
