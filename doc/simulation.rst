@@ -51,6 +51,8 @@ The figures come from the schematic at tt (circuits of commit e9a1941), made by 
 
 The transient costs about 3.3 Newton iterations a time point whatever the tolerances, and device evaluation takes three quarters of the time, so the cost of a bench follows its simulated time and the number of transistors in it. The whole-circuit bench keeps 1 ns, since it judges whole counts in a wide window and the study shows that 1 ns leaves every gate count unchanged.
 
+The whole-circuit bench was studied as well, because it is the costliest bench of each version. ``python3 scripts/timestep_study.py --chain FOLDER`` reruns the chain deck of a ``signoff sim`` run folder with another largest step, two runs at once, and reads the counts and the supply current off each log. On the 8-bit chain at tt (commit ff146cb, extracted array, sample-and-difference circuit and ICO, the folder written by ``signoff sim signoff/serstep.toml chain --corner tt``), 1 ns gave 12 and 13 counts for b0 and t7 over the baseline in 323 CPU-s, and 2 ns gave 12 and 12 counts in 267 CPU-s, with the test-mode current 0.3763 mA in both. A 2 ns step saves only 17 % and already moves a whole count of the thermometer step, so the chain benches of both versions keep 1 ns. The CPU seconds come from ``os.wait4`` on the ngspice process while other simulations shared the machine.
+
 Merged extraction of the sample-and-difference circuit
 -------------------------------------------------------
 
