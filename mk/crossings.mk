@@ -10,3 +10,4 @@ crossings: build
 
 sweep-check: build
 	$(PYTHON) scripts/sweep_check.py --version serstep
+	$(PYTHON) scripts/sweep_check.py --version serstep10
