@@ -7,29 +7,29 @@ xdiodecas iref iref dmid vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46
 xdiode dmid iref vss vss sky130_fd_pr__nfet_01v8 w=100 l=5 nf=50 ad=29 as=29 pd=229 ps=229  $ 0.2 ua a finger
 
 * mirror legs into the master
-* every leg is whole diode fingers, 0.5 % of the reset-code current each
-xlegcas vbp iref sum vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=128 ad=185.6 as=185.6 pd=1354 ps=1354  $ four diode cascodes, the diode's density at the reset code
-xbase sum gbase vss vss sky130_fd_pr__nfet_01v8 w=338 l=5 nf=169 ad=98.02 as=98.02 pd=774 ps=774  $ 84.5 %
-xleg0 sum g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xleg1 sum g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xleg2 sum g2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-xleg3 sum g3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=5 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xleg4 sum g4 vss vss sky130_fd_pr__nfet_01v8 w=64 l=5 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
+* every leg is groups of four diode fingers, 0.5 % of the reset-code current a group
+xlegcas vbp iref sum vss sky130_fd_pr__nfet_01v8_lvt w=2560 l=0.5 nf=512 ad=742.4 as=742.4 pd=5417 ps=5417  $ sixteen diode cascodes, the diode's density at the reset code
+xbase sum gbase vss vss sky130_fd_pr__nfet_01v8 w=1352 l=5 nf=676 ad=392.1 as=392.1 pd=3096 ps=3096  $ 84.5 %
+xleg0 sum g0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=5 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xleg1 sum g1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=5 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xleg2 sum g2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=5 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
+xleg3 sum g3 vss vss sky130_fd_pr__nfet_01v8 w=128 l=5 nf=64 ad=37.12 as=37.12 pd=293.1 ps=293.1
+xleg4 sum g4 vss vss sky130_fd_pr__nfet_01v8 w=256 l=5 nf=128 ad=74.24 as=74.24 pd=586.2 ps=586.2
 
 * master
 * a copy of the 10-bit array's source and cascode stack, so the master source runs at the units' vsd
 * and the array copies it exactly at every temperature
-xmaster msrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=20 nf=160 ad=116 as=116 pd=892.8 ps=892.8  $ 160 array units at four times the reference
-xmastercas vbp vbc msrc vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2.5 nf=160 ad=116 as=116 pd=892.8 ps=892.8  $ 160 array cascode units
+xmaster msrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=20 nf=640 ad=464 as=464 pd=3571 ps=3571  $ 640 array units at 16 times the reference, so vbp settles within the wake-up time
+xmastercas vbp vbc msrc vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=2.5 nf=640 ad=464 as=464 pd=3571 ps=3571  $ 640 array cascode units
 
 * cascode bias
-xcasleg vbc gbase vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6  $ twenty diode fingers, 4 ua, so vbc recovers from switching kicks within a few hundred ns
-xcastop vbctop vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=8 nf=4 ad=0.8 as=0.8 pd=7.92 ps=7.92  $ in triode, holds the unit source vsd near 0.5 v, 0.2 v above its vdsat
-xcasrep vbc vbc vbctop vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 nf=16 ad=11.6 as=11.6 pd=89.28 ps=89.28  $ sixteen array cascode units at one unit each
+xcasleg vbc gbase vss vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4  $ 16 ua, because vbc drives 1023 cascode gates and limited the wake-up at 4 ua
+xcastop vbctop vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=8 nf=16 ad=3.25 as=3.25 pd=31.68 ps=31.68  $ in triode, holds the unit source vsd near 0.5 v, 0.2 v above its vdsat
+xcasrep vbc vbc vbctop vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2.5 nf=64 ad=46.4 as=46.4 pd=357.1 ps=357.1  $ 64 array cascode units at one unit each
 
 * leg gates
 * each leg gate is switched between the diode and vss, so no switch sits in a current path
-xpassbase gbase enbuf iref vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ wide, because the base and cascode-bias gates charge through it after en and trim changes, slowest at ss
+xpassbase gbase enbuf iref vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=4.87 as=4.87 pd=35.92 ps=35.92  $ wide, because the base and cascode-bias gates charge through it after en and trim changes, slowest at ss
 xoffbase gbase enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpass0 g0 on0 iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff0 g0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
