@@ -3,8 +3,10 @@ Serstep 10-bit code steps in normal mode, 0 to 1023 and back, then the carry 511
 .include $ROOT/cells/serstep10_core.spice
 
 * code edges: 0 to 1023, 1023 to 0, 0 to 511 (not judged), 511 to 512, 512 to 511,
-* each followed by a 300 ns hold whose last 100 ns give its settled level
-.param edge1=0.2u edge2=0.5u edge3=0.8u edge4=1.1u edge5=1.4u
+* each followed by a 500 ns hold whose last 100 ns give its settled level
+* a full-scale step kicks vbc, which recovers with a time constant near 110 ns, so a 300 ns hold
+* left the output still moving at ss and 85 c
+.param edge1=0.2u edge2=0.7u edge3=1.2u edge4=1.7u edge5=2.2u
 .param tedge=0.2n
 
 * supplies
@@ -126,7 +128,7 @@ set num_threads=1
 * of a 0.05 ns reference at this tolerance and step
 option reltol=1e-4
 save v(outp) v(thigh) v(tlow) v(tcarry) v(binary)
-tran 0.1n 1.7u 0 0.5n
+tran 0.1n 2.7u 0 0.5n
 wrdata code_steps.dat v(outp) v(thigh) v(tlow) v(tcarry) v(binary)
 quit
 .endc
