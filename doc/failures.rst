@@ -422,3 +422,21 @@ Symptom: in the wake bench, the master's source node in serstep10_ref fell to -1
 Cause: while VBP falls from VDD, the long, wide source devices turn on with their drains on high-impedance nodes (the cascodes are off, since VBC falls with VBP). The model's channel charge, which it shares between source and drain, draws the drain node down faster than the weak channel current can hold it. A single 20 um finger carries its normal current in a DC sweep down to a drain at -2 V, so the model itself is sound there, and the node recovers once the master conducts.
 
 Fix: none yet. The node sees up to 3.7 V of Vsd for about a microsecond in simulation.
+
+Wake-up of the 10-bit array limited by VBC
+------------------------------------------
+
+Symptom: with the master of serstep10_ref at four times its current in a study copy, the 10-bit array still woke in 10.9 us at ss against the 10 us of the wake_up row (see "Wake-up of the 10-bit array slower than 10 us").
+
+Cause: VBC, whose replica still carried 4 uA, drives the gates of 1023 cascode units and recovered with a time constant of 1.4 to 1.7 us, which then set the wake-up.
+
+Fix: serstep10_ref has a master of 640 units at 160 uA with its base and trim legs and their cascode four times wider, a VBC replica of 64 cascode units at 16 uA with its triode device four times wider, and a base pass gate four times wider for the larger gate load. The wake bench reads 6.97 us (tt), 7.36 us (ss) and 6.97 us (ff) from EN to full scale within 0.5 LSB, and a trim change settles within 3.58, 4.54 and 3.76 us. These are schematic figures of ``signoff sim signoff/serstep10.toml wake --corner tt`` (and ss, ff) on commit dbd140e. The reference draws 132 uA more in both modes.
+
+Rising code step slower when hot
+--------------------------------
+
+Symptom: at ss, 1.62 V and 85 C the 8-bit code step 0 to 255 entered the 0.5 LSB band 50.9 ns after the edge, against 42.7 ns at ss and -40 C. In the last 100 ns of the 300 ns hold after it, OUTP still moved by 10.8 uV, half of the bench's stillness limit (0.01 LSB, 20.5 uV). The 10-bit step 0 to 1023 took 84.2 ns there against 71.1 ns at ss. Only a rising output is slower. Near the band its time constant is 10.0 ns hot and 7.8 ns cold (13.5 and 11.7 ns at 10 bits), while a falling output keeps about 5.5 ns, the 2 kOhm load with its 2 pF and the stage's own capacitance.
+
+Cause: the switch of the on side leaves saturation when hot. Its source, the cascode drain, sits at the switch's source-gate voltage, which falls with the threshold from 0.73 V at -40 C to 0.59 V at 85 C (ss, 8-bit), so at full scale only 36 mV is left across the switch, against 92 mV when cold. In triode the switch ties the cascode drains of every arriving segment to the rising output, whose junction and overlap capacitance then adds to the 2 pF. The switching edge also pulls each cascode drain down by about 100 mV (42 mV when cold), which pulls VBC down by 3.3 mV through the cascodes' gate-drain capacitance (1.1 mV when cold). VBC then overshoots by 1.2 mV (0.56 mV when cold) and recovers with a time constant near 110 ns, the unit sources' drains follow it, and OUTP keeps a tail of about 20 uV at 150 ns and 9 uV at 200 ns, which the 300 ns hold did not outlast. VBP moves by only 30 uV and IIN, behind the open S0, by under 0.1 uV, so neither the reference nor leakage into the memory input plays a part. These figures come from copies of the run decks of ``signoff sim`` at ss and at ss, 85 C on commit ff146cb (schematic, with the drawn array's merged extraction), with the array's inner nodes saved.
+
+Fix: both code-step benches hold every code for 500 ns, with the stillness check and its limit unchanged. At ss, 85 C the last 100 ns of the first hold then move by 0.64 uV at 8 bits and 1.18 uV at 10 bits (limit 5.1 uV). The circuits are unchanged, since the settling row holds there with 49 % (8-bit) and 16 % (10-bit) of margin. Keeping the switch saturated when hot would need a larger switch source-gate voltage, which takes headroom from the source and cascode at ss and -40 C, where the compliance budget is set.

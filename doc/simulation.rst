@@ -121,7 +121,50 @@ On the second run (t3 to t6, eight segments merged) at tt, simulated for 13.5 us
 DC sweep
 --------
 
-The DAC sweep deck solves only 21 operating points: code 0, each binary weight alone, every multiple of 16 and full scale. ``serstep.superposition`` then rebuilds every code's array current as the thermometer level below it plus the steps of its binary bits, each measured alone from code 0, and reads the output voltage off the load's own current and voltage at the solved codes (a quadratic through the three nearest), which keeps the resistor's voltage coefficient. This stands for a sweep because the array's output resistance moves a segment's current by only picoamperes over the output range (the compliance row reads 0.003 LSB of loss at full scale). The post script prints the solved full-scale current's departure from the superposed one and refuses a run where it exceeds 0.05 LSB. ``make sweep-check`` runs the sweep of every code (benches/studies/dac_sweep_full.sp) beside the operating-point deck at tt, ss and ff for mismatch samples 1 and 2 and compares DNL and INL code by code. On commit cff6de6, with the drawn array's merged extraction, the largest differences were 0.0005 and 0.0007 LSB at tt, 0.0006 and 0.0012 LSB at ss and 0.0006 and 0.0007 LSB at ff. A nominal run at ss took 13.5 CPU-s against 55 CPU-s for the sweep of every code (single ``signoff sim`` runs while other simulations shared the machine), and about 7 s of either is the loading of the kit's models. The gradient bench rebuilds its six curves the same way, and took 46 CPU-s at tt in place of about 5.5 minutes.
+The DAC sweep deck solves only the operating points at the segment boundaries: code 0, each binary weight alone, every multiple of the thermometer step and full scale, which is 21 points at 8 bits and 38 at 10 bits. ``serstep.superposition`` then rebuilds every code's array current as the thermometer level below it plus the steps of its binary bits, each measured alone from code 0, and reads the output voltage off the load's own current and voltage at the solved codes (a quadratic through the three nearest), which keeps the resistor's voltage coefficient. This stands for a sweep because the array's output resistance moves a segment's current by only picoamperes over the output range (the compliance row reads 0.003 LSB of loss at full scale at 8 bits and 0.005 LSB at 10 bits). The post script prints the solved full-scale current's departure from the superposed one and refuses a run where it exceeds 0.05 LSB.
+
+``make sweep-check`` compares both versions with a sweep of every code (benches/studies/dac_sweep_full.sp and benches/studies/dac_sweep10_full.sp) at tt, ss and ff, one mismatch sample a corner. scripts/sweep_check.py runs the operating-point bench through ``signoff sim``, then runs ngspice on the deck of that run's first mismatch sample with its analysis replaced by the sweep, so both curves come from the same models, seed and cells. It refuses a sweep deck whose circuit differs from the operating-point deck's, and a difference in DNL or INL above 0.01 LSB at any code. On commit 40d8678 the largest differences were as follows (8-bit on the drawn array's merged extraction, 10-bit on the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Corner
+     - DNL difference (LSB)
+     - INL difference (LSB)
+     - Sweep of every code (CPU-s)
+   * - 8-bit
+     - tt
+     - 0.00050
+     - 0.00065
+     - 19.1
+   * - 8-bit
+     - ss
+     - 0.00056
+     - 0.00105
+     - 42.1
+   * - 8-bit
+     - ff
+     - 0.00059
+     - 0.00067
+     - 18.0
+   * - 10-bit
+     - tt
+     - 0.00044
+     - 0.00050
+     - 161.1
+   * - 10-bit
+     - ss
+     - 0.00056
+     - 0.00082
+     - 174.6
+   * - 10-bit
+     - ff
+     - 0.00046
+     - 0.00048
+     - 165.1
+
+The whole target took 704 CPU-s and 7.4 minutes with two simulations at a time. At 10 bits, ngspice on the ss sample's operating-point deck took 10.7 CPU-s against the 174.6 CPU-s of the sweep of every code on the same sample, and about 7 s of either is the loading of the kit's models. At 8 bits a nominal run at ss took 13.5 CPU-s against 55 CPU-s (commit cff6de6). These CPU times were taken while other simulations shared the machine. The gradient bench rebuilds its six curves the same way, and took 46 CPU-s at tt in place of about 5.5 minutes.
 
 Under ngbehavior=hsa, which the kit and signoff set, ngspice solves every point of a DC sweep from its initial guess instead of from the point before, and the direct Newton attempt fails at nearly every code of the DAC sweep, which then falls back to gmin stepping. The sweep sets ``noopiter`` to skip the attempt and KLU as its solver. At tt on the schematic, that took the deck from 34 s to 23 s of CPU time, with the output levels unchanged within 4 nV and the currents within 2 pA (ngspice run directly on the deck, 256 codes, against the deck without the options). A sweep in which the codes ramp smoothly (0.1 code a point) does not help, since every point still starts cold, and a transient sweep is not an option, because the bias lines take far longer than a DC point to settle after each code (at 40 ns a code the per-unit spread read 0.26 % against 0.002 %).
 
@@ -138,5 +181,49 @@ Normal-mode benches
 The normal-mode benches count no ICO edges, so each takes the step its own waveform needs. The code-step bench runs at reltol 1e-4 with a largest step of 0.5 ns, because under the default tolerance the glitch area moved by up to 10 % with the time points. At ss its glitch area is within 1 % of a 0.05 ns reference (2.319 against 2.301 pV s). The wake bench takes a largest step of 10 ns over its 61 us, and a 2 ns step moved its three figures by under 0.3 % at ss. The exit bench takes 2 ns, which follows the bias recovery and the output pole of about 4 ns. At ss it gave the same exit and reset errors, to the printed digit, as a 0.2 ns reference at a seventh of the CPU time. Its sequence before the exit keeps S1 closed for 30 clocks and the up gate for 5, which changed the exit figure by 0.0001 LSB against the full 70 and 44 clocks, since the bias goes on settling for about 5 us after the test mode begins.
 
 These figures come from single ``signoff sim`` runs of the benches at ss while the circuits were brought up, and the study decks stay outside the repository.
+
+The code-step benches of both versions hold every code for 500 ns and take its level as the mean of the last 100 ns, in which OUTP must move by less than 0.01 LSB or the bench gives no figure. A full-scale step kicks VBC, which recovers with a time constant near 110 ns, and at ss and 85 C the earlier 300 ns holds left the window moving by half of that limit (see the failure note "Rising code step slower when hot"). With 500 ns holds the window moves by at most 1.2 uV at every corner below, against 5.1 uV at 10 bits and 20 uV at 8 bits. The 10-bit deck is the 8-bit one with the 10-bit core, 1023 as full scale and 511 to 512 as the carry, and costs about the same, 35 to 41 CPU-s a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Corner
+     - Settling, rising and falling (ns)
+     - Carry glitch, up and down (pV s)
+   * - 8-bit
+     - tt
+     - 38.6, 31.0
+     - 1.23, 3.98
+   * - 8-bit
+     - ss
+     - 42.7, 34.2
+     - 2.14, 3.87
+   * - 8-bit
+     - ff
+     - 40.7, 27.9
+     - 1.22, 5.66
+   * - 8-bit
+     - ss, 1.62 V, 85 C
+     - 50.9, 32.3
+     - 1.68, 2.98
+   * - 10-bit
+     - tt
+     - 58.5, 41.0
+     - 0.078, 0.003
+   * - 10-bit
+     - ss
+     - 71.1, 45.6
+     - 0.138, 0.0004
+   * - 10-bit
+     - ff
+     - 61.1, 36.3
+     - 0.099, 0.012
+   * - 10-bit
+     - ss, 1.62 V, 85 C
+     - 84.2, 42.7
+     - 0.137, 0.013
+
+The figures come from ``signoff sim signoff/serstep.toml code_steps --corner tt`` (and ss, ff, and signoff/serstep10.toml likewise) on commit 40d8678. The 8-bit runs simulate the drawn array, sample-and-difference circuit and ICO from their extractions, and the 10-bit runs simulate schematics apart from the drawn ICO. The row at ss, 1.62 V and 85 C was run through a copy of each configuration with that corner added, as scripts/crossings.py writes it. The rising step is the slowest everywhere, because the switch of the on side runs in triode and loads the output with the cascode drains.
 
 The DAC sweep runs at reltol 1e-4. Under the default tolerance a sweep point can stop early on VBP, which carries the gates of the whole array, and a level read up to 0.7 LSB off at ss with one version of the switch drivers. The tighter tolerance cost nothing measurable with the minimum drivers (31 s a seed at ss either way).
