@@ -58,6 +58,10 @@ cion ion vss 150f
 xsrc src vbp vdd vdd sky130_fd_pr__pfet_01v8 w={2.5*n} l=20 nf={n} ad={0.725*n} as={0.725*n} pd={5.58*n} ps={5.58*n}  $ a quarter of the 8-bit unit's w/l at its overdrive; the kit bins no pfet_01v8 longer than 20.2 um
 xcas mid vbc src vdd sky130_fd_pr__pfet_01v8_lvt w={2.5*n} l=2.5 nf={n} ad={0.725*n} as={0.725*n} pd={5.58*n} ps={5.58*n}  $ a quarter of the 8-bit cascode's w/l, so vbc and the source vsd stay where they were
 
+* the unit drains are pulled below ground while vbp falls at wake-up, so a small substrate diode
+* holds them above -0.9 v
+xclamp vss src sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+
 * switch pair
 xswp iop gp mid vdd sky130_fd_pr__pfet_01v8_lvt w={0.5*n} l=0.35 nf={n} ad={0.145*n} as={0.145*n} pd={1.58*n} ps={1.58*n}  $ the 8-bit switch's current density, so the cascode drain sits where it did
 xswn ion gn mid vdd sky130_fd_pr__pfet_01v8_lvt w={0.5*n} l=0.35 nf={n} ad={0.145*n} as={0.145*n} pd={1.58*n} ps={1.58*n}

@@ -22,6 +22,8 @@ xleg4 sum g4 vss vss sky130_fd_pr__nfet_01v8 w=256 l=5 nf=128 ad=74.24 as=74.24 
 xmaster msrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=20 nf=640 ad=464 as=464 pd=3571 ps=3571  $ 640 array units at 16 times the reference, so vbp settles within the wake-up time
 xmastercas vbp vbc msrc vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=2.5 nf=640 ad=464 as=464 pd=3571 ps=3571  $ 640 array cascode units
 
+xclampm vss msrc sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2  $ holds the master drain above -0.9 v while vbp falls at wake-up
+
 * cascode bias
 xcasleg vbc gbase vss vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4  $ 16 ua, because vbc drives 1023 cascode gates and limited the wake-up at 4 ua
 xcastop vbctop vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=8 nf=16 ad=3.25 as=3.25 pd=31.68 ps=31.68  $ in triode, holds the unit source vsd near 0.5 v, 0.2 v above its vdsat
