@@ -440,3 +440,12 @@ Symptom: at ss, 1.62 V and 85 C the 8-bit code step 0 to 255 entered the 0.5 LSB
 Cause: the switch of the on side leaves saturation when hot. Its source, the cascode drain, sits at the switch's source-gate voltage, which falls with the threshold from 0.73 V at -40 C to 0.59 V at 85 C (ss, 8-bit), so at full scale only 36 mV is left across the switch, against 92 mV when cold. In triode the switch ties the cascode drains of every arriving segment to the rising output, whose junction and overlap capacitance then adds to the 2 pF. The switching edge also pulls each cascode drain down by about 100 mV (42 mV when cold), which pulls VBC down by 3.3 mV through the cascodes' gate-drain capacitance (1.1 mV when cold). VBC then overshoots by 1.2 mV (0.56 mV when cold) and recovers with a time constant near 110 ns, the unit sources' drains follow it, and OUTP keeps a tail of about 20 uV at 150 ns and 9 uV at 200 ns, which the 300 ns hold did not outlast. VBP moves by only 30 uV and IIN, behind the open S0, by under 0.1 uV, so neither the reference nor leakage into the memory input plays a part. These figures come from copies of the run decks of ``signoff sim`` at ss and at ss, 85 C on commit ff146cb (schematic, with the drawn array's merged extraction), with the array's inner nodes saved.
 
 Fix: both code-step benches hold every code for 500 ns, with the stillness check and its limit unchanged. At ss, 85 C the last 100 ns of the first hold then move by 0.64 uV at 8 bits and 1.18 uV at 10 bits (limit 5.1 uV). The circuits are unchanged, since the settling row holds there with 49 % (8-bit) and 16 % (10-bit) of margin. Keeping the switch saturated when hot would need a larger switch source-gate voltage, which takes headroom from the source and cascode at ss and -40 C, where the compliance budget is set. A study copy of the 10-bit run deck at ss, 85 C with every cascode in serstep10_array and serstep10_ref at half its width and length (1.25/1.25 um a unit, the same W/L) settled in 75.4 ns against 84.2 ns, which confirms that the cascode drains load the rising output. It is not adopted, since it halves the cascode's output resistance and the row is met without it.
+
+Unit drains further below ground with the larger master
+-------------------------------------------------------
+
+Symptom: with the 160 uA master, the master's drain node in serstep10_ref fell to -4.43 V and the drain node of a thermometer segment's source to -2.01 V at ss, about 4.8 us after EN rose, against -2.05 and -0.98 V with the 40 uA master (see "Unit drains below ground while VBP falls"). The master's gate-drain voltage reached 4.9 V, and its drain stayed below -0.5 V for 0.66 us.
+
+Cause: as VBP passes the threshold, the channels of the long, wide sources form within a few hundred nanoseconds, and part of their charge is drawn from the drains, whose nodes carry only their junction and wire capacitance. VBP now falls four times faster, which leaves the channel current less time to hold the nodes up. A study copy with the kit's pfet_01v8 switched to BSIM4's transient non-quasi-static model (trnqsmod = 1) for the master and the unit sources still took the master drain to -3.0 V and the segment drain to -1.1 V, so the dip is not only an artefact of the quasi-static charge partition.
+
+Fix: a kit substrate diode (sky130_fd_pr__diode_pw2nd_05v5, 0.5 by 0.5 um) from VSS to the master drain and to the source drain of every segment holds them at -0.87 and -0.79 V at ss, and the wake-up is unchanged (7.38 us against 7.36 us). The master's gate-drain voltage then stays below 1.5 V. In operation the diode is reverse biased by about 1.2 V, and the compliance, trim, wake and code-step figures of the 10-bit configuration moved by under 1 % at every corner. The DNL and INL of the mismatch samples changed more (for example 0.158 and 0.246 LSB at ss, sample 1, against 0.117 and 0.206 LSB), because the added devices change what each fixed seed draws. The clamp figures come from a copy of the ss run deck of ``signoff sim signoff/serstep10.toml wake --corner ss`` with the nodes saved, and the rows from the same command for each bench on commit 329193e.

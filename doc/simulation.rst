@@ -123,7 +123,7 @@ DC sweep
 
 The DAC sweep deck solves only the operating points at the segment boundaries: code 0, each binary weight alone, every multiple of the thermometer step and full scale, which is 21 points at 8 bits and 38 at 10 bits. ``serstep.superposition`` then rebuilds every code's array current as the thermometer level below it plus the steps of its binary bits, each measured alone from code 0, and reads the output voltage off the load's own current and voltage at the solved codes (a quadratic through the three nearest), which keeps the resistor's voltage coefficient. This stands for a sweep because the array's output resistance moves a segment's current by only picoamperes over the output range (the compliance row reads 0.003 LSB of loss at full scale at 8 bits and 0.005 LSB at 10 bits). The post script prints the solved full-scale current's departure from the superposed one and refuses a run where it exceeds 0.05 LSB.
 
-``make sweep-check`` compares both versions with a sweep of every code (benches/studies/dac_sweep_full.sp and benches/studies/dac_sweep10_full.sp) at tt, ss and ff, one mismatch sample a corner. scripts/sweep_check.py runs the operating-point bench through ``signoff sim``, then runs ngspice on the deck of that run's first mismatch sample with its analysis replaced by the sweep, so both curves come from the same models, seed and cells. It refuses a sweep deck whose circuit differs from the operating-point deck's, and a difference in DNL or INL above 0.01 LSB at any code. On commit 40d8678 the largest differences were as follows (8-bit on the drawn array's merged extraction, 10-bit on the schematic).
+``make sweep-check`` compares both versions with a sweep of every code (benches/studies/dac_sweep_full.sp and benches/studies/dac_sweep10_full.sp) at tt, ss and ff, one mismatch sample a corner. scripts/sweep_check.py runs the operating-point bench through ``signoff sim``, then runs ngspice on the deck of that run's first mismatch sample with its analysis replaced by the sweep, so both curves come from the same models, seed and cells. It refuses a sweep deck whose circuit differs from the operating-point deck's, and a difference in DNL or INL above 0.01 LSB at any code. The largest differences were as follows, for the 8-bit version on the drawn array's merged extraction (commit 40d8678) and for the 10-bit version on the schematic (commit 329193e).
 
 .. list-table::
    :header-rows: 1
@@ -150,21 +150,21 @@ The DAC sweep deck solves only the operating points at the segment boundaries: c
      - 18.0
    * - 10-bit
      - tt
-     - 0.00044
-     - 0.00050
-     - 161.1
+     - 0.00047
+     - 0.00054
+     - 178.6
    * - 10-bit
      - ss
-     - 0.00056
-     - 0.00082
-     - 174.6
+     - 0.00066
+     - 0.00106
+     - 207.9
    * - 10-bit
      - ff
-     - 0.00046
      - 0.00048
-     - 165.1
+     - 0.00050
+     - 196.3
 
-The whole target took 704 CPU-s and 7.4 minutes with two simulations at a time. At 10 bits, ngspice on the ss sample's operating-point deck took 10.7 CPU-s against the 174.6 CPU-s of the sweep of every code on the same sample, and about 7 s of either is the loading of the kit's models. At 8 bits a nominal run at ss took 13.5 CPU-s against 55 CPU-s (commit cff6de6). These CPU times were taken while other simulations shared the machine. The gradient bench rebuilds its six curves the same way, and took 46 CPU-s at tt in place of about 5.5 minutes.
+With two simulations at a time, the whole target took 704 CPU-s and 7.4 minutes on commit 40d8678, and the 10-bit half (``python3 scripts/sweep_check.py --version serstep10``) took 664 CPU-s and 7.1 minutes on commit 329193e. At 10 bits, ngspice on the ss sample's operating-point deck took 11.4 CPU-s against the 207.9 CPU-s of the sweep of every code on the same sample, and about 7 s of either is the loading of the kit's models. At 8 bits a nominal run at ss took 13.5 CPU-s against 55 CPU-s (commit cff6de6). These CPU times were taken while other simulations shared the machine. The gradient bench rebuilds its six curves the same way, and took 46 CPU-s at tt in place of about 5.5 minutes.
 
 Under ngbehavior=hsa, which the kit and signoff set, ngspice solves every point of a DC sweep from its initial guess instead of from the point before, and the direct Newton attempt fails at nearly every code of the DAC sweep, which then falls back to gmin stepping. The sweep sets ``noopiter`` to skip the attempt and KLU as its solver. At tt on the schematic, that took the deck from 34 s to 23 s of CPU time, with the output levels unchanged within 4 nV and the currents within 2 pA (ngspice run directly on the deck, 256 codes, against the deck without the options). A sweep in which the codes ramp smoothly (0.1 code a point) does not help, since every point still starts cold, and a transient sweep is not an option, because the bias lines take far longer than a DC point to settle after each code (at 40 ns a code the per-unit spread read 0.26 % against 0.002 %).
 
@@ -224,6 +224,6 @@ The code-step benches of both versions hold every code for 500 ns and take its l
      - 84.2, 42.7
      - 0.137, 0.013
 
-The figures come from ``signoff sim signoff/serstep.toml code_steps --corner tt`` (and ss, ff, and signoff/serstep10.toml likewise) on commit 40d8678. The 8-bit runs simulate the drawn array, sample-and-difference circuit and ICO from their extractions, and the 10-bit runs simulate schematics apart from the drawn ICO. The row at ss, 1.62 V and 85 C was run through a copy of each configuration with that corner added, as scripts/crossings.py writes it. The rising step is the slowest everywhere, because the switch of the on side runs in triode and loads the output with the cascode drains.
+The figures come from ``signoff sim signoff/serstep.toml code_steps --corner tt`` (and ss, ff) on commit 40d8678, and from the same command on signoff/serstep10.toml on commit 329193e. The 8-bit runs simulate the drawn array, sample-and-difference circuit and ICO from their extractions, and the 10-bit runs simulate schematics apart from the drawn ICO. The row at ss, 1.62 V and 85 C was run through a copy of each configuration with that corner added, as scripts/crossings.py writes it. The rising step is the slowest everywhere, because the switch of the on side runs in triode and loads the output with the cascode drains.
 
 The DAC sweep runs at reltol 1e-4. Under the default tolerance a sweep point can stop early on VBP, which carries the gates of the whole array, and a level read up to 0.7 LSB off at ss with one version of the switch drivers. The tighter tolerance cost nothing measurable with the minimum drivers (31 s a seed at ss either way).
