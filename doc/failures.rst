@@ -448,4 +448,4 @@ Symptom: with the 160 uA master, the master's drain node in serstep10_ref fell t
 
 Cause: as VBP passes the threshold, the channels of the long, wide sources form within a few hundred nanoseconds, and part of their charge is drawn from the drains, whose nodes carry only their junction and wire capacitance. VBP now falls four times faster, which leaves the channel current less time to hold the nodes up. A study copy with the kit's pfet_01v8 switched to BSIM4's transient non-quasi-static model (trnqsmod = 1) for the master and the unit sources still took the master drain to -3.0 V and the segment drain to -1.1 V, so the dip is not only an artefact of the quasi-static charge partition.
 
-Fix: a kit substrate diode (sky130_fd_pr__diode_pw2nd_05v5, 0.5 by 0.5 um) from VSS to the master drain and to the source drain of every segment holds them at -0.87 and -0.79 V at ss, and the wake-up is unchanged (7.38 us against 7.36 us). The master's gate-drain voltage then stays below 1.5 V. In operation the diode is reverse biased by about 1.2 V, and the compliance, trim, wake and code-step figures of the 10-bit configuration moved by under 1 % at every corner. The DNL and INL of the mismatch samples changed more (for example 0.158 and 0.246 LSB at ss, sample 1, against 0.117 and 0.206 LSB), because the added devices change what each fixed seed draws. The clamp figures come from a copy of the ss run deck of ``signoff sim signoff/serstep10.toml wake --corner ss`` with the nodes saved, and the rows from the same command for each bench on commit 329193e.
+Fix: a kit substrate diode (sky130_fd_pr__diode_pw2nd_05v5, 0.5 by 0.5 um) from VSS to the master drain and to the source drain of every segment holds them at -0.87 and -0.79 V at ss (-0.77 and -0.67 V at tt, -0.65 and -0.53 V at ff), and the wake-up is unchanged (7.38 us against 7.36 us). The master's gate-drain voltage then stays below 1.5 V. In operation the diode is reverse biased by about 1.2 V, and the compliance, trim, wake and code-step figures of the 10-bit configuration moved by under 1 % at every corner. The DNL and INL of the mismatch samples changed more (for example 0.158 and 0.246 LSB at ss, sample 1, against 0.117 and 0.206 LSB), because the added devices change what each fixed seed draws. The clamp figures come from copies of the run decks of ``signoff sim signoff/serstep10.toml wake --corner ss`` (and tt, ff) with the nodes saved, and the rows from the same command for each bench on commit 329193e.
