@@ -26,6 +26,11 @@ The sign-off corners pair slow transistors with the low supply, cold and high pa
      - 1.62 V
      - 85 C
      - typical
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - typical
    * - ss_rc_low
      - ss
      - 1.62 V
@@ -37,12 +42,13 @@ The sign-off corners pair slow transistors with the low supply, cold and high pa
      - 85 C
      - high
 
-The corners are not part of the locked limits, so ``scripts/crossings.py`` writes ``build/crossings.toml``, which includes ``signoff/serstep.toml`` and adds the four new corners. It then calls ``signoff sim build/crossings.toml BENCH --corner NAME --samples 0`` for each bench and crossing, keeps each log under ``build/crossings/`` and writes the table of rows to ``build/crossings/table.md``. The target fails when a run gives no figures or a row is not met. The trim rows also run at -40, 27 and 85 C at every crossing, because their ``at`` setting overrides the crossing's own temperature.
+The corners are not part of the locked limits, so ``scripts/crossings.py`` writes ``build/crossings/serstep.toml`` (or ``serstep10.toml``), which includes the version's own configuration and adds the five new corners. It then calls ``signoff sim build/crossings.toml BENCH --corner NAME --samples 0`` for each bench and crossing, keeps each log under ``build/crossings/`` and writes the table of rows to ``build/crossings/table.md`` (``serstep10.table.md`` for the 10-bit version). ``--jobs`` sets the simulations run at once, and ``--bench`` and ``--corner`` narrow a run. The target fails when a run gives no figures or a row is not met. The trim rows also run at -40, 27 and 85 C at every crossing, because their ``at`` setting overrides the crossing's own temperature.
 
-Results
--------
 
-The figures come from ``make crossings`` (``python3 scripts/crossings.py --jobs 2``) on the circuits and benches of run E (commit 0766bb4, which differs from the commit the run started on only in documents and the pending list). serstep_sd and serstep_ico are simulated from their extracted layouts and the other blocks from their schematics, so the sign-off command's wording "met on the schematic" in ``build/crossings/table.md`` refers to the run mode only. The run took 55 CPU-minutes.
+Results of the 8-bit version
+----------------------------
+
+The figures come from ``python3 scripts/crossings.py --version serstep --jobs 2`` run in two parts, the code-step bench (commit 33f1240, with its 500 ns holds) and the other eight benches (commit 3ae4ff6). The array, serstep_sd and serstep_ico are simulated from their extracted layouts, the array and serstep_sd with their fingers merged, and the reference and the output stage from their schematics, so the sign-off command's wording "met on the schematic" in ``build/crossings/table.md`` refers to the run mode only. The two parts took about 70 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -52,77 +58,128 @@ The figures come from ``make crossings`` (``python3 scripts/crossings.py --jobs 
      - tt
      - ss_cold
      - ff_hot_low
+     - ss_hot
      - ss_rc_low
      - ff_rc_high
    * - fs_error, worst of -40, 27, 85 C (%)
      - within 3
-     - -0.470
-     - 0.493
-     - -0.517
-     - 0.494
-     - -0.298
+     - -0.469
+     - 0.503
+     - -0.521
+     - 0.503
+     - 0.504
+     - -0.302
    * - fs_error_offref, worst of 8.8 and 11.2 uA at -40, 27, 85 C (%)
      - within 3
      - 0.527
-     - -0.491
-     - 0.417
-     - -0.491
-     - 0.597
+     - -0.487
+     - 0.406
+     - -0.487
+     - -0.486
+     - 0.587
    * - fs_pretrim at 27 C (%)
      - reported
      - 0.587
-     - 0.422
-     - 0.482
-     - 0.422
-     - 0.686
+     - 0.430
+     - 0.474
+     - 0.430
+     - 0.430
+     - 0.678
    * - compliance (LSB)
      - at most 0.1
      - 0.0030
      - 0.0020
-     - 0.0090
-     - 0.0020
-     - 0.0069
+     - 0.0080
+     - 0.0050
+     - 0.0010
+     - 0.0070
    * - ico_startup (ns)
      - at most 1000
-     - 408
-     - 341
-     - 409
-     - 341
-     - 433
+     - 469
+     - 364
+     - 463
+     - 426
+     - 441
+     - 439
    * - powerdown (uA)
      - at most 2 (stretch)
      - 0.0021
-     - 0.000056
+     - 0.000051
      - 0.244
-     - 0.000056
+     - 0.0065
+     - 0.000051
      - 0.315
    * - sd_settle (ns)
      - at most 1000
-     - 71.0
-     - 48.7
-     - 75.5
-     - 42.4
-     - 90.5
+     - 74.4
+     - 54.3
+     - 80.9
+     - 71.7
+     - 48.5
+     - 93.8
    * - sd_overshoot (%)
      - at most 25
      - 0.0056
-     - 0.0089
-     - 0.0043
-     - 0.0089
+     - 0.0082
      - 0.0049
+     - 0.0044
+     - 0.0082
+     - 0.0042
    * - sd_droop (LSB)
      - at most 0.005
-     - 0.00088
-     - 0.00010
-     - 0.00041
-     - 0.00012
-     - 0.00051
+     - 0.00023
+     - 0.00032
+     - 0.00026
+     - 0.000094
+     - 0.00035
+     - 0.00022
    * - counts_per_lsb
      - 8 to 20
-     - 12.18
-     - 11.25
+     - 12.17
+     - 11.23
      - 13.49
-     - 11.25
-     - 13.69
+     - 11.10
+     - 11.23
+     - 13.68
+   * - settling (ns)
+     - at most 100
+     - 38.6
+     - 33.0
+     - 63.2
+     - 50.9
+     - 27.5
+     - 64.1
+   * - glitch (pV s)
+     - at most 5 (stretch)
+     - 3.98
+     - 4.58
+     - 1.99
+     - 2.98
+     - **5.23, missed**
+     - 3.75
+   * - wake_up (us)
+     - at most 10
+     - 2.80
+     - 2.82
+     - 2.80
+     - 2.87
+     - 2.82
+     - 2.79
+   * - trim_settle (us)
+     - at most 10
+     - 1.21
+     - 1.29
+     - 1.27
+     - 1.32
+     - 1.29
+     - 1.26
+   * - test_exit (LSB)
+     - within 0.5
+     - 0.0004
+     - 0.0002
+     - 0.0004
+     - 0.0007
+     - 0.0002
+     - 0.0005
 
-Every row is met at every crossing. The pre-trim error at the reset code stays between 0.42 and 0.69 % at 27 C over the crossings, and the trim search ends at code 15 or 16 everywhere. The passives make no difference to the self-test blocks (ss_cold against ss_rc_low), and the low supply at ff lowers counts per LSB by 1.5 % against the ff corner. The slowest settling, 90 ns, is at ff with high passives, where the MIM capacitor is largest.
+Every row is met at every crossing except the glitch stretch row at ss_rc_low (5.23 pV s, against 4.58 with typical passives), which is missed at the ff corner too and stands in signoff/pending. The crossings were not analysed further for the glitch. The slowest settling is at the fast transistors with the low supply and at 85 C (63 ns at ff_hot_low and 64 ns at ff_rc_high), against 40.7 ns at the ff corner. ss_hot, the slow transistors at the low supply and 85 C, settles in 50.9 ns against 33 ns cold, because the switch of the on side leaves saturation when hot (doc/failures.rst, "Rising code step slower when hot"). The passives make no difference to the self-test blocks (ss_cold against ss_rc_low), and the pre-trim error at the reset code stays between 0.43 and 0.68 % at 27 C.
