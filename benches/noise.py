@@ -1,6 +1,8 @@
+import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +20,6 @@ GATE = 4e-6
 UP_DELAY = 5.2e-6
 CYCLE = 10.7e-6
 CYCLES = 2
-GATE_EDGES = 8
 
 RING_STAGES = 4
 STEP_NS = 0.75
@@ -29,22 +30,43 @@ NOISE_SWEEP = "dec 10 1 10g"
 WINDOW_POINTS = 400001
 RING_BALANCE_V = 1e-3
 
+
+
+@dataclass(frozen=True)
+class Version:
+    ref: str
+    array: str
+    sd: str
+    thermo: int
+    binary: int
+    cycles: int
+    lsb_ua: float
+
+
+# the 10-bit figures are for one cycle, which sizes the model's noise current a cycle
+VERSIONS = {
+    8: Version("serstep_ref", "serstep_array", "serstep_sd", 15, 4, CYCLES, 1.0),
+    10: Version("serstep10_ref", "serstep10_array", "serstep10_sd", 31, 5, 1, 0.25),
+}
+
+
 # measurement t7: code A on the binary segments, code B on segment t7 alone
-CODE_A = {"t": [], "b": [0, 1, 2, 3]}
-CODE_B = {"t": [7], "b": []}
+def codes(version):
+    return {"t": [], "b": list(range(version.binary))}, {"t": [7], "b": []}
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def environment():
+def environment(version):
     try:
         env = {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
         env["PDK_ROOT"] = os.environ["PDK_ROOT"]
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff")
     env["TEMP"] = float(env["TEMP"])
+    env["VERSION"] = version
     return env
 
 
@@ -67,28 +89,28 @@ def is_mos(words):
             and re.match(r"sky130_fd_pr__[np]fet", words[5].lower()) is not None)
 
 
-def memory_devices(text):
-    """Instance names of M1, the devices of serstep_sd whose gate is the memory node g1."""
+def memory_devices(text, sd="serstep_sd"):
+    """Instance names of M1, the devices of the sample-and-difference circuit whose gate is the memory node g1."""
     names = []
-    for line in subcircuit(text, "serstep_sd")[1:-1]:
+    for line in subcircuit(text, sd)[1:-1]:
         words = line.split()
         if is_mos(words) and words[2].lower() == "g1":
             names.append((words[0].lower(), words[5].lower()))
     if not names:
-        raise BenchError("serstep_sd has no device with its gate on g1")
+        raise BenchError(f"{sd} has no device with its gate on g1")
     return names
 
 
-def memory_capacitors(text):
-    """Instance names of C1, the MIM capacitors of serstep_sd on the memory node g1."""
+def memory_capacitors(text, sd="serstep_sd"):
+    """Instance names of C1, the MIM capacitors of the sample-and-difference circuit on the memory node g1."""
     names = []
-    for line in subcircuit(text, "serstep_sd")[1:-1]:
+    for line in subcircuit(text, sd)[1:-1]:
         words = line.split()
         if (len(words) >= 4 and words[0][0].lower() == "x" and "cap_mim" in words[3].lower()
                 and "g1" in (words[1].lower(), words[2].lower())):
             names.append(words[0].lower())
     if not names:
-        raise BenchError("serstep_sd has no MIM capacitor on g1")
+        raise BenchError(f"{sd} has no MIM capacitor on g1")
     return names
 
 
@@ -123,13 +145,14 @@ def open_ring(text):
 
 # decks
 
-def controls(code):
-    thermometer = ["high" if k in code["t"] else "low" for k in range(15)]
-    binary = ["high" if k in code["b"] else "low" for k in range(4)]
+def controls(code, version=VERSIONS[8]):
+    thermometer = ["high" if k in code["t"] else "low" for k in range(version.thermo)]
+    binary = ["high" if k in code["b"] else "low" for k in range(version.binary)]
     return " ".join(thermometer + binary)
 
 
 def core_deck(env, title, code, s1, s2, extra):
+    version = env["VERSION"]
     return f"""{title}
 .include {env['HEADER']}
 .include {env['NETLIST']}
@@ -143,7 +166,7 @@ ven en_source 0 {{vdd}}
 ren en_source en 1k
 rtrimlow trimlow 0 1k
 rtrimhigh vdd trimhigh 1k
-xref vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en vbp vbc serstep_ref
+xref vdd 0 iref trimlow trimlow trimlow trimlow trimhigh en vbp vbc {version.ref}
 cvbp vbp 0 60f
 cvbc vbc 0 60f
 
@@ -151,7 +174,7 @@ cvbc vbc 0 60f
 * S0 is left out, since a switch in series with a current source adds no noise current
 rlow low 0 1k
 rhigh vdd high 1k
-xarray vdd 0 vbp vbc {controls(code)} iop ion serstep_array
+xarray vdd 0 vbp vbc {controls(code, version)} iop ion {version.array}
 xload ion 0 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
 vinput iop iin 0
 ciin iin 0 20f
@@ -162,7 +185,7 @@ rs2 {s2} s2 1k
 rbe0 be0 0 1k
 rbe1 be1 0 1k
 rsten vdd sten 1k
-xsd vdd 0 vbp vbc iin s1 s2 be0 be1 sten iicosd serstep_sd
+xsd vdd 0 vbp vbc iin s1 s2 be0 be1 sten iicosd {version.sd}
 vico iicosd iico 0
 
 * ico with its first stage held at the balanced level, so the ring has a stable operating point
@@ -217,7 +240,7 @@ wrdata stage.txt onoise_spectrum
 .endc
 .end
 """
-    return core_deck(env, "Serstep noise estimate, sample phase", CODE_A, "vdd", "0", extra)
+    return core_deck(env, "Serstep noise estimate, sample phase", codes(env["VERSION"])[0], "vdd", "0", extra)
 
 
 def difference_deck(env, hold):
@@ -243,7 +266,7 @@ write difference_ico.raw
 .endc
 .end
 """
-    return core_deck(env, "Serstep noise estimate, difference phase", CODE_B, "0", "vdd", extra)
+    return core_deck(env, "Serstep noise estimate, difference phase", codes(env["VERSION"])[1], "0", "vdd", extra)
 
 
 def ico_deck(env):
@@ -404,7 +427,7 @@ def spectra(path):
 
 # count windows
 
-def windows(frequency):
+def windows(frequency, cycles=CYCLES):
     """Transforms of the up gates, the down gates and the held sample of one measurement.
 
     The held sample is taken as S1 opens at the end of a down gate and stands for the whole
@@ -415,7 +438,7 @@ def windows(frequency):
     up = np.zeros(frequency.shape, dtype=complex)
     down = np.zeros_like(up)
     held = np.zeros_like(up)
-    for cycle in range(CYCLES):
+    for cycle in range(cycles):
         start = cycle * CYCLE
         down += box * np.exp(-1j * omega * (start + GATE / 2))
         up += box * np.exp(-1j * omega * (start + UP_DELAY + GATE / 2))
@@ -431,7 +454,7 @@ def integrate(grid, values):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
 
 
-def gate_variance(frequency, up, down, cross, points=WINDOW_POINTS):
+def gate_variance(frequency, up, down, cross, points=WINDOW_POINTS, cycles=CYCLES):
     """Variance of the net charge of one measurement, up gates less down gates, in A2 s2.
 
     up and down are the current noise densities squared (A2/Hz) in the two phases, and cross
@@ -439,17 +462,17 @@ def gate_variance(frequency, up, down, cross, points=WINDOW_POINTS):
     in both phases does so by the same path, so its low-frequency noise cancels.
     """
     grid = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), points)
-    up_window, down_window, _ = windows(grid)
+    up_window, down_window, _ = windows(grid, cycles)
     values = (fine(frequency, up, grid) * np.abs(up_window) ** 2
               + fine(frequency, down, grid) * np.abs(down_window) ** 2
               - 2 * fine(frequency, cross, grid) * np.real(up_window * np.conj(down_window)))
     return integrate(grid, values)
 
 
-def held_variance(frequency, held, points=WINDOW_POINTS):
+def held_variance(frequency, held, points=WINDOW_POINTS, cycles=CYCLES):
     """Variance of the held samples' charge over the up gates of one measurement, in A2 s2."""
     grid = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), points)
-    _, _, held_window = windows(grid)
+    _, _, held_window = windows(grid, cycles)
     return integrate(grid, fine(frequency, held, grid) * np.abs(held_window) ** 2)
 
 
@@ -489,18 +512,22 @@ def gate_jitter_counts(frequency, transition_jitter, gate=GATE, stages=RING_STAG
     return frequency * transition_jitter * np.sqrt(transitions)
 
 
-def quantisation_counts(edges=GATE_EDGES):
+def quantisation_counts(edges=4 * CYCLES):
     # a uniform phase at each gate edge
     return np.sqrt(edges / 12)
 
 
-def main():
-    env = environment()
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bits", type=int, choices=sorted(VERSIONS), default=8)
+    version = VERSIONS[parser.parse_args(argv).bits]
+    cycles = version.cycles
+    env = environment(version)
     directory = Path(env["DIR"])
     directory.mkdir(parents=True, exist_ok=True)
     netlist = Path(env["NETLIST"]).read_text()
-    env["M1"] = memory_devices(netlist)
-    env["C1"] = memory_capacitors(netlist)
+    env["M1"] = memory_devices(netlist, version.sd)
+    env["C1"] = memory_capacitors(netlist, version.sd)
     memory = {name for name, _ in env["M1"]}
     open_path = directory / "ico_open.spice"
     open_path.write_text(open_ring(netlist))
@@ -528,7 +555,7 @@ def main():
     print(f"step_input_ua = {step_input * 1e6:.5f}")
     print(f"m1_gm_us = {sum(need(sample, 'm1_gm_s', 'sample', every=True)) * 1e6:.2f}")
     print(f"hold_transfer_us = {transfer * 1e6:.2f}")
-    lsb_charge = 2 * GATE * step
+    lsb_charge = cycles * GATE * step
 
     # held sample
     frequency, g1, g1_gain = spectra(directory / "sample_g1.raw")
@@ -545,7 +572,7 @@ def main():
         held_blocks[block] = held_blocks.get(block, 0) + density * (g1_gain * transfer) ** 2
     held = 0.0
     for block, density in sorted(held_blocks.items()):
-        part = held_variance(frequency, density)
+        part = held_variance(frequency, density, cycles=cycles)
         held += part
         print(f"held noise from {block}: {np.sqrt(part) / lsb_charge:.5f} LSB")
 
@@ -559,7 +586,7 @@ def main():
         up_block = sum((up.get(e, zero) for e in members), zero)
         down_block = sum((down.get(e, zero) for e in members), zero)
         cross = sum((np.sqrt(up.get(e, zero) * down.get(e, zero)) for e in members), zero)
-        part = gate_variance(frequency, up_block, down_block, cross)
+        part = gate_variance(frequency, up_block, down_block, cross, cycles=cycles)
         gate += part
         print(f"gate noise from {block}: {np.sqrt(part) / lsb_charge:.5f} LSB")
 
@@ -580,7 +607,7 @@ def main():
     stage = np.loadtxt(directory / "stage.txt", ndmin=2)
     stage_volts = band_rms(stage[:, 0], stage[:, 1], low)
     transition = stage_volts / slew
-    jitter_counts = 2 * gate_jitter_counts(low, transition)
+    jitter_counts = np.sqrt(2 * cycles) * gate_jitter_counts(low, transition)
     print(f"ico_mhz = {low / 1e6:.4f}")
     print(f"ico_gain_mhz_per_ua = {ico_gain / 1e12:.4f}")
     print(f"counts_per_lsb = {counts_per_lsb:.3f}")
@@ -593,8 +620,8 @@ def main():
     # difference cancels part of M1's flicker and of the reference's slow noise
     held_lsb = np.sqrt(held) / lsb_charge
     gate_lsb = np.sqrt(gate) / lsb_charge
-    jitter_lsb = jitter_counts / (2 * counts_per_lsb)
-    quantisation_lsb = quantisation_counts() / (2 * counts_per_lsb)
+    jitter_lsb = jitter_counts / (cycles * counts_per_lsb)
+    quantisation_lsb = quantisation_counts(4 * cycles) / (cycles * counts_per_lsb)
     noise_lsb = np.sqrt(held_lsb ** 2 + gate_lsb ** 2 + jitter_lsb ** 2)
     for name, value in (("held_noise_lsb", held_lsb), ("gate_noise_lsb", gate_lsb),
                         ("ico_jitter_lsb", jitter_lsb), ("noise_lsb", noise_lsb),
@@ -603,6 +630,12 @@ def main():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.5f}")
+
+    # the same noise as a held current a cycle at the memory input, which the model draws each time S1 opens
+    model_noise = noise_lsb * np.sqrt(cycles) * step_input * 1e6
+    if not np.isfinite(model_noise):
+        raise BenchError("model_noise_ua is not finite")
+    print(f"model_noise_ua = {model_noise:.5f}")
 
     for name in ("sample_g1", "sample_ico", "difference_ico"):
         (directory / f"{name}.raw").unlink()

@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import os
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +14,70 @@ from serstep.edges import EdgeError, load_waveform, rising_edges
 from serstep.spice import Session, SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-THERMO = 15
-BINARY = 4
 TRIM_CODES = 1 << trim.BITS
 
 
 class ModelError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Version:
+    bits: int
+    thermo: int
+    binary: int
+    ref: str
+    array: str
+    sd: str
+    unit_ua: float
+    # name, units at a, units at b, be0, be1
+    sd_kinds: tuple
+    bias0_units: int
+    bias1_units: int
+    source_ohm: str
+    noise_ua: float
+    standing_sigma_ua: float
+
+    @property
+    def segment_names(self):
+        return [f"t{k}" for k in range(self.thermo)] + [f"b{k}" for k in range(self.binary)]
+
+    @property
+    def levels(self):
+        return (1 << self.bits) - 1
+
+
+EIGHT_BIT = Version(
+    bits=8, thermo=15, binary=4, ref="serstep_ref", array="serstep_array", sd="serstep_sd", unit_ua=1.0,
+    sd_kinds=(("base", 15, 15, 0, 0), ("step", 15, 16, 0, 0), ("b0", 0, 1, 1, 1), ("b1", 1, 2, 1, 1),
+              ("b2", 3, 4, 1, 1), ("b3", 7, 8, 1, 0)),
+    bias0_units=8, bias1_units=4, source_ohm="50meg",
+    # the 8-bit model carries no noise and no spread beyond the sample's own block runs
+    noise_ua=0.0, standing_sigma_ua=0.0)
+
+TEN_BIT = Version(
+    bits=10, thermo=31, binary=5, ref="serstep10_ref", array="serstep10_array", sd="serstep10_sd", unit_ua=0.25,
+    sd_kinds=(("base", 31, 31, 0, 0), ("step", 31, 32, 0, 0), ("b0", 0, 1, 1, 0), ("b1", 1, 2, 1, 0),
+              ("b2", 3, 4, 1, 0), ("b3", 7, 8, 1, 0), ("b4", 15, 16, 0, 1)),
+    bias0_units=32, bias1_units=16, source_ohm="600meg",
+    # held noise a cycle at the memory input, rms, from the 10-bit noise bench at tt (its model_noise_ua,
+    # which a project row holds below this value)
+    noise_ua=0.012,
+    # the design limit of the standing current's sigma, until the 10-bit mismatch bench measures it; it is
+    # drawn on top of the sample's own block runs, so the spread is overstated rather than missed
+    standing_sigma_ua=0.4)
+
+VERSIONS = {8: EIGHT_BIT, 10: TEN_BIT}
+
+
+def version_of(bits):
+    if bits not in VERSIONS:
+        raise ModelError(f"no {bits}-bit model, only {sorted(VERSIONS)}")
+    return VERSIONS[bits]
+
+
+THERMO = EIGHT_BIT.thermo
+BINARY = EIGHT_BIT.binary
 
 
 def _trim_pins(code):
@@ -38,8 +96,8 @@ rref vdd iref 100meg
 ven en_source 0 {{vdd}}
 ren en_source en 1k
 {controls}
-xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 en vbp vbc serstep_ref
-xarray vdd 0 vbp vbc {segments} iopa iona serstep_array
+xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 en vbp vbc {ref}
+xarray vdd 0 vbp vbc {segments} iopa iona {array}
 vmeasp iopa iop 0
 vmeasn iona ion 0
 xout vdd 0 iop ion tm outp outn iin serstep_out
@@ -49,37 +107,38 @@ cvbc vbc 0 60f
 .end
 """
 
-SEGMENT_NAMES = [f"t{k}" for k in range(THERMO)] + [f"b{k}" for k in range(BINARY)]
+SEGMENT_NAMES = EIGHT_BIT.segment_names
 
 
-def array_deck(env):
+def array_deck(env, version=EIGHT_BIT):
     controls = []
-    for name in SEGMENT_NAMES + [f"trim{bit}" for bit in range(trim.BITS)] + ["tm"]:
+    for name in version.segment_names + [f"trim{bit}" for bit in range(trim.BITS)] + ["tm"]:
         controls.append(f"v{name} {name}_source 0 0")
         controls.append(f"r{name} {name}_source {name} 100")
     return ARRAY_DECK.format(header=env["HEADER"], netlist=env["NETLIST"], controls="\n".join(controls),
-                             segments=" ".join(SEGMENT_NAMES))
+                             segments=" ".join(version.segment_names), ref=version.ref, array=version.array)
 
 
-def array_run(env, folder, vdd):
+def array_run(env, folder, vdd, version=EIGHT_BIT):
     """Full scale against the trim legs, then each segment's current alone at the reset code, in uA."""
+    segment_names = version.segment_names
     deck = Path(folder) / "array_session.sp"
-    deck.write_text(array_deck(env))
+    deck.write_text(array_deck(env, version))
     session = Session(deck, folder)
     try:
         session.run("option noopiter klu")
 
         def measure(code, on):
             commands = [f"alter vtrim{bit} dc = {level * vdd}" for bit, level in enumerate(_trim_pins(code))]
-            commands += [f"alter v{name} dc = {vdd if name in on else 0}" for name in SEGMENT_NAMES]
+            commands += [f"alter v{name} dc = {vdd if name in on else 0}" for name in segment_names]
             commands.append("op")
             return 1e6 * session.value("i(vmeasp)", *commands)
 
         # the trim legs sum into the master, so code 0 and one code a leg give every code
-        code0 = measure(0, SEGMENT_NAMES)
-        legs = [measure(1 << bit, SEGMENT_NAMES) - code0 for bit in range(trim.BITS)]
+        code0 = measure(0, segment_names)
+        legs = [measure(1 << bit, segment_names) - code0 for bit in range(trim.BITS)]
         zero = measure(trim.RESET_CODE, [])
-        segments = {name: measure(trim.RESET_CODE, [name]) - zero for name in SEGMENT_NAMES}
+        segments = {name: measure(trim.RESET_CODE, [name]) - zero for name in segment_names}
     finally:
         session.close(Path(folder) / "array_session.log")
     return {"zero": zero, "segments": segments, "full_scale_code0": code0, "legs": legs}
@@ -87,15 +146,7 @@ def array_run(env, folder, vdd):
 
 # sample-and-difference circuit, one cycle of each kind of measurement
 
-SD_KINDS = [
-    # name, units at a, units at b, be0, be1
-    ("base", 15, 15, 0, 0),
-    ("step", 15, 16, 0, 0),
-    ("b0", 0, 1, 1, 1),
-    ("b1", 1, 2, 1, 1),
-    ("b2", 3, 4, 1, 1),
-    ("b3", 7, 8, 1, 0),
-]
+SD_KINDS = list(EIGHT_BIT.sd_kinds)
 SD_START_US = 0.2
 SD_WARMUP_US = 1.0
 SD_SETTLE_US = 1.0
@@ -103,15 +154,15 @@ SD_WINDOW_US = 1.0
 SD_CLOCK_US = 0.1
 SD_EDGE_NS = 0.2
 SD_STEP_NS = 5
-SD_BIAS0_UNITS = 8
-SD_BIAS1_UNITS = 4
+SD_BIAS0_UNITS = EIGHT_BIT.bias0_units
+SD_BIAS1_UNITS = EIGHT_BIT.bias1_units
 
 
-def sd_schedule():
+def sd_schedule(version=EIGHT_BIT):
     """Window and edge times of the cycles, in us, on the sequencer's pattern with short gates."""
     cycles = []
     start = SD_START_US
-    for number, kind in enumerate(SD_KINDS):
+    for number, kind in enumerate(version.sd_kinds):
         settle = SD_SETTLE_US + (SD_WARMUP_US if number == 0 else 0)
         down = (start + settle, start + settle + SD_WINDOW_US)
         s2_on = down[1] + SD_CLOCK_US
@@ -135,8 +186,9 @@ def _pwl(points, edge_us=SD_EDGE_NS * 1e-3):
     return " ".join(text)
 
 
-def sd_deck(env, unit_ua=1.0, trim_code=trim.RESET_CODE):
-    cycles, stop = sd_schedule()
+def sd_deck(env, version=EIGHT_BIT, trim_code=trim.RESET_CODE):
+    cycles, stop = sd_schedule(version)
+    unit_ua = version.unit_ua
     inputs, s1, s2, be0, be1 = [(0, 0.0)], [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0)]
     s1.append((SD_START_US, 1))
     for cycle in cycles:
@@ -162,12 +214,12 @@ def sd_deck(env, unit_ua=1.0, trim_code=trim.RESET_CODE):
         "ven en_source 0 {vdd}",
         "ren en_source en 1k",
         *trim_lines,
-        "xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 en vbp vbc serstep_ref",
+        f"xref vdd 0 iref trim0 trim1 trim2 trim3 trim4 en vbp vbc {version.ref}",
         "cvbp vbp 0 60f",
         "cvbc vbc 0 60f",
-        "* 50 meg across the input stands for the output impedance of 15 array units",
+        "* the resistor across the input stands for the output impedance of the baseline's array units",
         f"iinput vdd source pwl({_pwl([(t, f'{value:.6f}u') for t, value in inputs])})",
-        "rsource vdd source 50meg",
+        f"rsource vdd source {version.source_ohm}",
         "vinput source iin 0",
         "ciin iin 0 20f",
         f"vsten sten_source 0 pwl({vdd_points([(0, 0), (SD_START_US, 1)])})",
@@ -180,7 +232,7 @@ def sd_deck(env, unit_ua=1.0, trim_code=trim.RESET_CODE):
         "rbe0 be0_source be0 1k",
         f"vbe1 be1_source 0 pwl({vdd_points(be1)})",
         "rbe1 be1_source be1 1k",
-        "xsd vdd 0 vbp vbc iin s1 s2 be0 be1 sten iico serstep_sd",
+        f"xsd vdd 0 vbp vbc iin s1 s2 be0 be1 sten iico {version.sd}",
         "* next stage: a pmos diode like the ico's input",
         "vload vdd loadsource 0",
         "xload iico iico loadsource vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -258,7 +310,7 @@ def ico_deck(env):
 
 # parameters
 
-def sd_parameters(figures, cycles):
+def sd_parameters(figures, cycles, version=EIGHT_BIT):
     """Standing ico current, gain, and pedestal against m1 current, from the s&d cycles."""
     rows = []
     for number, cycle in enumerate(cycles):
@@ -266,7 +318,7 @@ def sd_parameters(figures, cycles):
         value = lambda key: 1e6 * _need(figures, f"{key}{number}", "s&d run")
         down, up = value("load_down"), value("load_up")
         step = value("input_up") - value("input_down")
-        m1 = value("input_down") + SD_BIAS0_UNITS * bias0 + SD_BIAS1_UNITS * bias1
+        m1 = value("input_down") + (version.bias0_units * bias0 + version.bias1_units * bias1) * version.unit_ua
         rows.append((name, down, up - down, step, m1))
     kinds = {row[0]: row for row in rows}
     base, step = kinds["base"], kinds["step"]
@@ -281,8 +333,8 @@ def sd_parameters(figures, cycles):
         "pedestal_ua": float(pedestal),
         "pedestal_slope": float(slope),
         "pedestal_m1_ua": base[4],
-        "bias0_units": SD_BIAS0_UNITS,
-        "bias1_units": SD_BIAS1_UNITS,
+        "bias0_units": version.bias0_units,
+        "bias1_units": version.bias1_units,
     }, fit_error
 
 
@@ -307,9 +359,9 @@ def ico_parameters(folder, windows, figures, level):
     return parameters
 
 
-def array_parameters(array):
+def array_parameters(array, version=EIGHT_BIT):
     parameters = {"zero_ua": array["zero"]}
-    for name in SEGMENT_NAMES:
+    for name in version.segment_names:
         parameters[f"{name}_ua"] = array["segments"][name]
     parameters["full_scale_code0_ua"] = array["full_scale_code0"]
     for bit, leg in enumerate(array["legs"]):
@@ -334,34 +386,45 @@ def _need(figures, name, source):
 
 # block runs
 
-def block_runs(env, folder, vdd, jobs=None):
+def block_runs(env, folder, vdd, version=EIGHT_BIT, jobs=None):
     """Array, sample-and-difference and ICO runs, SERSTEP_MODEL_JOBS of them at once (1 by default)."""
     folder = Path(folder)
     if jobs is None:
         jobs = int(os.environ.get("SERSTEP_MODEL_JOBS", "1"))
-    sd_text, sd_cycles = sd_deck(env)
+    sd_text, sd_cycles = sd_deck(env, version)
     ico_text, ico_windows = ico_deck(env)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        array_future = pool.submit(array_run, env, folder, vdd)
+        array_future = pool.submit(array_run, env, folder, vdd, version)
         sd_future = pool.submit(simulate, "sd_model", sd_text, folder)
         ico_future = pool.submit(simulate, "ico_model", ico_text, folder)
         array, sd_figures, ico_figures = array_future.result(), sd_future.result(), ico_future.result()
-    selftest, fit_error = sd_parameters(sd_figures, sd_cycles)
+    selftest, fit_error = sd_parameters(sd_figures, sd_cycles, version)
     selftest.update(ico_parameters(folder, ico_windows, ico_figures, vdd / 2))
-    return array_parameters(array), selftest, fit_error
+    selftest["noise_ua"] = version.noise_ua
+    selftest["standing_sigma_ua"] = version.standing_sigma_ua
+    return array_parameters(array, version), selftest, fit_error
 
 
 # icarus
 
 MODEL_SOURCES = ["model/serstep_model_bench.sv", "model/serstep_analog_model.sv",
-                 "rtl/serstep_logic.sv", "rtl/serstep_counter.sv"]
+                 "rtl/serstep_logic.sv", "rtl/serstep10_logic.sv", "rtl/serstep_counter.sv"]
 
 
-def compile_model(folder):
-    vvp = Path(folder) / "serstep_model.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-o", str(vvp), "-s", "serstep_model_bench"]
+def compile_model(folder, bits=8, cycles=None):
+    """The model bench of one version; cycles sets the 10-bit logic's production cycles a measurement."""
+    name = "serstep_model" if bits == 8 else f"serstep{bits}_model"
+    if cycles is not None:
+        name += f"_{cycles}"
+    vvp = Path(folder) / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(vvp), "-s", "serstep_model_bench",
+               f"-Pserstep_model_bench.BITS={bits}"]
+    if cycles is not None:
+        if bits == 8:
+            raise ModelError("the 8-bit logic has its own cycles a measurement")
+        command.append(f"-Pserstep_model_bench.CYCLES={cycles}")
     command += [str(ROOT / source) for source in MODEL_SOURCES]
-    _run(command, folder, "iverilog")
+    _run(command, folder, f"iverilog_{name}")
     return vvp
 
 
@@ -385,12 +448,12 @@ def full_scale_table(folder, vvp, array_file):
     return table
 
 
-def run_sequence(folder, vvp, array_file, selftest_file, trim_code, source, name="model"):
+def run_sequence(folder, vvp, array_file, selftest_file, trim_code, source, name="model", noise_seed=1):
     folder = Path(folder)
     paths = {key: folder / f"{name}_{key}.txt" for key in ("counts", "levels", "phases")}
     _run(["vvp", "-n", str(vvp), f"+array={array_file}", f"+selftest={selftest_file}", f"+trim={trim_code}",
           f"+counts={paths['counts']}", f"+levels={paths['levels']}", f"+phases={paths['phases']}",
-          f"+source={source}"], folder, f"{name}_sequence")
+          f"+source={source}", f"+noise_seed={noise_seed}"], folder, f"{name}_sequence")
     return paths
 
 
@@ -433,10 +496,10 @@ def counts_per_lsb(gates, cycles, levels, base=0, step=1):
     return (net(step) - net(base)) / step_lsb
 
 
-def planted_parameters(array, errors):
+def planted_parameters(array, errors, version=EIGHT_BIT):
     """Array parameters with thermometer segment errors, in LSB of the mean unit, added to the segments."""
-    names = [f"{name}_ua" for name in SEGMENT_NAMES]
-    unit = sum(array[name] for name in names) / 255
+    names = [f"{name}_ua" for name in version.segment_names]
+    unit = sum(array[name] for name in names) / version.levels
     planted = dict(array)
     for segment, error in errors.items():
         planted[f"t{segment}_ua"] += error * unit
