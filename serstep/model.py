@@ -60,9 +60,9 @@ TEN_BIT = Version(
     sd_kinds=(("base", 31, 31, 0, 0), ("step", 31, 32, 0, 0), ("b0", 0, 1, 1, 0), ("b1", 1, 2, 1, 0),
               ("b2", 3, 4, 1, 0), ("b3", 7, 8, 1, 0), ("b4", 15, 16, 0, 1)),
     bias0_units=32, bias1_units=16, source_ohm="600meg",
-    # held noise a cycle at the memory input, rms, from the 10-bit noise bench at tt (its model_noise_ua,
-    # which a project row holds below this value)
-    noise_ua=0.012,
+    # noise a cycle as a held current at the memory input, rms: the 10-bit noise bench's model_noise_ua at
+    # its worst corner (ff), rounded up, and a project row holds the bench below it at every corner
+    noise_ua=0.008,
     # the design limit of the standing current's sigma, until the 10-bit mismatch bench measures it; it is
     # drawn on top of the sample's own block runs, so the spread is overstated rather than missed
     standing_sigma_ua=0.4)
