@@ -106,3 +106,22 @@ def test_short_array_file_fails(tmp_path, vvp):
 def test_eight_bit_logic_takes_no_cycles(tmp_path):
     with pytest.raises(model.ModelError):
         model.compile_model(tmp_path, bits=8, cycles=16)
+
+
+def test_standing_spread_moves_the_down_gates_as_its_sigma(tmp_path, vvp):
+    # the down gate of a 4 us gate runs at 18 + 3.3 o - 0.1 o^2 MHz for a standing offset o in uA
+    selftest = quiet()
+    selftest["standing_sigma_ua"] = 0.5
+    offsets = []
+    for seed in range(1, 13):
+        _, paths = run(tmp_path / str(seed), vvp, selftest=selftest, seed=seed)
+        down = np.mean(model.gate_phases(paths["phases"])[0::2]) / 4
+        offsets.append((3.3 - np.sqrt(3.3 ** 2 - 0.4 * (down - 18))) / 0.2)
+    assert np.std(offsets) == pytest.approx(0.5, rel=0.35)
+    assert len(set(np.round(offsets, 6))) == len(offsets)
+
+
+def test_no_spread_leaves_every_seed_alike(tmp_path, vvp):
+    gates = [model.gate_phases(run(tmp_path / str(seed), vvp, selftest=quiet(), seed=seed)[1]["phases"])
+             for seed in (1, 2)]
+    assert gates[0] == gates[1]
