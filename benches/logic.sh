@@ -16,9 +16,9 @@ case "$bits" in
   10)
     name=serstep10_logic
     # production settings, then waits and cycles other than production, so that a wait loaded
-    # into too narrow a timer or a cycle count wired to 16 shows
+    # into too narrow a timer or a cycle count wired to the production value shows
     benches=(serstep10_logic_tb serstep10_logic_long_tb)
-    settings=("" "-Pserstep_logic_tb.CYCLES=8 -Pserstep_logic_tb.WARMUP_CLOCKS=60 -Pserstep_logic_tb.BIAS_WAIT_CLOCKS=300 -Pserstep_logic_tb.EXIT_CLOCKS=257")
+    settings=("" "-Pserstep_logic_tb.CYCLES=5 -Pserstep_logic_tb.WARMUP_CLOCKS=60 -Pserstep_logic_tb.BIAS_WAIT_CLOCKS=300 -Pserstep_logic_tb.EXIT_CLOCKS=257")
     ;;
   *)
     echo "logic.sh: version $bits is neither 8 nor 10" >&2
