@@ -61,8 +61,8 @@ TEN_BIT = Version(
               ("b2", 3, 4, 1, 0), ("b3", 7, 8, 1, 0), ("b4", 15, 16, 0, 1)),
     bias0_units=32, bias1_units=16, source_ohm="600meg",
     # noise a cycle as a held current at the memory input, rms: the 10-bit noise bench's model_noise_ua at
-    # its worst corner (ff), rounded up, and a project row holds the bench below it at every corner
-    noise_ua=0.008,
+    # its worst corner (0.0080 at ff) with about 10 % margin, and a project row holds the bench below it
+    noise_ua=0.009,
     # the design limit of the standing current's sigma, until the 10-bit mismatch bench measures it; it is
     # drawn on top of the sample's own block runs, so the spread is overstated rather than missed
     standing_sigma_ua=0.4)
