@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module serstep10_logic #(
-    parameter int CYCLES = 8,
+    parameter int CYCLES = 16,
     parameter int WARMUP_CLOCKS = 100,
     parameter int BIAS_WAIT_CLOCKS = 100,
     parameter int SETTLE_CLOCKS = 10,
