@@ -44,4 +44,6 @@ Choice
 
 N = 16 is the only value studied whose worst INL error stays near half of its limit (0.186 against 0.35 LSB), so that the worst of a larger population still meets it. N = 8 left one seed at three quarters of the limit. All three values meet the DNL rows, including the stretch row. The price is a sequence of 6.33 ms in place of 3.19 ms.
 
+With N = 16 in the logic, ``signoff sim -j 1 signoff/serstep10.toml selftest_model --corner tt`` at commit fc55ce8 read the study's worst errors (0.067 LSB DNL, sample 15, and 0.186 LSB INL, sample 8), and 0.097 and 0.152 LSB on the planted array against the same limits.
+
 These are model figures at tt. The schematic and extracted self-test circuits are not run over a whole sequence.
