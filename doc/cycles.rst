@@ -46,4 +46,6 @@ N = 16 is the only value studied whose worst INL error stays near half of its li
 
 With N = 16 in the logic, ``signoff sim -j 1 signoff/serstep10.toml selftest_model --corner tt`` at commit fc55ce8 read the study's worst errors (0.067 LSB DNL, sample 15, and 0.186 LSB INL, sample 8), and 0.097 and 0.152 LSB on the planted array against the same limits.
 
+The study and these runs used waits of 100 clocks after STEN, after each bias change and before bist_done. The logic now waits 60 clocks, which the 160 uA master allows, and its production sequence is 63,059 clocks (6.31 ms) in the 10-bit logic bench, against 4,265 clocks (0.43 ms) for the 8-bit logic, 14.8 times as long.
+
 These are model figures at tt. The schematic and extracted self-test circuits are not run over a whole sequence.

@@ -2,11 +2,12 @@
 
 module serstep10_logic #(
     parameter int CYCLES = 16,
-    parameter int WARMUP_CLOCKS = 100,
-    parameter int BIAS_WAIT_CLOCKS = 100,
+    // the 160 ua master brings vbp back from a bias kick with a time constant under 1 us
+    parameter int WARMUP_CLOCKS = 60,
+    parameter int BIAS_WAIT_CLOCKS = 60,
     parameter int SETTLE_CLOCKS = 10,
     parameter int GATE_CLOCKS = 40,
-    parameter int EXIT_CLOCKS = 100,
+    parameter int EXIT_CLOCKS = 60,
     parameter int READ_TIMEOUT_CLOCKS = 20
 ) (
     input  logic        clk,

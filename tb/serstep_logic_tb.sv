@@ -3,9 +3,9 @@
 module serstep_logic_tb #(
     parameter int BITS = 8,
     parameter int CYCLES = (BITS == 8) ? 2 : 16,
-    parameter int WARMUP_CLOCKS = (BITS == 8) ? 20 : 100,
-    parameter int BIAS_WAIT_CLOCKS = (BITS == 8) ? 0 : 100,
-    parameter int EXIT_CLOCKS = (BITS == 8) ? 20 : 100
+    parameter int WARMUP_CLOCKS = (BITS == 8) ? 20 : 60,
+    parameter int BIAS_WAIT_CLOCKS = (BITS == 8) ? 0 : 60,
+    parameter int EXIT_CLOCKS = (BITS == 8) ? 20 : 60
 );
 
   localparam real CLOCK_PERIOD_NS = 100.0;

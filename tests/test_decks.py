@@ -64,7 +64,7 @@ def test_parameter_of_the_logic():
     with open("rtl/serstep_logic.sv") as handle:
         assert decks.parameter(handle.read(), "EXIT_CLOCKS") == 20
     with open("rtl/serstep10_logic.sv") as handle:
-        assert decks.parameter(handle.read(), "EXIT_CLOCKS") == 100
+        assert decks.parameter(handle.read(), "EXIT_CLOCKS") == 60
 
 
 @pytest.mark.parametrize("text", [
