@@ -23,26 +23,26 @@ xbe1dp2 be1dump be1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 * kick cancel
 xkickp kick stenb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkickn kick stenb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkick kick vbp kick vdd sky130_fd_pr__pfet_01v8 w=168 l=20 nf=60 ad=24.36 as=25.172 pd=185.4 ps=191.58  $ 60 units, 0.3 of the 200 that sten switches: its channel charge cancels theirs on vbp
+xkick kick vbp kick vdd sky130_fd_pr__pfet_01v8 w=150 l=20 nf=60 ad=21.75 as=22.475 pd=167.4 ps=172.98  $ 60 units, 0.3 of the 200 that sten switches: its channel charge cancels theirs on vbp
 
-* bias sources, 10-bit array units of 0.25 ua
-xib0s ib0s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=89.6 l=20 nf=32 ad=12.992 as=13.804 pd=98.88 ps=105.06  $ 32 units, 8 ua
-xib0c ib0c vbc ib0s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+* bias sources, 10-bit array units of 0.25 ua and their cascodes
+xib0s ib0s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86  $ 32 units, 8 ua
+xib0c ib0c vbc ib0s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2.5 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86
 xib0w iin be0b ib0c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib0d vss be0dump ib0c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xib1s ib1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=20 nf=16 ad=6.496 as=7.308 pd=49.44 ps=55.62  $ 16 units, 4 ua
-xib1c ib1c vbc ib1s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+xib1s ib1s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22  $ 16 units, 4 ua
+xib1c ib1c vbc ib1s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 xib1w iin be1b ib1c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xib1d vss be1dump ib1c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xib2s ib2s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=89.6 l=20 nf=32 ad=12.992 as=13.804 pd=98.88 ps=105.06  $ 32 units, 8 ua, so m2 sits near one thermometer unit
-xib2c ib2c vbc ib2s vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+xib2s ib2s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86  $ 32 units, 8 ua, so m2 sits near one thermometer unit
+xib2c ib2c vbc ib2s vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2.5 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86
 xib2w dif stenb ib2c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xisubs isubs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=313.6 l=20 nf=112 ad=45.472 as=46.284 pd=346.08 ps=352.26  $ 112 units, 28 ua, leaves the ico 4 ua; no cascode, the stack must fit inside one vsg of the ico's input diode
+xisubs isubs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=20 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06  $ 112 units, 28 ua, leaves the ico 4 ua; no cascode, the stack must fit inside one vsg of the ico's input diode
 xisubw iico stenb isubs vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ three times the 8-bit switch for 28 ua at the same drop
 
 * cascode bias
-xcbs cbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=20 nf=8 ad=3.248 as=4.06 pd=24.72 ps=30.9
-xcbc cbc vbc cbs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xcbs cbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xcbc cbc vbc cbs vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 xcbw vcasc stenb cbc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbd vcasc vcasc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ narrow and long, so m1 sits about 0.13 v above its vdsat
 xcboff vcasc stenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

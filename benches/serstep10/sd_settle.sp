@@ -22,7 +22,7 @@ rbe1 be1 0 1k
 
 * isub replica: one unit on a copy of vbp, its drain swept once the memory has taken its sample
 erepgate repgate 0 xcore.vbp 0 1
-xrep repdrain repgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=20 ad=0.81 as=0.81 pd=6.18 ps=6.18
+xrep repdrain repgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 vrepsweep vdd repdrain pwl(0 0.8 2.8u 0.8 6.8u 0)
 
 .control
