@@ -39,6 +39,28 @@ def rising_edges(time, value, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def gate_edges(time, value, low, high, start, stop):
+    """Rising edges inside (start, stop], each counted where it passes high after a visit below low,
+    so that numerical ringing about one level counts nothing."""
+    if not low < high:
+        raise EdgeError("the low level must lie below the high one")
+    if stop <= start:
+        raise EdgeError("gate closes before it opens")
+    time = np.asarray(time, dtype=float)
+    if time[0] > start or time[-1] < stop:
+        raise EdgeError(f"waveform from {time[0]:g} to {time[-1]:g} s does not cover the gate")
+    armed = False
+    found = 0
+    for when, level in zip(time, value):
+        if level < low:
+            armed = True
+        elif level > high and armed:
+            armed = False
+            if start < when <= stop:
+                found += 1
+    return found
+
+
 def phase(edges, when):
     # whole periods counted from the first edge, interpolated between edges
     edges = np.asarray(edges, dtype=float)
@@ -114,6 +136,13 @@ def startup_command(args):
     print(f"final_period_ns = {final * 1e9:.3f}")
 
 
+def gate_command(args):
+    time, value = load_waveform(os.path.join(args.folder, args.wave))
+    supply = 2 * args.level
+    found = gate_edges(time, value, 0.3 * supply, 0.7 * supply, *args.gate)
+    print(f"{args.figure} = {found}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m serstep.edges")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -136,12 +165,19 @@ def main(argv=None):
     startup.add_argument("--since", type=float, required=True)
     startup.add_argument("--tolerance", type=float, default=0.01)
 
+    gate = commands.add_parser("gate")
+    gate.add_argument("--wave", required=True)
+    gate.add_argument("--gate", type=float, nargs=2, required=True)
+    gate.add_argument("--figure", default="gate_counts")
+
     args = parser.parse_args(argv)
     if args.level is None:
         args.level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
     try:
         if args.command == "gain":
             gain_command(args)
+        elif args.command == "gate":
+            gate_command(args)
         else:
             startup_command(args)
     except EdgeError as error:

@@ -122,3 +122,45 @@ def test_missing_inputs_exit_non_zero(tmp_path):
     assert edges.main(arguments) != 0
     (tmp_path / "run.log").write_text("b0_step_lsb = garbage\n")
     assert edges.main(arguments) != 0
+
+
+def test_gate_edges_known_count():
+    time, value = sine(lambda t: 9e6 * t, stop=12e-6)
+    assert edges.gate_edges(time, value, 0.54, 1.26, 7.4e-6, 11.4e-6) == 36
+    time, value = sine(lambda t: 18e6 * t, stop=12e-6)
+    assert edges.gate_edges(time, value, 0.54, 1.26, 7.4e-6, 11.4e-6) == 72
+
+
+def test_gate_edges_ignore_ringing():
+    time, value = sine(lambda t: 9e6 * t, stop=12e-6)
+    ringing = value + 0.4 * np.sin(2 * np.pi * 400e6 * time) * (value > 1.0)
+    assert np.sum((ringing[:-1] < 1.26) & (ringing[1:] >= 1.26)) > 100
+    assert edges.gate_edges(time, ringing, 0.54, 1.26, 7.4e-6, 11.4e-6) == 36
+
+
+def test_gate_edges_of_a_stopped_ring_are_zero():
+    time = np.arange(0.0, 12e-6, 1e-9)
+    assert edges.gate_edges(time, np.full_like(time, 1.8), 0.54, 1.26, 7.4e-6, 11.4e-6) == 0
+
+
+def test_gate_edges_need_a_covered_gate():
+    time, value = sine(lambda t: 9e6 * t, stop=10e-6)
+    with pytest.raises(edges.EdgeError):
+        edges.gate_edges(time, value, 0.54, 1.26, 7.4e-6, 11.4e-6)
+    with pytest.raises(edges.EdgeError):
+        edges.gate_edges(time, value, 0.54, 1.26, 5e-6, 4e-6)
+    with pytest.raises(edges.EdgeError):
+        edges.gate_edges(time, value, 1.26, 0.54, 1e-6, 4e-6)
+
+
+def test_gate_command(tmp_path, capsys):
+    time, value = sine(lambda t: 9e6 * t, stop=12e-6)
+    write_wave(tmp_path / "cko.txt", time, value)
+    arguments = ["--folder", str(tmp_path), "--level", "0.9", "gate", "--wave", "cko.txt",
+                 "--gate", "7.4e-6", "11.4e-6", "--figure", "min_gate_counts"]
+    assert edges.main(arguments) == 0
+    assert capsys.readouterr().out == "min_gate_counts = 36\n"
+    (tmp_path / "cko.txt").write_text("0 0.1\n1e-9 zero\n")
+    assert edges.main(arguments) != 0
+    (tmp_path / "cko.txt").unlink()
+    assert edges.main(arguments) != 0
