@@ -422,3 +422,12 @@ Symptom: in the wake bench, the master's source node in serstep10_ref fell to -1
 Cause: while VBP falls from VDD, the long, wide source devices turn on with their drains on high-impedance nodes (the cascodes are off, since VBC falls with VBP). The model's channel charge, which it shares between source and drain, draws the drain node down faster than the weak channel current can hold it. A single 20 um finger carries its normal current in a DC sweep down to a drain at -2 V, so the model itself is sound there, and the node recovers once the master conducts.
 
 Fix: none yet. The node sees up to 3.7 V of Vsd for about a microsecond in simulation.
+
+10-bit bias sources 11 % above the master
+-----------------------------------------
+
+Symptom: the ICO's standing current in serstep10_sd read 4.37 to 4.41 uA at tt against the 4 uA that IB2 of 8 units, the 1 to 4 output mirror and ISUB of 28 units should leave (sd_mismatch deck of signoff/serstep10.toml, two seeds, bias sources of commit 5074af6).
+
+Cause: IB0, IB1, IB2, ISUB, the cascode-bias source and the kick-cancel device were built of 2.8/20 um units with 1 um cascodes, while the master in serstep10_ref is made of the 10-bit array's 2.5/20 um unit with its 2.5/2.5 um low-threshold cascode. At the master's VBP each source carried about its width ratio (2.8 to 2.5) more than its share.
+
+Fix: every bias source, and the kick-cancel device, is now a multi-finger device of 10-bit array units with array cascodes, so each copies the master at every temperature. The same deck read 4.00 to 4.05 uA at tt (signoff sim signoff/serstep10.toml sd_mismatch --corner tt --samples 2, commit ac028eb, schematic). ISUB keeps no cascode because its stack must fit inside one Vsg of the ICO's input diode, and its unit replica in the sd_settle deck carries 0.2513 uA at ISUB's own Vsd of 0.673 V at tt, within 1 % of a unit's 0.25 uA.
