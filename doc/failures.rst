@@ -449,3 +449,12 @@ Symptom: with the 160 uA master, the master's drain node in serstep10_ref fell t
 Cause: as VBP passes the threshold, the channels of the long, wide sources form within a few hundred nanoseconds, and part of their charge is drawn from the drains, whose nodes carry only their junction and wire capacitance. VBP now falls four times faster, which leaves the channel current less time to hold the nodes up. A study copy with the kit's pfet_01v8 switched to BSIM4's transient non-quasi-static model (trnqsmod = 1) for the master and the unit sources still took the master drain to -3.0 V and the segment drain to -1.1 V, so the dip is not only an artefact of the quasi-static charge partition.
 
 Fix: a kit substrate diode (sky130_fd_pr__diode_pw2nd_05v5, 0.5 by 0.5 um) from VSS to the master drain and to the source drain of every segment holds them at -0.87 and -0.79 V at ss (-0.77 and -0.67 V at tt, -0.65 and -0.53 V at ff), and the wake-up is unchanged (7.38 us against 7.36 us). The master's gate-drain voltage then stays below 1.5 V. In operation the diode is reverse biased by about 1.2 V, and the compliance, trim, wake and code-step figures of the 10-bit configuration moved by under 1 % at every corner. The DNL and INL of the mismatch samples changed more (for example 0.158 and 0.246 LSB at ss, sample 1, against 0.117 and 0.206 LSB), because the added devices change what each fixed seed draws. The clamp figures come from copies of the run decks of ``signoff sim signoff/serstep10.toml wake --corner ss`` (and tt, ff) with the nodes saved, and the rows from the same command for each bench on commit 329193e.
+
+10-bit bias sources 11 % above the master
+-----------------------------------------
+
+Symptom: the ICO's standing current in serstep10_sd read 4.37 to 4.41 uA at tt against the 4 uA that IB2 of 8 units, the 1 to 4 output mirror and ISUB of 28 units should leave (sd_mismatch deck of signoff/serstep10.toml, two seeds, bias sources of commit 5074af6).
+
+Cause: IB0, IB1, IB2, ISUB, the cascode-bias source and the kick-cancel device were built of 2.8/20 um units with 1 um cascodes, while the master in serstep10_ref is made of the 10-bit array's 2.5/20 um unit with its 2.5/2.5 um low-threshold cascode. At the master's VBP each source carried about its width ratio (2.8 to 2.5) more than its share.
+
+Fix: every bias source, and the kick-cancel device, is now a multi-finger device of 10-bit array units with array cascodes, so each copies the master at every temperature. The same deck read 4.00 to 4.05 uA at tt (signoff sim signoff/serstep10.toml sd_mismatch --corner tt --samples 2, commit ac028eb, schematic). ISUB keeps no cascode because its stack must fit inside one Vsg of the ICO's input diode, and its unit replica in the sd_settle deck carries 0.2513 uA at ISUB's own Vsd of 0.673 V at tt, within 1 % of a unit's 0.25 uA.
