@@ -6,7 +6,7 @@ Each 10-bit measurement sums N cycles of a down gate and an up gate, and N is th
 Method
 ------
 
-The choice was made on the real-number model at tt over the 40 mismatch seeds of the ``selftest_model`` row. Every seed has its own array, sample-and-difference and ICO parameters from its block runs. The model draws a held current of 0.009 uA rms at each opening of S1 (the 10-bit noise bench's estimate from .noise at its worst corner, with margin) and one standing-current offset of 0.4 uA rms a run (the design limit of the standing current's spread). Both draws are seeded by the sample's seed, so each N sees the same dies and the same noise sequence.
+The choice was made on the real-number model at tt over the 40 mismatch seeds of the ``selftest_model`` row. Every seed has its own array, sample-and-difference and ICO parameters from its block runs. The model draws a held current of 0.009 uA rms at each opening of S1 (the 10-bit noise bench's estimate from .noise at its worst corner, with margin) and one standing-current offset of 0.4 uA rms a run (the design limit of the standing current's spread, against a sigma of 0.225 uA over the 20 seeds of the 10-bit mismatch bench at ss, commit 7e32300). Both draws are seeded by the sample's seed, so each N sees the same dies and the same noise sequence.
 
 The row run was ``signoff sim -j 2 signoff/serstep10.toml selftest_model --corner tt`` at commit dc26df2, with N = 8 and the 160 uA master of serstep10_ref. ``python3 scripts/cycles_study.py RUN_FOLDER 4 8 16`` then reran the sequence of every seed for each N with the seed's own parameter files, trim code and noise seed. Its 8-cycle figures equal those of the row run. The errors are the largest differences between the self-test estimate and the DNL and INL swept directly on the same model array, after gain and offset removal, in the 10-bit LSB.
 

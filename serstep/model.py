@@ -63,8 +63,8 @@ TEN_BIT = Version(
     # noise a cycle as a held current at the memory input, rms: the 10-bit noise bench's model_noise_ua at
     # its worst corner (0.0080 at ff) with about 10 % margin, and a project row holds the bench below it
     noise_ua=0.009,
-    # the design limit of the standing current's sigma, until the 10-bit mismatch bench measures it; it is
-    # drawn on top of the sample's own block runs, so the spread is overstated rather than missed
+    # the design limit of the standing current's sigma, against 0.225 ua over the 20 seeds of the 10-bit
+    # mismatch bench at ss; it is drawn on top of the sample's own block runs, so the spread is overstated
     standing_sigma_ua=0.4)
 
 VERSIONS = {8: EIGHT_BIT, 10: TEN_BIT}
