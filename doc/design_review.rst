@@ -234,9 +234,51 @@ A review of the plan's section on the drawn macro, normal mode and the modes, by
      - The 10-bit mode makes 37 measurements, which 5-bit range and select ports cannot reach.
      - serious for the mode
      - 6-bit ports, ``end 37``, counts from the segment parameters.
-     - not yet covered; the 10-bit version is listed in signoff/pending.
+     - the 10-bit logic bench and reset test (benches/logic.sh 10, 0 failures and 0 unknown outputs), the count-file cases of the 10-bit version (tests/cases/counts10_*.txt), and the chain bench of signoff/serstep10.toml, which runs base, b0 and t15 (measurement 21) through the 10-bit logic and reads their results.
    * - P5
      - A 10-bit LSB in a 4 us gate gives about 3 counts.
      - serious for the mode
-     - 16 us gates and a 12-bit counter.
-     - not yet covered; the 10-bit version is listed in signoff/pending.
+     - 16 us gates and a 12-bit counter, replaced after review Q1 and Q2 below by a 1 to 4 output mirror with 4 us gates and a 13-bit counter.
+     - counts_per_lsb row of the 10-bit version: 12.15 (tt), 11.19 (ss) and 13.64 counts (ff) for a 0.25 uA LSB in a 4 us gate (``signoff sim signoff/serstep10.toml ico_gain``, commit 7e32300, schematic with the ICO extracted).
+
+A review of the plan's section on the 10-bit version, by reading the plan, the built cells and the kit's model cards, by arithmetic and by one DC run, added six cases. The plan was mended before the 10-bit cells were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With IB2 of 15 units, M3 at 1 to 4 carries 60 uA and ISUB of 57 units leaves the ICO 3 uA, so a -3 LSB step stops it. The mirror's offset on 60 uA would leave a few percent of dies with a down gate under 8 counts.
+     - serious
+     - M1 and M2 near 8 uA at the 8-bit current density, IB2 of 8 uA, M3 of four M2 units, ISUB of 28 uA for a 4 uA standing current, a measurable range of -1 to +8 LSB, and M2 and M3 sized for a standing sigma within 0.4 uA.
+     - sd_mismatch_counts row of the 10-bit version at ss over 20 seeds: the smallest up-gate count of a -1 LSB step is 35 (35 to 48), and the standing current reads 4.09 uA on average with a sigma of 0.225 uA (``signoff sim signoff/serstep10.toml sd_mismatch --corner ss``, commit 7e32300, schematic with the ICO extracted). The model draws 0.4 uA of standing spread a run.
+   * - Q2
+     - The 10-bit chain and 100 sweeps of 1024 codes would bring CI to about 230 to 260 CPU-minutes against 200.
+     - serious
+     - Operating-point DAC sweeps rebuilt by superposition, a master of four times the current for waits of 6 us, the chain's time step studied, the model's ICO computing its edges, and each bench's cost listed.
+     - doc/simulation.rst: the sweep check of both versions (within 0.0011 LSB of a sweep of every code, 11.4 against 208 CPU-s for one 10-bit sweep at ss), the chain's time-step study (1 ns kept), and the cost of each bench in the last CI run. A missed budget stands in signoff/pending as ci_cpu.
+   * - Q3
+     - The 10-bit unit and the 8-bit master fall in different bins of the kit's pfet model, and a DC run read the 10-bit unit 7 % above a quarter of the 8-bit unit at 27 C, which with a reference 12 % off needs more trim than the 15.5 % there is.
+     - serious
+     - serstep10_ref has its master and VBC replica built of 10-bit units.
+     - fs_error of the 10-bit version at -40, 27 and 85 C: -0.460, -0.393 and -0.336 % (tt), 0.388, 0.472 and 0.540 % (ss), -0.379, -0.319 and -0.272 % (ff), and fs_error_offref with the reference at 8.8 and 11.2 uA within -0.39 and +0.57 % (``signoff sim signoff/serstep10.toml trim``, commit 329193e, schematic). The pre-trim error spans only 0.53 to 0.65 % over temperature at tt.
+   * - Q4
+     - A 6-bit wait timer would load a 100-clock wait as 35 clocks.
+     - minor
+     - Timers sized from the largest wait parameter, and the 10-bit logic bench checks every wait length at the production waits and at a second setting of 60, 300 and 257 clocks.
+     - logic_bench row of the 10-bit version, and the planted fault wait_timer_narrow (the timer one bit narrower), which the bench catches with "down gate opened 6 clocks after s1 closed, not 70" (``bash benches/logic.sh 10`` on a patched copy, commit 9e5de18).
+   * - Q5
+     - ngspice's Icarus shim hangs on ports wider than 32 bits, and the 10-bit wrapper needs 35 input and 42 control bits.
+     - minor
+     - The wrapper splits them into ports of 32 bits or fewer.
+     - tests/test_cosim_ports.py reads every port of both wrappers through Yosys, and the 10-bit chain bench runs through the wrapper: 12 and 13 counts for b0 and t15 over the baseline at tt (``signoff sim signoff/serstep10.toml chain --corner tt``, commit 7e32300).
+   * - Q6
+     - The 10-bit sequence was given as 14 times the 8-bit one.
+     - minor
+     - Mended in the plan.
+     - the logic benches at commit 9e5de18: 63,059 clocks (6.31 ms) for the 10-bit production sequence with 16 cycles and 60-clock waits, against 4,265 clocks for the 8-bit one, 14.8 times.
