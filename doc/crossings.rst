@@ -183,3 +183,102 @@ The figures come from ``python3 scripts/crossings.py --version serstep --jobs 2`
      - 0.0005
 
 Every row is met at every crossing except the glitch stretch row at ss_rc_low (5.23 pV s, against 4.58 with typical passives), which is missed at the ff corner too and stands in signoff/pending. The crossings were not analysed further for the glitch. The slowest settling is at the fast transistors with the low supply and at 85 C (63 ns at ff_hot_low and 64 ns at ff_rc_high), against 40.7 ns at the ff corner. ss_hot, the slow transistors at the low supply and 85 C, settles in 50.9 ns against 33 ns cold, because the switch of the on side leaves saturation when hot (doc/failures.rst, "Rising code step slower when hot"). The passives make no difference to the self-test blocks (ss_cold against ss_rc_low), and the pre-trim error at the reset code stays between 0.43 and 0.68 % at 27 C.
+
+Results of the 10-bit version
+-----------------------------
+
+The figures come from ``python3 scripts/crossings.py --version serstep10 --jobs 6`` on commit 55ce191, whose circuits are those of the CI run. The 10-bit array, reference and sample-and-difference circuit are schematics with junction areas and estimated wire loads, and the ICO is simulated from its extracted layout. The run took about 35 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot_low
+     - ss_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - compliance (LSB)
+     - at most 0.1
+     - 0.0040
+     - 0.0035
+     - 0.0116
+     - 0.0068
+     - 0.0026
+     - 0.0090
+   * - ico_startup (ns)
+     - at most 1000
+     - 320
+     - 290
+     - 404
+     - 349
+     - 290
+     - 371
+   * - sd_settle (ns)
+     - at most 1000
+     - 138
+     - 109
+     - 157
+     - 146
+     - 99.6
+     - 174
+   * - sd_overshoot (%)
+     - at most 25
+     - 0.0097
+     - 0.015
+     - 0.0043
+     - 0.0072
+     - 0.015
+     - 0.0043
+   * - sd_droop (LSB)
+     - at most 0.005
+     - 0.0019
+     - 0.0027
+     - 0.0027
+     - 0.0026
+     - 0.0028
+     - 0.0020
+   * - counts_per_lsb
+     - 8 to 20
+     - 12.15
+     - 11.20
+     - 13.44
+     - 11.06
+     - 11.19
+     - 13.64
+   * - settling (ns)
+     - at most 100
+     - 58.5
+     - 47.6
+     - **98.9**
+     - 84.5
+     - 38.4
+     - 96.3
+   * - glitch (pV s)
+     - at most 5 (stretch)
+     - 0.078
+     - 0.13
+     - 0.20
+     - 0.14
+     - 0.13
+     - 0.11
+   * - wake_up (us)
+     - at most 10
+     - 6.94
+     - 7.32
+     - 7.01
+     - 7.23
+     - 7.32
+     - 6.95
+   * - trim_settle (us)
+     - at most 10
+     - 3.55
+     - 4.52
+     - 3.79
+     - 3.97
+     - 4.51
+     - 3.74
+
+Every row is met at every crossing, but the settling row of the 10-bit version holds by only 1 % at ff_hot_low (98.9 ns) and by 4 % at ff_rc_high (96.3 ns), against 61.1 ns at the ff corner and 84.5 ns at ss_hot. The fast transistors with the low supply and 85 C are the worst case of that row, not ss_hot as the 8-bit version suggested, and they are outside the sign-off corners, so CI does not guard them. The step was not analysed at this crossing. The 10-bit full-scale step moves the same current as the 8-bit one through the same output stage but must settle into a band four times narrower (0.5 of the 10-bit LSB), so it has less margin than the 8-bit step (63 ns there).
