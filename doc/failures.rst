@@ -412,7 +412,7 @@ Cause: VBP starts at VDD and the master's 40 uA pulls it through some 5 us befor
 
 Attempts: a study copy of the reference with the master, its cascode and every NMOS leg four times wider (160 uA) woke in 8.8 (ff), 9.6 (tt) and 10.9 us (ss), and settled after a trim change in 3.4 to 4.5 us. The VBP time constant fell to 0.8 to 0.95 us, not a quarter, and VBC, whose 4 uA replica now drives 1023 cascode gates, recovered with 1.4 to 1.7 us.
 
-Fix: none yet.
+Fix: a master of four times the current with a VBC replica of four times the current (see "Wake-up of the 10-bit array limited by VBC").
 
 Unit drains below ground while VBP falls
 ----------------------------------------
@@ -421,7 +421,7 @@ Symptom: in the wake bench, the master's source node in serstep10_ref fell to -1
 
 Cause: while VBP falls from VDD, the long, wide source devices turn on with their drains on high-impedance nodes (the cascodes are off, since VBC falls with VBP). The model's channel charge, which it shares between source and drain, draws the drain node down faster than the weak channel current can hold it. A single 20 um finger carries its normal current in a DC sweep down to a drain at -2 V, so the model itself is sound there, and the node recovers once the master conducts.
 
-Fix: none yet. The node sees up to 3.7 V of Vsd for about a microsecond in simulation.
+Fix: substrate diodes on the master's and the segments' source drains (see "Unit drains further below ground with the larger master"). Without them the node saw up to 3.7 V of Vsd for about a microsecond in simulation.
 
 Wake-up of the 10-bit array limited by VBC
 ------------------------------------------

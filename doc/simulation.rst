@@ -175,7 +175,9 @@ Model block runs
 
 The model bench keeps its three block runs short, because it runs once for each of 40 seeds. The sample-and-difference run gives each cycle a 1 us settle and a 1 us averaging window in each phase, in place of the sequencer's 4 us gates, since the memory settles within 76 ns and drifts by less than 0.001 LSB over the whole hold (sd_settle). The ICO run holds each of its three input currents for 0.2 us before a 1.2 us window, which keeps at least three edges in a window at the slowest point of the planted ICO fault, and takes the frequency from interpolated edge times at the 0.75 ns step above. The array is solved in one ngspice session with ``noopiter`` and KLU, 27 operating points in all, because the trim legs sum into the master mirror, so full scale at code 0 and at one code for each leg gives every code.
 
-The ICO model is a quadratic through the three measured points. Against a cubic through four points, with the same block runs at tt, counts per LSB moved from 12.135 to 12.172, against 12.169 from the transistor deck (model_agree at tt, extracted blocks; the cubic from a run made while the model was written, with 0.8 us ICO windows, the quadratic from run I). In the model, the frequency is worked out again only when a control or the held current changes, and the ring's phase advances on a 1 ns step, with each edge placed inside its step. A control that changes inside a step takes effect at the step's end, which moves the phase by at most the frequency change times 1 ns (about 0.003 of a cycle for a one-LSB step), far below the counter's quantisation.
+The ICO model is a quadratic through the three measured points. Against a cubic through four points, with the same block runs at tt, counts per LSB moved from 12.135 to 12.172, against 12.169 from the transistor deck (model_agree at tt, extracted blocks; the cubic from a run made while the model was written, with 0.8 us ICO windows, the quadratic from run I). In the model, the frequency is worked out again only when a control or the held current changes. The ring keeps its phase in cycles and the time it was last brought up to date, and each edge is scheduled where the phase reaches the next half cycle at the present frequency, and scheduled again when a control changes the frequency first. An earlier form advanced the phase on a 1 ns tick. On the same inputs the edge computation gave the same counts, and the Icarus run of the 8-bit sequence took 0.12 CPU-s against 1.14 CPU-s; the 10-bit sequence of 16 cycles takes 2.5 CPU-s. The 8-bit model's figures moved by a count in a few seeds when the tick went, because the tick placed an edge up to 1 ns late after a control changed (selftest_model at tt over 40 seeds: DNL estimate error 0.1326 to 0.1271 LSB, INL 0.2238 to 0.1981 LSB, commits ff146cb and b12bdbe).
+
+The 10-bit model also draws the memory cell's held noise, a normal current of 0.009 uA rms each time S1 opens, and one standing-current offset of 0.4 uA rms a run, both from the sample's seed. The noise figure is the 10-bit noise bench's estimate from .noise at its worst corner (0.0080 uA at ff) with margin, and a project row holds the bench below it. The offset is the design limit of the standing current's sigma, against 0.225 uA over the 20 seeds of the 10-bit mismatch bench at ss.
 
 Normal-mode benches
 -------------------
