@@ -458,3 +458,15 @@ Symptom: the ICO's standing current in serstep10_sd read 4.37 to 4.41 uA at tt a
 Cause: IB0, IB1, IB2, ISUB, the cascode-bias source and the kick-cancel device were built of 2.8/20 um units with 1 um cascodes, while the master in serstep10_ref is made of the 10-bit array's 2.5/20 um unit with its 2.5/2.5 um low-threshold cascode. At the master's VBP each source carried about its width ratio (2.8 to 2.5) more than its share.
 
 Fix: every bias source, and the kick-cancel device, is now a multi-finger device of 10-bit array units with array cascodes, so each copies the master at every temperature. The same deck read 4.00 to 4.05 uA at tt (signoff sim signoff/serstep10.toml sd_mismatch --corner tt --samples 2, commit ac028eb, schematic). ISUB keeps no cascode because its stack must fit inside one Vsg of the ICO's input diode, and its unit replica in the sd_settle deck carries 0.2513 uA at ISUB's own Vsd of 0.673 V at tt, within 1 % of a unit's 0.25 uA.
+
+CI over its CPU budget with both versions
+-----------------------------------------
+
+Symptom: run U, the first CI run with the 10-bit configuration, took 266.3 CPU-minutes against the budget of 200 (2817 s of wall time on 8 cores, commit 9c37f46). serstep10 took 134.1 CPU-minutes of it and serstep 117.1.
+
+Cause: every row of the 10-bit version runs at its corners, and its costliest benches simulate whole self-test cycles on transistors: the thermometer-step bench (22.3 CPU-minutes), the mismatch bench's 20 seeds of a -1 LSB cycle (19.6) and the chain (13.7). The model bench runs 40 seeds of a sequence of 37 measurements and 16 cycles (16.1), and the 10-bit flow (15.2) has twice the cells of the 8-bit one. The 8-bit thermometer bench (38.3) and chain (19.7) are the largest single costs.
+
+Attempts: the DAC sweeps of both versions solve only the operating points at the segment boundaries (9.4 CPU-minutes for the 63 sweeps of the 10-bit version, where sweeps of every code would take about 200). The 10-bit master of four times the current allows waits of 60 clocks, so the 10-bit chain simulates 67 us a corner. The model's ICO computes its next edge in place of a 1 ns tick. The chain's largest time step of 2 ns saved only 17 % and moved a whole count, so 1 ns stays.
+
+Fix: none yet. The budget stands in signoff/pending as ci_cpu with the cost of each bench.
+

@@ -231,3 +231,113 @@ The code-step benches of both versions hold every code for 500 ns and take its l
 The figures come from ``signoff sim signoff/serstep.toml code_steps --corner tt`` (and ss, ff) on commit 40d8678, and from the same command on signoff/serstep10.toml on commit 329193e. The 8-bit runs simulate the drawn array, sample-and-difference circuit and ICO from their extractions, and the 10-bit runs simulate schematics apart from the drawn ICO. The row at ss, 1.62 V and 85 C was run through a copy of each configuration with that corner added, as scripts/crossings.py writes it. The rising step is the slowest everywhere, because the switch of the on side runs in triode and loads the output with the cascode drains.
 
 The DAC sweep runs at reltol 1e-4. Under the default tolerance a sweep point can stop early on VBP, which carries the gates of the whole array, and a level read up to 0.7 LSB off at ss with one version of the switch drivers. The tighter tolerance cost nothing measurable with the minimum drivers (31 s a seed at ss either way).
+
+Cost of the CI run
+------------------
+
+Run U, ``.ci/run`` with an empty HOME in a clean clone of commit 9c37f46 with nothing else running on 8 cores, took 2817 s of wall time and 266.3 CPU-minutes (261.9 user, 4.4 system, from ``/usr/bin/time``), against the budget of 200 CPU-minutes. On a machine of 2 cores that is at least 133 minutes, beyond CI's limit of 120, so the budget is missed and stands in signoff/pending as ci_cpu. ``python3 scripts/bench_cpu.py sample`` ran beside it and charged 254.1 CPU-minutes to the benches below by their run folders. The other 12.2 CPU-minutes are the build, the tests, the sign-off command itself and processes that ended between two of its one-second samples. serstep10 took 134.1 CPU-minutes, serstep 117.1 and the three drawn blocks' configurations 2.9 together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench or planted fault
+     - CPU-minutes
+   * - serstep
+     - thermo_steps
+     - 38.3
+   * - serstep10
+     - thermo_steps
+     - 22.3
+   * - serstep
+     - chain
+     - 19.7
+   * - serstep10
+     - sd_mismatch
+     - 19.6
+   * - serstep10
+     - selftest_model
+     - 16.1
+   * - serstep10
+     - flow
+     - 15.2
+   * - serstep10
+     - chain
+     - 13.7
+   * - serstep10
+     - output_mirror_one_to_eight
+     - 10.5
+   * - serstep10
+     - dac_sweep
+     - 9.4
+   * - serstep
+     - sd_mismatch
+     - 9.3
+   * - serstep
+     - flow
+     - 7.8
+   * - serstep10
+     - ico_gain
+     - 7.7
+   * - serstep10
+     - model_agree
+     - 7.7
+   * - serstep
+     - ico_input_short_diode
+     - 7.7
+   * - serstep
+     - selftest_model
+     - 7.3
+   * - serstep
+     - ico_gain
+     - 6.3
+   * - serstep
+     - model_agree
+     - 6.0
+   * - serstep10
+     - sd_settle
+     - 3.6
+   * - serstep
+     - dac_sweep
+     - 3.1
+   * - serstep
+     - sd_settle
+     - 2.9
+   * - serstep
+     - test_exit
+     - 2.0
+   * - serstep10
+     - code_steps
+     - 1.9
+   * - serstep10
+     - wake
+     - 1.6
+   * - serstep_ico
+     - ico_alone
+     - 1.6
+   * - serstep10
+     - trim
+     - 1.5
+   * - serstep10
+     - ico_startup
+     - 1.4
+   * - serstep
+     - code_steps
+     - 1.4
+   * - serstep
+     - ico_startup
+     - 1.4
+   * - serstep
+     - wake
+     - 1.2
+   * - serstep
+     - trim
+     - 1.1
+   * - serstep10
+     - noise
+     - 1.0
+   * - all
+     - every other bench and fault, each under one CPU-minute
+     - 3.8
+
+The 8-bit thermometer bench, the two chain benches, the 10-bit mismatch bench (20 seeds of a whole -1 LSB cycle at ss), the 10-bit model bench over 40 seeds and the 10-bit flow take 123 of the 266 CPU-minutes. The 10-bit flow costs twice the 8-bit one, and its logic has about twice the cell area. The planted mirror fault of the 10-bit version reruns ico_gain at every corner, at about 210 CPU-s a run against 154 CPU-s for the bench without the fault, with about 36 uA of standing current in the ICO. The 10-bit chain simulates 67 us of circuit a corner with the 60-clock waits, in about 4.6 CPU-minutes.

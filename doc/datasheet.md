@@ -36,7 +36,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capa
 
 ## Results
 
-Every figure below comes from run S, `.ci/run` with an empty HOME in a clean clone of commit 1e3a135 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The array, the sample-and-difference circuit (both with their parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference and output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst, made on the schematic array. The one missed row, the glitch stretch row, stands in signoff/pending, and doc/failures.rst gives its analysis.
+Every figure below comes from run U, `.ci/run` with an empty HOME in a clean clone of commit 9c37f46 with nothing else running on the machine, which ran `signoff run` on signoff/serstep.toml, signoff/serstep10.toml, signoff/serstep_array.toml, signoff/serstep_ico.toml and signoff/serstep_sd.toml. The 10-bit version's figures are in its own section. The array, the sample-and-difference circuit (both with their parallel fingers merged) and the ICO are simulated from their extracted layouts (capacitance only) wherever they appear, and the reference and output stage from their schematics. "extracted" in the table means exactly that. Model figures come from the real-number model, whose parameters come from block runs on those same netlists. The logic figures come from Icarus and from the kit's stock OpenROAD flow. The crossings of the supply, temperature and passive ranges are in doc/crossings.rst, run on the drawn blocks. The one missed row, the glitch stretch row, stands in signoff/pending, and doc/failures.rst gives its analysis.
 
 | Row | Limit | Figure, worst case | Corners | Source |
 |---|---|---|---|---|
@@ -52,19 +52,19 @@ Every figure below comes from run S, `.ci/run` with an empty HOME in a clean clo
 | ICO start-up from STEN | at most 1000 ns | 469 ns (tt), 364 to 469 ns | tt, ss, ff | extracted |
 | Whole circuit: b0 and t7 steps over the baseline, one gate each | 8 to 20 counts | tt 12 and 13, ss 12 and 12, ff 14 and 14 counts | tt, ss, ff | extracted |
 | Test-mode supply current | at most 1.3 mA | 0.376 mA | tt | extracted |
-| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.133 LSB (seed 5), 0.039 to 0.133 | tt, 40 seeds | model |
-| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.224 LSB (seed 7), 0.052 to 0.224 | tt, 40 seeds | model |
-| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.133 LSB (seed 5) | tt, 40 seeds | model |
-| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.158 LSB (seed 13) and 0.235 LSB (seed 30) | tt, 40 seeds | model |
-| Model against transistors, counts per LSB | within 3 % | 0.006 % (tt), 0.258 % (ss), 0.228 % (ff) | tt, ss, ff | model and extracted |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.127 LSB (seed 25), 0.035 to 0.127 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.198 LSB (seed 14), 0.053 to 0.198 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.127 LSB (seed 25) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.129 LSB (seed 30) and 0.222 LSB (seed 4) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.010 % (tt), 0.260 % (ss), 0.239 % (ff) | tt, ss, ff | model and extracted |
 | Memory settling after S1 closes (project row) | at most 1000 ns | 79 ns (ff), 60 to 79 ns | tt, ss, ff | extracted |
 | Memory overshoot (project row) | at most 25 % | 0.0074 % | tt, ss, ff | extracted |
 | Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.00035 LSB (ss) | tt, ss, ff | extracted |
 | Smallest up-gate count of a -3 LSB step (project row) | at least 8 counts | 11 counts (ss, seed 16), 11 to 17 | ss, 20 seeds | extracted |
-| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0023 % | tt | extracted |
-| Gradient INL of the drawn placement, worst of five cases (project row) | at most 0.05 LSB | 0.0037 LSB (saddle and hot spot) | tt | schematic copy with every unit a device |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0025 % | tt | extracted |
+| Gradient INL of the drawn placement, worst of five cases (project row) | at most 0.05 LSB | 0.0033 LSB | tt | schematic copy with every unit a device |
 | Settling, code 0 to 255 and back, 2 pF beside each load (project row) | at most 100 ns | 42.7 ns (ss), 27.9 to 42.7 ns | tt, ss, ff | extracted |
-| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | **5.72 pV s (ff), missed**, 1.22 to 5.72 | tt, ss, ff | extracted |
+| Glitch at the carry 127 to 128 and back (project stretch row) | at most 5 pV s | **5.66 pV s (ff), missed**, 1.22 to 5.66 | tt, ss, ff | extracted |
 | Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 2.82 us (ss), 2.79 to 2.82 us | tt, ss, ff | extracted |
 | Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 1.30 us (ss), 1.16 to 1.30 us | tt, ss, ff | extracted |
 | Self-test exit at bist_done, and 2 us after a reset in mid-sequence, code 255 (project row) | within 0.5 LSB | 0.0005 LSB (ff), 0 to 0.0005 | tt, ss, ff | extracted |
@@ -77,7 +77,7 @@ Every figure below comes from run S, `.ci/run` with an empty HOME in a clean clo
 | Logic bench failures | 0 | 0 | Icarus | |
 | Unknown outputs after reset | 0 | 0 | Icarus | |
 | Routing violations of the logic | 0 | 0 | OpenROAD, sky130hd | |
-| Setup and hold slack, 5 % derate | at least 0 | setup 4.872 ns (ss_n40C_1v60), hold 0.127 ns (ff_n40C_1v95); at ss_100C_1v60 5.675 and 0.299 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
+| Setup and hold slack, 5 % derate | at least 0 | setup 4.455 ns (ss_n40C_1v60), hold 0.103 ns (ff_n40C_1v95); at ss_100C_1v60 5.417 and 0.238 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
 
 ## Normal mode
 
@@ -86,10 +86,10 @@ In normal mode (bist_busy low) the logic decodes code[7:0] into the 15 thermomet
 | Row | Case | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | settling | code 0 to 255 and back, OUTP within 0.5 LSB of its final value | at most 100 ns | 38.6 and 31.0 ns | 42.7 and 34.2 ns | 40.7 and 27.9 ns | extracted, code pins through kit buffers |
-| glitch (stretch) | area of OUTP's departure from a clean step, 127 to 128 and back | at most 5 pV s | 1.24 and 4.04 pV s | 2.14 and 3.94 pV s | 1.22 and 5.72 pV s (missed) | extracted, code pins through kit buffers |
+| glitch (stretch) | area of OUTP's departure from a clean step, 127 to 128 and back | at most 5 pV s | 1.23 and 3.98 pV s | 2.14 and 3.87 pV s | 1.22 and 5.66 pV s (missed) | extracted, code pins through kit buffers |
 | wake_up | EN rising to full scale within 0.5 LSB of its final value | at most 10 us | 2.80 us | 2.82 us | 2.79 us | extracted |
 | trim_settle | trim code 16 to 15 and back, full scale within 0.5 LSB | at most 10 us | 1.18 and 1.21 us | 1.16 and 1.30 us | 1.23 and 1.26 us | extracted |
-| test_exit | OUTP against its final value at the rising edge of bist_done, and 2 us after a reset in mid-sequence, code 255 | within 0.5 LSB | 0.0003 and 0.0001 LSB | 0.0005 and 0.0001 LSB | 0.0006 and 0.0003 LSB | extracted |
+| test_exit | OUTP against its final value at the rising edge of bist_done, and 2 us after a reset in mid-sequence, code 255 | within 0.5 LSB | 0.0004 and 0.0001 LSB | 0.0000 and 0.0001 LSB | 0.0005 and 0.0002 LSB | extracted |
 
 The full-scale voltage is not trimmed. The trim sets the full-scale current, and the voltage follows the res_high_po load's corner:
 
@@ -99,7 +99,7 @@ The full-scale voltage is not trimmed. The trim sets the full-scale current, and
 | ss | 0.563 V | +10.4 % |
 | ff | 0.456 V | -10.6 % |
 
-The figures come from run S, `.ci/run` with an empty HOME on a clean clone of commit 1e3a135 with nothing else running (the same values as run N on commit 54f6267), with the array, the sample-and-difference circuit and the ICO extracted and the reference and output stage from their schematics. The code-step bench drives the code pins through the kit's sky130_fd_sc_hd__buf_2 on VCCD, and the wake and exit benches drive every control from a source through 1 kOhm with 0.2 ns edges. Most of the glitch is now in the falling carry (128 to 127), where OUTP undershoots the new level by about 1 LSB and recovers with the output's own time constant (2 kOhm and the 2 pF). Each segment's driver is two inverters in series, sized with its switch gate and that gate's wire, with a pull-down eight times the pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. On the first drawn array, with the minimum drivers of the schematic, the glitch read 15.5 pV s at ss. In the wake bench's waveforms a trim change first dips full scale by 34 to 43 LSB for about 0.2 us, because the leg that turns off stops at once while the gates of the legs that turn on still charge from IREF. Wake-up reads about 0.25 us longer than on the schematic. The 33 dummies on the unit rows' gate poly add about 9 pF to the 70 pF of unit gates on VBP.
+The figures come from run U, `.ci/run` with an empty HOME on a clean clone of commit 9c37f46 with nothing else running, with the code-step bench holding every code for 500 ns, with the array, the sample-and-difference circuit and the ICO extracted and the reference and output stage from their schematics. The code-step bench drives the code pins through the kit's sky130_fd_sc_hd__buf_2 on VCCD, and the wake and exit benches drive every control from a source through 1 kOhm with 0.2 ns edges. Most of the glitch is now in the falling carry (128 to 127), where OUTP undershoots the new level by about 1 LSB and recovers with the output's own time constant (2 kOhm and the 2 pF). Each segment's driver is two inverters in series, sized with its switch gate and that gate's wire, with a pull-down eight times the pull-up, so both switch gates cross low and each pair makes before it breaks in either direction. On the first drawn array, with the minimum drivers of the schematic, the glitch read 15.5 pV s at ss. In the wake bench's waveforms a trim change first dips full scale by 34 to 43 LSB for about 0.2 us, because the leg that turns off stops at once while the gates of the legs that turn on still charge from IREF. Wake-up reads about 0.25 us longer than on the schematic. The 33 dummies on the unit rows' gate poly add about 9 pF to the 70 pF of unit gates on VBP.
 
 ### Self-test entry and exit
 
@@ -167,7 +167,7 @@ A real-number SystemVerilog model (model/serstep_analog_model.sv) stands in for 
 | array | I(code) = s(TRIM) (I0 + sum of the thermometer segments below code/16 + sum of the binary segments set in code), s(TRIM) = F(TRIM) / F(16), F(TRIM) = F0 + sum of the trim legs set in TRIM |
 | memory | when S1 opens, Iheld = I(code A) and IM1 = Iheld + (8 BE0 + 4 BE1) Iunit |
 | difference | with S2 closed, Iico = s (Istand + p0) + g (I(code) - Iheld) + p1 (IM1 - s IM1,ref); otherwise Iico = s Istand |
-| ICO | f(Iico) a quadratic through three measured points; the phase advances by f dt, carried across every gate, CKO rises at each half-integer phase, and the ring starts a measured delay after STEN |
+| ICO | f(Iico) a quadratic through three measured points; the phase advances by f dt, carried across every gate, and CKO rises at each half-integer phase, each edge scheduled from the phase and the present frequency; the ring starts a measured delay after STEN |
 | counter | the project's RTL, counting CKO edges |
 
 Every parameter comes from block runs that the model bench makes first, at the same corner and mismatch seed, through the sign-off header and netlists (sample-and-difference circuit and ICO extracted):
@@ -177,6 +177,8 @@ Every parameter comes from block runs that the model bench makes first, at the s
 | I0, the 19 segment currents, F0 and the five trim legs | ngspice session on the reference, array and output stage in normal mode: full scale at code 0 and at one code for each leg, then each segment alone at the reset code |
 | Istand, g, p0, p1, IM1,ref | transient of the reference and the sample-and-difference circuit into a PMOS diode like the ICO's input, one short cycle of each kind of measurement (base, a 1 LSB step at 15 units, b0 to b3 with their bias), inputs from a source with 50 MOhm across it; g from the base and step cycles, p0 and p1 a straight-line fit of the rest against M1's current |
 | f at three currents, start delay | transient of the ICO alone at 3, 4 and 5 uA into a cascoded NMOS sink like M3, frequency from interpolated edge times |
+
+The 10-bit model takes the 31 thermometer and 5 binary segment currents, the sample-and-difference parameters from the same kinds of cycles at the 10-bit codes (base and a one-LSB step at code 31, b0 to b4 with their bias, through the 1 to 4 mirror), and two further draws from the sample's seed: a held noise current of 0.009 uA rms each time S1 opens (Iheld gains the draw) and a standing-current offset of 0.4 uA rms a run (added to Istand). The noise is the 10-bit noise bench's estimate from .noise at its worst corner with margin, and the offset the design limit of the standing spread, against 0.225 uA measured over 20 seeds at ss.
 
 The selftest_model bench then runs the production trim search on the model array, the whole sequence at the code found, and a direct sweep of all 256 codes on the same model array, and compares the reconstruction from the count file with the swept DNL and INL. The model_agree bench runs the model at the reset code beside the transistor ico_gain deck (the whole core, sample-and-difference circuit and ICO extracted) and compares counts per LSB, the model's taken from its ICO phase at the gate edges so that neither figure is quantised.
 
@@ -206,6 +208,81 @@ The figures are estimates from .noise (run I, sample-and-difference circuit and 
 ## Power
 
 The test-mode supply current is 0.376 mA at tt, 0.372 mA at ss and 0.390 mA at ff (runs I and K, chain bench, extracted blocks, and 0.376 mA at tt in run N with the array extracted too), against 1.3 mA at tt. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run I).
+
+## 10-bit version
+
+serstep10 is the 10-bit 5+5 version of the macro. It keeps the 8-bit macro's full scale, loads, supply, reference current, trim, output stage and ICO. Its array has 31 thermometer segments of 32 units and binary segments of 16, 8, 4, 2 and 1 units, 1023 units of 0.25 uA, so full scale is 255.75 uA and the 10-bit LSB is a quarter of the 8-bit one. Each segment is one multi-finger device of 2.5/20 um units with a 2.5/2.5 um low-threshold cascode. The reference builds its master (640 units, 160 uA) and its VBC replica (16 uA) of the same units, so the array copies the master at every temperature. The master runs at four times the 8-bit current so that VBP recovers from a bias kick within about 1 us under the array's nine-times larger gate load, and the reference draws 132 uA more than the 8-bit one in both modes.
+
+The sample-and-difference circuit, serstep10_sd, runs its memory devices near one thermometer unit (8 uA) at the 8-bit current density. IB2 is 8 uA, the output mirror M3 is four M2 units (1 to 4) and ISUB of 28 uA leaves the ICO its 4 uA standing current, so each 0.25 uA step moves the ICO by 1 uA and a 4 us gate gives 11 to 14 counts per LSB, as in the 8-bit version. The bias sources are 10-bit array units. The measurable range is -1 to +8 LSB. The 10-bit array, reference and sample-and-difference circuit are schematics with junction areas and estimated wire loads, and the ICO is the drawn one.
+
+### Pins
+
+The pins are those of the 8-bit macro except for the following.
+
+| Pin | Dir | Width | Function |
+|---|---|---|---|
+| code | in | 10 | DAC code in normal mode |
+| bist_first, bist_last | in | 6, 6 | static range of measurements to run, 0 and 36 in production |
+| bist_cycles | in | 1 | static, 0 for 16 cycles a measurement (production), 1 for one |
+| result_sel, result | in, out | 6, 13 | result select (0 to 36, 37 for the status register, 38 to 63 read zero), signed count |
+
+Inside the macro the logic drives T[30:0] and B[4:0]. The co-simulation wrapper splits the 35 input bits and 42 control bits into ports of 32 bits or fewer, since ngspice's Icarus shim hangs on a wider port.
+
+### Self-test sequence
+
+The 10-bit self-test makes 37 measurements in the order below. Each has 16 cycles of a 4 us down gate and a 4 us up gate with the 1 us settle between them, as in the 8-bit version. The logic waits 60 clocks (6 us) after STEN rises and after every change of the bias sources, and bist_done rises 60 clocks after the exit. The production sequence takes 63,059 clocks, 6.31 ms at 10 MHz (10-bit logic bench), about 14.8 times the 8-bit one. The counter has 13 bits and the status register holds bist_error in bit 12 and the smallest gate count in bits 11:0.
+
+| Result | Name | Code A | Code B | Bias on | M1 current (uA) |
+|---|---|---|---|---|---|
+| 0 | base | 31 | 31 | none | 7.75 |
+| 1 | b0 | 0 | 1 | IB0 | 8 |
+| 2 | b1 | 1 | 2 | IB0 | 8.25 |
+| 3 | b2 | 3 | 4 | IB0 | 8.75 |
+| 4 | b3 | 7 | 8 | IB0 | 9.75 |
+| 5 | b4 | 15 | 16 | IB1 | 7.75 |
+| 6 to 36 | t0 to t30 | 31 | segment Ti alone | none | 7.75 |
+
+The count file of the 10-bit version gives `bits 10` and `cycles 16` in its header, holds 37 result lines and ends with `end 37`. The reconstruction refuses a file of the other version, and its segmented equations carry the fifth binary bit: B4 = b4 + B3 + B2 + B1 + B0 and Ti = ti + B0 + B1 + B2 + B3 + B4. The number of cycles was chosen on the model (doc/cycles.rst): 16 cycles keep the worst INL estimate error over 40 seeds at 0.186 LSB, where 8 cycles left one seed at 0.262 LSB.
+
+### Results
+
+Every figure below comes from run U, `.ci/run` in a clean clone of commit 9c37f46 with nothing else running, which ran `signoff run signoff/serstep10.toml`. The 10-bit array, reference, output stage and sample-and-difference circuit are simulated from their schematics with junction areas and estimated wire loads, and the ICO from its extracted layout. Model figures come from the real-number model with its parameters from block runs on the same netlists, and the logic figures from Icarus and the kit's stock OpenROAD flow. Every row is met.
+
+| Row | Limit | Figure, worst case | Corners | Source |
+|---|---|---|---|---|
+| DNL, after gain and offset removal | within 0.5 LSB | 0.186 LSB (ss, seed 6), 0.059 to 0.186 | tt, ss, ff, 20 seeds each | schematic |
+| INL, after gain and offset removal | within 0.7 LSB | 0.365 LSB (ss, seed 11), 0.083 to 0.365 | tt, ss, ff, 20 seeds each | schematic |
+| Full-scale error after trim | within 3 % | -0.46 to +0.54 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error after trim, reference at 8.8 and 11.2 uA (project row) | within 3 % | -0.39 to +0.57 % | tt, ss, ff at -40, 27, 85 C | schematic |
+| Full-scale error before trim (reported) | none | +0.47 (ss) to +0.66 % (ff) at 27 C, +0.60 % at tt | tt, ss, ff | schematic |
+| Compliance loss at the highest output voltage | at most 0.1 LSB | 0.0054 LSB (ss) | tt, ss, ff, load and memory input | schematic |
+| Per-unit current spread, no mismatch (project row) | at most 0.1 % | 0.0017 % | tt | schematic |
+| Counts per LSB in a 4 us gate | 8 to 20 | 11.19 (ss), 12.15 (tt), 13.64 (ff) | tt, ss, ff | schematic, ICO extracted |
+| Thermometer step error against DC steps, eight planted steps | at most 0.15 LSB | 0.059 (tt), 0.114 (ss), 0.087 (ff) | tt, ss, ff | schematic, ICO extracted |
+| ICO start-up from STEN | at most 1000 ns | 373 ns (ff), 214 to 373 ns | tt, ss, ff | schematic, ICO extracted |
+| Whole circuit: b0 and t15 steps over the baseline, one gate each | 8 to 20 counts | tt 13 and 12, ss 11 and 11, ff 14 and 14 counts | tt, ss, ff | schematic, ICO extracted |
+| Test-mode supply current | at most 1.3 mA | 0.525 mA (0.521 at ss, 0.539 at ff) | tt | schematic, ICO extracted |
+| Self-test DNL estimate against the swept DNL | within 0.25 LSB | 0.070 LSB (seed 8), 0.025 to 0.070 | tt, 40 seeds | model |
+| Self-test INL estimate against the swept INL | within 0.35 LSB | 0.142 LSB (seed 11), 0.042 to 0.142 | tt, 40 seeds | model |
+| Self-test DNL estimate error (stretch) | at most 0.15 LSB | 0.070 LSB (seed 8) | tt, 40 seeds | model |
+| Self-test estimate on the planted array, DNL and INL (project rows) | within 0.25 and 0.35 LSB | 0.119 LSB (seed 29) and 0.143 LSB (seed 23) | tt, 40 seeds | model |
+| Model against transistors, counts per LSB | within 3 % | 0.171 % (tt), 0.231 % (ss), 0.215 % (ff) | tt, ss, ff | model and schematic |
+| Memory settling after S1 closes (project row) | at most 1000 ns | 148 ns (ff), 118 to 148 ns | tt, ss, ff | schematic |
+| Memory overshoot (project row) | at most 25 % | 0.013 % | tt, ss, ff | schematic |
+| Memory droop over the whole hold (project row) | at most 0.005 LSB | 0.0025 LSB (ff) | tt, ss, ff | schematic |
+| Smallest up-gate count of a -1 LSB step (project row) | at least 8 counts | 35 counts (ss, seed 1), 35 to 48 | ss, 20 seeds | schematic, ICO extracted |
+| Held noise a cycle against the model's 0.009 uA, estimate from .noise (project row) | at most 0.009 uA | 0.0080 uA (ff), 0.0072 to 0.0080 | tt, ss, ff | schematic, estimate |
+| Noise of one cycle with the counter's quantisation, estimate from .noise (reported) | none | 0.056 (tt), 0.054 to 0.057 LSB rms | tt, ss, ff | schematic, estimate |
+| Settling, code 0 to 1023 and back, 2 pF beside each load (project row) | at most 100 ns | 71.2 ns (ss), 36.3 to 71.2 ns | tt, ss, ff | schematic |
+| Glitch at the carry 511 to 512 and back (project stretch row) | at most 5 pV s | 0.14 pV s (ss), 0.0015 to 0.14 | tt, ss, ff | schematic |
+| Wake-up from EN to full scale within 0.5 LSB (project row) | at most 10 us | 7.33 us (ss), 6.94 to 7.33 us | tt, ss, ff | schematic |
+| Trim change 16 to 15 and back, full scale within 0.5 LSB (project row) | at most 10 us | 4.52 us (ss), 3.46 to 4.52 us | tt, ss, ff | schematic |
+| Self-test blocks powered down (stretch) | at most 2 uA | 0.599 uA | ff | schematic |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | |
+| Routing violations of the 10-bit logic | 0 | 0 | OpenROAD, sky130hd | |
+| Setup and hold slack, 5 % derate | at least 0 | setup 3.503 ns (ss_n40C_1v60), hold 0.102 ns (ff_n40C_1v95); at ss_100C_1v60 4.934 and 0.243 ns | ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 | routed, flow's own extraction |
+
+The planted faults of the 10-bit version were caught in run U: wait_timer_narrow (the sequencer's wait timer one bit narrower than its longest load, so the 70-clock settle after a bias change lasts 6 clocks) by the logic bench with 73 failures, and output_mirror_one_to_eight (each half of M3 drawn as the whole mirror, which makes it 1 to 8) by counts_per_lsb, 3.6 counts at ss and 6.2 at tt, though 8.35 at ff is inside the row. The 10-bit logic holds 34,740 um2 of cells on an 86,642 um2 die in the flow. The test-mode current is 0.149 mA above the 8-bit one, mostly the four-times master and VBC replica of the reference (132 uA).
 
 ## Main curves
 
@@ -276,9 +353,10 @@ The figures come from run N. The simulated row-by-row case agrees with the linea
 | serstep_ref, serstep_out | not drawn | |
 | serstep_sd | 21,502 um2 | drawn, run S |
 | serstep_ico | 3,002 um2 | drawn, run S |
-| serstep_logic | 17,895 um2 of standard cells (44,102 um2 die) | stock OpenROAD flow, run S |
+| serstep_logic | 18,072 um2 of standard cells (44,237 um2 die) | stock OpenROAD flow, run U |
+| serstep10_logic | 34,740 um2 of standard cells (86,642 um2 die) | stock OpenROAD flow, run U |
 
-The self-test (serstep_sd, serstep_ico and the logic's cells) takes 42,399 um2, 86 % of the drawn array. Ting, Chang and Huang ("A Design of Linearity Built-in Self-Test for Current-Steering DAC", section 3.5) report 2.4 % of the active area of their 10-bit DAC. The 8-bit array here is small, while the self-test keeps a 2.1 pF hold capacitor, a common-centroid memory and a sequencer with 20 result registers in standard cells, and the reference and output stage, which are not drawn yet, are not counted on the DAC side.
+The self-test (serstep_sd, serstep_ico and the logic's cells) takes 42,576 um2, 87 % of the drawn array. Ting, Chang and Huang ("A Design of Linearity Built-in Self-Test for Current-Steering DAC", section 3.5) report 2.4 % of the active area of their 10-bit DAC. The 8-bit array here is small, while the self-test keeps a 2.1 pF hold capacitor, a common-centroid memory and a sequencer with 20 result registers in standard cells, and the reference and output stage, which are not drawn yet, are not counted on the DAC side.
 
 ![sample-and-difference layout](layout_sd.png)
 
