@@ -292,7 +292,7 @@ DNL and INL of one mismatch sample (tt, seed 1), from the dac_sweep bench on the
 
 ![self-test estimate against the swept DAC](selftest_model.png)
 
-Self-test estimate from the model's count file against the DNL and INL swept directly on the same model array, one mismatch sample (tt, seed 1), from the selftest_model bench (model, parameters from the extracted array, sample-and-difference circuit and ICO), drawn by `make plots` on the circuits of run N (commit 54f6267). `make model` writes the same plot to build/.
+Self-test estimate from the model's count file against the DNL and INL swept directly on the same model array, one mismatch sample (tt, seed 1), from the selftest_model bench (model, parameters from the extracted array, sample-and-difference circuit and ICO), drawn by `scripts/selftest_report.py` from `signoff sim -j 2 signoff/serstep.toml selftest_model --corner tt --samples 2` on commit 3811d2d, with the larger M2 and M3 and the model's edge computation. `make model` writes the same plot to build/.
 
 ![ICO frequency against current](ico_gain.png)
 
