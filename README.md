@@ -2,7 +2,7 @@
 
 Serstep is an analog macro for a microcontroller's peripheral set on SKY130 (sky130A). It is an 8-bit segmented current-steering DAC with 15 thermometer segments of 16 units and 4 binary segments of 1, 2, 4 and 8 units. One unit is 1 uA, so full scale is 255 uA into a 2 kOhm res_high_po load on each side. A 5-bit trim sets full scale within -15.5 % to +15.5 % in 1 % steps, and an on-chip self-test measures the size of every segment step.
 
-The self-test measures steps, not levels. A switched-current memory device (M1) stores the current of code A. The code then steps to B, and only the difference flows through a second memory device (M2) into a current-controlled ring oscillator (ICO). An up/down counter in the logic counts the ICO down while A is stored and up while the difference flows, so the net count is the step. Both memory devices carry about one thermometer unit, so the DAC output moves by only a few millivolts between the two phases and the array's output impedance stays out of the measurement. The sequence is a zero-step baseline, the 4 binary bits and the 15 thermometer units, each over four 4 us gates.
+The self-test measures steps, not levels. A switched-current memory device (M1) stores the current of code A. The code then steps to B, and only the difference flows through a second memory device (M2) into a current-controlled ring oscillator (ICO). An up/down counter in the logic counts the ICO down while A is stored and up while the difference flows, so the net count is the step. Both memory devices carry about one thermometer unit, so the DAC output moves by only a few millivolts between the two phases and the array's output impedance stays out of the measurement. The sequence is a zero-step baseline, the 4 binary bits and the 15 thermometer units, each over four 4 us gates. A 10-bit 5+5 version, serstep10, keeps the full scale, loads, trim, output stage and ICO, with 31 thermometer segments of 32 units of 0.25 uA, binary segments of 16 to 1 units, an output mirror of 1 to 4 in its sample-and-difference circuit and 37 measurements of 16 cycles each.
 
 ```
  IREF  TRIM[4:0] EN                  code[7:0] clk rst_n bist_start   result_sel

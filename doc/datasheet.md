@@ -1,6 +1,6 @@
 # Serstep datasheet
 
-Serstep is an 8-bit segmented current-steering DAC macro on SKY130 with a 5-bit full-scale trim and an on-chip self-test that measures every segment step through a switched-current sample-and-difference circuit, a current-controlled ring oscillator (ICO) and an up/down counter. Fifteen thermometer segments of 16 units and four binary segments of 1, 2, 4 and 8 units give 255 uA full scale (1 uA a unit) into a 2 kOhm res_high_po load on each side. The array, the sample-and-difference circuit and the ICO are drawn, and every whole-circuit figure simulates them from their extracted layouts. The reference and the output stage are schematics with estimated wire loads.
+Serstep is an 8-bit segmented current-steering DAC macro on SKY130 with a 5-bit full-scale trim and an on-chip self-test that measures every segment step through a switched-current sample-and-difference circuit, a current-controlled ring oscillator (ICO) and an up/down counter. Fifteen thermometer segments of 16 units and four binary segments of 1, 2, 4 and 8 units give 255 uA full scale (1 uA a unit) into a 2 kOhm res_high_po load on each side. The array, the sample-and-difference circuit and the ICO are drawn, and every whole-circuit figure simulates them from their extracted layouts. The reference and the output stage are schematics with estimated wire loads. A 10-bit 5+5 version with the same full scale, loads, trim, output stage and ICO is described in its own section.
 
 ## Pins
 
@@ -207,7 +207,7 @@ The figures are estimates from .noise (run I, sample-and-difference circuit and 
 
 ## Power
 
-The test-mode supply current is 0.376 mA at tt, 0.372 mA at ss and 0.390 mA at ff (runs I and K, chain bench, extracted blocks, and 0.376 mA at tt in run N with the array extracted too), against 1.3 mA at tt. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run I).
+The test-mode supply current is 0.376 mA at tt, 0.372 mA at ss and 0.390 mA at ff (runs I and K, chain bench, extracted blocks, and 0.376 mA at tt in run N with the array extracted too), against 1.3 mA at tt. With STEN low the self-test blocks draw 0.315 uA at ff, 85 C (run I). The 10-bit version draws 0.525 mA in test mode at tt (0.521 mA at ss, 0.539 mA at ff, chain bench, run U), mostly the 132 uA more of its four-times master and VBC replica, and 0.599 uA with STEN low at ff, 85 C (run U).
 
 ## 10-bit version
 
