@@ -228,6 +228,18 @@ The pins are those of the 8-bit macro except for the following.
 
 Inside the macro the logic drives T[30:0] and B[4:0]. The co-simulation wrapper splits the 35 input bits and 42 control bits into ports of 32 bits or fewer, since ngspice's Icarus shim hangs on a wider port.
 
+### Choice of the master current
+
+The master's current sets how fast VBP and VBC recover, which sets both the wake-up in normal mode and the waits of the self-test, against the supply current in both modes and the cost of the whole-circuit bench. The figures below are schematic runs of the wake and chain benches at tt unless a corner is named.
+
+| Master, VBC replica | Wake-up, tt to ss | Self-test waits | Test-mode current at tt | Chain bench, CPU a corner |
+|---|---|---|---|---|
+| 40 uA, 4 uA | 15.5 to 16.0 us, over the 10 us row | 100 clocks (10 us) | 0.391 mA | 310 s (tt, commit ac028eb) |
+| 160 uA, 16 uA, 100-clock waits | 6.97 to 7.36 us | 100 clocks | 0.525 mA | 320 to 352 s (commit 7e32300) |
+| 160 uA, 16 uA (chosen) | 6.94 to 7.33 us (run U) | 60 clocks (6 us) | 0.525 mA (run U) | 274 s on average (run U) |
+
+Only the larger master meets the wake_up row, and it lets the waits fall to 60 clocks, about six time constants of VBP's recovery from a bias kick (0.8 to 0.95 us in a study copy of the reference), which shortens the chain bench by about 18 % and the production sequence to 6.31 ms. It costs 132 uA more in both modes.
+
 ### Self-test sequence
 
 The 10-bit self-test makes 37 measurements in the order below. Each has 16 cycles of a 4 us down gate and a 4 us up gate with the 1 us settle between them, as in the 8-bit version. The logic waits 60 clocks (6 us) after STEN rises and after every change of the bias sources, and bist_done rises 60 clocks after the exit. The production sequence takes 63,059 clocks, 6.31 ms at 10 MHz (10-bit logic bench), about 14.8 times the 8-bit one. The counter has 13 bits and the status register holds bist_error in bit 12 and the smallest gate count in bits 11:0.
