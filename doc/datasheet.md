@@ -232,7 +232,7 @@ Inside the macro the logic drives T[30:0] and B[4:0]. The co-simulation wrapper 
 
 The master's current sets how fast VBP and VBC recover, which sets both the wake-up in normal mode and the waits of the self-test, against the supply current in both modes and the cost of the whole-circuit bench. The figures below are schematic runs of the wake and chain benches at tt unless a corner is named.
 
-| Master, VBC replica | Wake-up, tt to ss | Self-test waits | Test-mode current at tt | Chain bench, CPU a corner |
+| Master, VBC replica | Wake-up over tt, ss and ff | Self-test waits | Test-mode current at tt | Chain bench, CPU a corner |
 |---|---|---|---|---|
 | 40 uA, 4 uA | 15.5 to 16.0 us, over the 10 us row | 100 clocks (10 us) | 0.391 mA | 310 s (tt, commit ac028eb) |
 | 160 uA, 16 uA, 100-clock waits | 6.97 to 7.36 us | 100 clocks | 0.525 mA | 320 to 352 s (commit 7e32300) |
