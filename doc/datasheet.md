@@ -230,7 +230,7 @@ Inside the macro the logic drives T[30:0] and B[4:0]. The co-simulation wrapper 
 
 ### Choice of the master current
 
-The master's current sets how fast VBP and VBC recover, which sets both the wake-up in normal mode and the waits of the self-test, against the supply current in both modes and the cost of the whole-circuit bench. The figures below are schematic runs of the wake and chain benches at tt unless a corner is named.
+The master's current sets how fast VBP and VBC recover, which sets both the wake-up in normal mode and the waits of the self-test, against the supply current in both modes and the cost of the whole-circuit bench. The figures below are schematic runs of the wake and chain benches at tt unless a corner is named, and the CPU times of the first two rows were taken while other simulations shared the machine.
 
 | Master, VBC replica | Wake-up over tt, ss and ff | Self-test waits | Test-mode current at tt | Chain bench, CPU a corner |
 |---|---|---|---|---|
