@@ -470,3 +470,12 @@ Attempts: the DAC sweeps of both versions solve only the operating points at the
 
 Fix: none yet. The budget stands in signoff/pending as ci_cpu with the cost of each bench.
 
+
+10-bit chain bench lost its logic in a checkout path with capitals
+------------------------------------------------------------------
+
+Symptom: run V, CI on a clean clone of commit b622d0a in /tmp/ciV.2UGU, stopped with SIGNOFF FAIL serstep10: the chain bench at tt read no count ("self-test not done before the read"), so function_typ, function and test_current gave no value. Its log reads "/tmp/civ.2ugu/serstep/build/logic/serstep10_logic_cosim.vvp: Unable to open input file" and the d_cosim instance had no ports. Run U had passed because its checkout path held no capital letter.
+
+Cause: the bench passed d_cosim the absolute path of the compiled logic, and ngspice lowercases the quoted sim_args string. The 8-bit chain deck names its logic through $ROOT, which the sign-off command resolves to a lower-case copy in the run folder, so only the 10-bit bench, the project's own command, was hit.
+
+Fix: the bench copies the compiled logic into its run folder as logic10.vvp and names it by that relative, lower-case name (serstep/chain.py, local_logic, with a test). `signoff sim signoff/serstep10.toml chain --corner tt` in a clone under /tmp/CapsCheck read 12 and 13 counts and 0.5248 mA, as run U did.

@@ -1,6 +1,7 @@
 """Whole-circuit bench of the 10-bit version: the logic in d_cosim, kit buffers and the core."""
 
 import re
+from pathlib import Path
 
 CLOCK_US = 0.1
 EDGE_NS = 0.2
@@ -127,6 +128,22 @@ def result_expression(width=13):
     lines = [f"bresult result 0 v = {terms[0]}"]
     lines += [f"+ + {term}" for term in terms[1:]]
     return lines
+
+
+LOCAL_LOGIC = "./logic10.vvp"
+
+
+def local_logic(vvp, directory):
+    """Copies the compiled logic into the run folder; returns the lower-case relative name for d_cosim.
+
+    ngspice lowercases the quoted sim_args path, so an absolute path with a capital letter in it
+    names no file; the run folder is ngspice's working directory.
+    """
+    vvp = Path(vvp)
+    if not vvp.is_file():
+        raise ChainError(f"{vvp} is missing; make build writes it")
+    (Path(directory) / LOCAL_LOGIC).write_bytes(vvp.read_bytes())
+    return LOCAL_LOGIC
 
 
 def logic_lines(vvp, thermo_used):

@@ -77,3 +77,20 @@ def test_pwl_levels_and_initial_state():
     assert chain.pwl("a", "a", [(1.0, 1), (2.0, 0)], "{vccd}") == [
         "va a_source 0 pwl(0 0 1.0000u 0 1.00020u {vccd} 2.0000u {vccd} 2.00020u 0)", "ra a_source a 1k"]
     assert chain.pwl("b", "b", [(1.0, 1)], "{vccd}", initial=1)[0] == "vb b_source 0 {vccd}"
+
+
+def test_logic_copied_under_a_lower_case_relative_name(tmp_path):
+    source = tmp_path / "Build" / "Logic.vvp"
+    source.parent.mkdir()
+    source.write_bytes(b"#! vvp\n")
+    run = tmp_path / "RunFolder"
+    run.mkdir()
+    name = chain.local_logic(source, run)
+    assert name == name.lower() and name.startswith("./")
+    assert (run / name).read_bytes() == b"#! vvp\n"
+    assert f'sim_args=["{name}"]' in chain.logic_lines(name, [15])[0]
+
+
+def test_missing_logic_fails(tmp_path):
+    with pytest.raises(chain.ChainError):
+        chain.local_logic(tmp_path / "absent.vvp", tmp_path)

@@ -24,7 +24,7 @@ def merged_copy(env, directory):
     return path, core_name, static[0]
 
 
-def deck(env, copy, core_name, static_line, times):
+def deck(env, copy, core_name, static_line, times, logic):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     used = sorted({THERMO_STEP, static_line})
     thermo_pins = [f"t{k}" if k in used else "low" for k in range(chain.THERMO)]
@@ -60,7 +60,7 @@ def deck(env, copy, core_name, static_line, times):
         *chain.stimulus(times),
         "",
         "* logic",
-        *chain.logic_lines(str(VVP), used),
+        *chain.logic_lines(logic, used),
         *chain.result_expression(),
         "",
         f"* analog core; the thermometer lines other than t{THERMO_STEP} and t{static_line} end in the logic,",
@@ -113,12 +113,11 @@ def main():
     env = environment()
     directory = Path(env["DIR"])
     directory.mkdir(parents=True, exist_ok=True)
-    if not VVP.exists():
-        raise chain.ChainError(f"{VVP} is missing; make build writes it")
+    logic = chain.local_logic(VVP, directory)
     clocks = chain.timing((ROOT / "rtl/serstep10_logic.sv").read_text())
     times = chain.schedule(clocks, THERMO_STEP)
     copy, core_name, static_line = merged_copy(env, directory)
-    figures = simulate("chain", deck(env, copy, core_name, static_line, times), directory)
+    figures = simulate("chain", deck(env, copy, core_name, static_line, times, logic), directory)
     steps = [need(figures, "b0_step_counts", "chain"), need(figures, f"t{THERMO_STEP}_step_counts", "chain")]
     print(f"baseline_counts = {need(figures, 'baseline_counts', 'chain'):g}")
     for step in steps:
