@@ -468,7 +468,7 @@ Cause: every row of the 10-bit version runs at its corners, and its costliest be
 
 Attempts: the DAC sweeps of both versions solve only the operating points at the segment boundaries (9.4 CPU-minutes for the 63 sweeps of the 10-bit version, where sweeps of every code would take about 200). The 10-bit master of four times the current allows waits of 60 clocks, so the 10-bit chain simulates 67 us a corner. The model's ICO computes its next edge in place of a 1 ns tick. The chain's largest time step of 2 ns saved only 17 % and moved a whole count, so 1 ns stays.
 
-Fix: none yet. The budget stands in signoff/pending as ci_cpu with the cost of each bench.
+Fix: none yet. The budget stands in signoff/pending as ci_cpu with the cost of each bench. Run W (commit b5e31c8) took 273.0 CPU-minutes.
 
 
 10-bit chain bench lost its logic in a checkout path with capitals

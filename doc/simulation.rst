@@ -235,7 +235,7 @@ The DAC sweep runs at reltol 1e-4. Under the default tolerance a sweep point can
 Cost of the CI run
 ------------------
 
-Run U, ``.ci/run`` with an empty HOME in a clean clone of commit 9c37f46 with nothing else running on 8 cores, took 2817 s of wall time and 266.3 CPU-minutes (261.9 user, 4.4 system, from ``/usr/bin/time``), against the budget of 200 CPU-minutes. On a machine of 2 cores that is at least 133 minutes, beyond CI's limit of 120, so the budget is missed and stands in signoff/pending as ci_cpu. ``python3 scripts/bench_cpu.py sample`` ran beside it and charged 254.1 CPU-minutes to the benches below by their run folders. The other 12.2 CPU-minutes are the build, the tests, the sign-off command itself and processes that ended between two of its one-second samples. serstep10 took 134.1 CPU-minutes, serstep 117.1 and the three drawn blocks' configurations 2.9 together.
+Run U, ``.ci/run`` with an empty HOME in a clean clone of commit 9c37f46 with nothing else running on 8 cores, took 2817 s of wall time and 266.3 CPU-minutes (261.9 user, 4.4 system, from ``/usr/bin/time``), against the budget of 200 CPU-minutes. On a machine of 2 cores that is at least 133 minutes, beyond CI's limit of 120, so the budget is missed and stands in signoff/pending as ci_cpu. ``python3 scripts/bench_cpu.py sample`` ran beside it and charged 254.1 CPU-minutes to the benches below by their run folders. The other 12.2 CPU-minutes are the build, the tests, the sign-off command itself and processes that ended between two of its one-second samples. serstep10 took 134.1 CPU-minutes, serstep 117.1 and the three drawn blocks' configurations 2.9 together. Run W, ``.ci/run`` in the same way on commit b5e31c8, ended green in 2883 s and 273.0 CPU-minutes (268.3 user, 4.6 system); no bench costs were sampled in it.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ One stretch row is missed, and it stands in `signoff/pending`; every other row i
 
 The planted faults were caught in run U: count_direction_stuck (the count direction follows S1 at the read, so a down gate after an up gate counts up) by the logic bench, ico_input_short_diode (the ICO's input diode drawn at 1 um in place of 2 um, so the tails carry about half the input current and counts per LSB fall to about 5.6) by selftest_inl on the model, memory_unit_gate (a memory unit of the common centroid wired to the difference node) by LVS, and in the array's configuration binary_segment_short (b3 netlisted with seven units, which the drawn array no longer matches) and unit_on_neighbour_track (one t0 unit's drain via on the t1 track, so t0 loses a unit to t1) by LVS. Before the array was drawn, binary_segment_short was caught by the unit_spread row, which simulated the schematic. The thermometer row reads at most 0.089 LSB, an error set by the counter's quantisation of the planted steps of up to 1.8 LSB, so it moves by a few hundredths of an LSB with any change that shifts the ICO's phase. The crossings of the specification's ranges are in doc/crossings.rst, run on the drawn blocks for both versions with the normal-mode benches. Every row holds there except the glitch stretch row at the slow transistors with low passives (5.23 pV s), and the 10-bit settling row holds by only 1 % at the fast transistors with the low supply and 85 C (98.9 ns).
 
-Run U, the last run, on commit 9c37f46 with nothing else running on 8 cores, took 2817 s of wall time and 266.3 CPU-minutes (261.9 user, 4.4 system), over the project's budget of 200 CPU-minutes for both versions. On a 2-core machine that needs at least 133 minutes, beyond CI's limit of 120, so the budget stands in signoff/pending as ci_cpu, and doc/simulation.rst lists the cost of each bench in that run. serstep10 took 134.1 CPU-minutes and serstep 117.1. The largest costs are the 8-bit thermometer-step bench (38.3), the 10-bit thermometer-step bench (22.3), the 8-bit chain (19.7), the 10-bit mismatch bench (19.6), the 10-bit model bench (16.1), the 10-bit flow (15.2) and the 10-bit chain (13.7). Run T (commit 3e8444f), the last run of the 8-bit version alone, took 1565 s and 149.4 CPU-minutes before the DAC sweeps became operating-point sweeps. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
+Run U, on commit 9c37f46, with nothing else running on 8 cores, took 2817 s of wall time and 266.3 CPU-minutes (261.9 user, 4.4 system), over the project's budget of 200 CPU-minutes for both versions. On a 2-core machine that needs at least 133 minutes, beyond CI's limit of 120, so the budget stands in signoff/pending as ci_cpu, and doc/simulation.rst lists the cost of each bench in that run. serstep10 took 134.1 CPU-minutes and serstep 117.1. The largest costs are the 8-bit thermometer-step bench (38.3), the 10-bit thermometer-step bench (22.3), the 8-bit chain (19.7), the 10-bit mismatch bench (19.6), the 10-bit model bench (16.1), the 10-bit flow (15.2) and the 10-bit chain (13.7). Run W, the same on commit b5e31c8 (the 10-bit flow configuration reduced to its overrides, and the 10-bit chain bench's logic copied into its run folder), ended green in 2883 s of wall time and 273.0 CPU-minutes (268.3 user, 4.6 system); run V on commit b622d0a before it stopped at serstep10, whose chain bench lost its logic in a checkout path with capitals (doc/failures.rst). The figures here are run U's. Run T (commit 3e8444f), the last run of the 8-bit version alone, took 1565 s and 149.4 CPU-minutes before the DAC sweeps became operating-point sweeps. The open items are listed in `signoff/pending` with their reasons, and `.ci/run` prints them at its end.
 
 ### 10-bit version
 
